@@ -1,0 +1,49 @@
+PTAT bias loop gain, loop broken between pgate and pgate_loop
+
+vcc vcc 0 dc {vdd}
+ven en 0 dc {vdd}
+venb en_b 0 dc 0
+xbias vcc 0 en en_b pg pgl cb ce tail lo ptat_bias
+
+* loop break: DC closed through the inductor, AC test signal on pgate_loop
+lbreak pg pgl 1e6
+cinject inj pgl 1
+vinject inj 0 dc 0 ac 1
+
+* loads: LNA base replicas, quad tail diode, LO bias replica
+xwcb cb 0 cparasitic c=50f
+xqcb cb cb 0 0 npn13G2 Nx=1
+xwce ce 0 cparasitic c=50f
+xqce ce ce 0 0 npn13G2 Nx=1
+xwtail tail 0 cparasitic c=50f
+xntail tail tail 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xwlo lo 0 cparasitic c=50f
+xrlo lo lod 0 rppd w=1u l=57u b=0 m=1
+xqlo lod lod 0 0 npn13G2 Nx=1
+
+.control
+save all @q.xbias.xq8.qnpn13g2[ic]
+op
+let icore = @q.xbias.xq8.qnpn13g2[ic]*1e6
+echo core_current_ua = $&icore
+echo pgate_v = $&v(pg)
+set running = 0
+if icore gt 5
+  set running = 1
+end
+
+ac dec 50 1k 100g
+let loop = v(pg)/v(pgl)
+let loop_db = db(loop)
+let peak = vecmax(loop_db)
+let dc_gain = loop_db[0]
+echo dc_gain_db = $&dc_gain
+
+* the zero state has no loop gain to speak of, so a cell that did not run gives no figure
+if $running eq 1
+  echo peak_gain_db = $&peak
+else
+  echo loop gain not measured: the operating point is not the running one
+end
+.endc
+.end

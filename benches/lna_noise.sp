@@ -1,0 +1,64 @@
+* Ophmix LNA noise figure at 2 GHz, and the drop that cancellation gives
+.include circuits/ophmix_core.sp
+.include benches/board.sp
+
+vsupply vcc 0 {vdd}
+vlogic vdd 0 {vlogic}
+
+vrf src 0 dc 0 ac 1
+xrf src port rf_in 0 rf_board
+xlo lo_p lo_n 0 lo_drive freq=2e9 vpp=0
+xnext if_p if_n if_next
+
+ven enable 0 {vlogic}
+vrst rst_n 0 {vlogic}
+vclk ref_clk 0 0
+vc0 count0 0 {vlogic}
+vc1 count1 0 0
+vc2 count2 0 {vlogic}
+vc3 count3 0 0
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+
+* the simulation temperature, for the resistor tempcos below
+btemp temperature 0 v=temper
+rtemp temperature 0 1meg
+
+* CE input to ground for the cancellation check; 1 aF while measuring the LNA itself
+cground xcore.xlna.bce 0 1e-18
+
+.control
+op
+* CE rb + re: intrinsic base from the operating point, extrinsic rbx and re from the model card
+let t_ratio = (v(temperature) + 273.15)/300.15
+let ce_rbi = 1/@q.xcore.xlna.xqce1.qnpn13g2[gx]
+let ce_rb_re = (ce_rbi + 3.25*t_ratio^0.9 + 2.85*t_ratio^(-0.42))/3
+echo "ce_rb_re_ohm = $&ce_rb_re"
+
+* The LO reaches the bases through coupling capacitors, so a static LO leaves both
+* switches of each pair on. Their own noise is charged to the mixer, not the LNA.
+noise v(xcore.out_cb,xcore.out_ce) vrf lin 1 2G 2G 1
+setplot noise1
+let s_total = onoise_spectrum^2
+let s_switch = onoise_q.xcore.xquad.xq1.qnpn13g2^2 + onoise_q.xcore.xquad.xq2.qnpn13g2^2 + onoise_q.xcore.xquad.xq3.qnpn13g2^2 + onoise_q.xcore.xquad.xq4.qnpn13g2^2
+let s_source = onoise_r.xrf.rsrc^2
+let nf_lna = 10*log10((s_total - s_switch)/s_source)
+let nf_all = 10*log10(s_total/s_source)
+echo "nf_db = $&nf_lna"
+echo "nf_with_switches_db = $&nf_all"
+set nf_normal = $&nf_lna
+
+* a second noise run makes plots of the same names, so drop the first
+destroy all
+alter cground = 1n
+noise v(xcore.out_cb,xcore.out_ce) vrf lin 1 2G 2G 1
+setplot noise1
+let s_total_g = onoise_spectrum^2
+let s_switch_g = onoise_q.xcore.xquad.xq1.qnpn13g2^2 + onoise_q.xcore.xquad.xq2.qnpn13g2^2 + onoise_q.xcore.xquad.xq3.qnpn13g2^2 + onoise_q.xcore.xquad.xq4.qnpn13g2^2
+let s_source_g = onoise_r.xrf.rsrc^2
+let nf_grounded = 10*log10((s_total_g - s_switch_g)/s_source_g)
+let nf_drop = nf_grounded - $nf_normal
+echo "nf_ce_grounded_db = $&nf_grounded"
+echo "nf_drop_db = $&nf_drop"
+.endc
+.end

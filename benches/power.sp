@@ -1,0 +1,39 @@
+* Ophmix power from both supplies, awake, LO and reference clock running
+.include circuits/ophmix_core.sp
+.include benches/board.sp
+
+vsupply vcc 0 {vdd}
+vlogic vdd 0 {vlogic}
+
+vrf src 0 sin(0 6.32m 2.02G)
+xrf src port rf_in 0 rf_board
+xlo lo_p lo_n 0 lo_drive freq=2e9 vpp=0.5
+xnext if_p if_n if_next
+xclk ref_clk 0 ref_clock vlogic={vlogic}
+
+ven en 0 pulse(0 {vlogic} 21.985n 30p 30p 1 2)
+ren en enable 50
+vrst rst_n 0 {vlogic}
+vc0 count0 0 {vlogic}
+vc1 count1 0 0
+vc2 count2 0 {vlogic}
+vc3 count3 0 0
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+
+.control
+save i(vsupply) i(vlogic) v(vcc) v(vdd)
+tran 5p 300n 0 20p
+let p_total = -(v(vcc)*i(vsupply) + v(vdd)*i(vlogic))
+* two whole IF cycles after the clamp release
+meas tran p_avg avg p_total from=200n to=300n
+meas tran i_analog avg i(vsupply) from=200n to=300n
+meas tran i_logic avg i(vlogic) from=200n to=300n
+let power = p_avg*1e3
+let analog_ma = -i_analog*1e3
+let logic_ua = -i_logic*1e6
+echo "power_mw = $&power"
+echo "analog_current_ma = $&analog_ma"
+echo "logic_current_ua = $&logic_ua"
+.endc
+.end

@@ -1,0 +1,33 @@
+* Ophmix wake-up: enable to settled gain, RF 1.02 GHz, LO 1 GHz, count 5
+.include circuits/ophmix_core.sp
+.include benches/board.sp
+
+vsupply vcc 0 {vdd}
+vlogic vdd 0 {vlogic}
+
+vrf src 0 sin(0 6.32m 1.02G)
+xrf src port rf_in 0 rf_board
+xlo lo_p lo_n 0 lo_drive freq=1e9 vpp=0.5
+xnext if_p if_n if_next
+xclk ref_clk 0 ref_clock vlogic={vlogic}
+
+* enable 2 ns after the rising edge at 20 ns
+ven en 0 pulse(0 {vlogic} 21.985n 30p 30p 1 2)
+ren en enable 50
+vrst rst_n 0 {vlogic}
+vc0 count0 0 {vlogic}
+vc1 count1 0 0
+vc2 count2 0 {vlogic}
+vc3 count3 0 0
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+
+.control
+save v(if_p) v(if_n) v(rf_in) v(ready)
+tran 2p 475n 0 10p
+meas tran ready_ns when v(ready)=0.6 rise=1
+let ready_after_enable = (ready_ns - 22e-9)*1e9
+echo "ready_after_enable_ns = $&ready_after_enable"
+write wakeup.raw v(if_p) v(if_n) v(rf_in)
+.endc
+.end

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working from the requirements and the plan alone. Each row below is a failing
+case that was shown by hand against the plan, the fix taken, and the bench or
+later work that covers it now. A second review of the plan added the last
+three rows. Nothing in this table eases a limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CE base resistance. One Nx = 10 device has rb + re of 14 to 18 ohm,
+       which gives an LNA noise figure of 4.2 to 4.5 dB at ss_hot.
+     - high
+     - The CE stage is three repeated Nx = 10 devices (no m=), with a
+       2.4 pF coupling capacitor.
+     - lna_noise prints ``ce_rb_re_ohm`` beside ``nf_db`` at every corner.
+   * - Noise at 85 C. Every uncancelled source runs at 358 K against the
+       290 K source, so the old noise budget had no margin at ss_hot.
+     - high
+     - Budget restated at ss_hot. The tail noise conductance is held near
+       2 mS by running the tails at a Vov near 0.2 V.
+     - lna_noise at every corner, with the source resistor held at 290 K.
+       The model's noise table per corner is later work.
+   * - CB bias set by the off-chip DC return. A lossy choke and a DC-open
+       source drop the CB current to 0.31 mA and S11 to -7.3 dB.
+     - medium
+     - The choke is modelled as 68 nH with 0.5 ohm DC and a parallel loss
+       for Q = 20 at 2 GHz, and the benches feed rf_in through a DC block.
+     - match at every corner prints ``cb_current_ma`` beside ``s11_db``.
+   * - Power-down with ref_clk running. An ungated synchroniser and the
+       clock gate cost about 2.4 uA, above the 2 uA row.
+     - high
+     - Every flop sits behind a hand-placed clock gate driven by enable and
+       rst_n, with nothing on ref_clk ahead of it.
+     - powerdown at ff_hot, with the synthesised sequencer at transistor
+       level and ref_clk running.
+   * - Wake-up timing. A two-flop synchroniser, five counted edges and a
+       registered decode release the clamp at 160 ns, so the row reads
+       250 ns.
+     - high
+     - The release flop changes on the (count + 1)th gated edge after
+       enable, with no decode after it.
+     - wakeup at every corner (enable 2 ns after a ref_clk edge) prints
+       ``ready_after_enable_ns``. The sequencer testbench that checks the
+       release edge for every count is later work.
+   * - A short low pulse on enable collapses the bias while the clamp stays
+       released and ready stays high.
+     - medium
+     - enable low or rst_n low clears the synchroniser, the counter and the
+       release flop asynchronously.
+     - Sequencer testbench case with a pulse shorter than one clock, and a
+       transistor run of it: later work.
+   * - Level shifter with the logic supply absent can come up with bias_en
+       high and draw about 2 mA.
+     - medium
+     - Each channel has a weak leaker that defines the asleep state without
+       vdd.
+     - powerdown at ff_hot runs a second macro with vdd at 0 V and vcc
+       ramped up, and prints ``novdd_current_ua``.
+   * - Counts of 0 to 2 release the clamp before the bias settles, and a
+       count of 0 lets a possibly metastable flop drive the release.
+     - low
+     - Counts below 2 are treated as 2.
+     - Sequencer testbench with counts 0, 1, 5 and 15: later work.
+   * - A buffer that the flow adds on ref_clk ahead of the clock gate toggles
+       through sleep and costs about 1.2 uA, unseen by a powerdown bench
+       that uses the synthesised netlist.
+     - high
+     - The benches are to use the routed netlist once the flow exists, and
+       the flow script is to fail when ref_clk reaches anything but the
+       clock gate's clock pin.
+     - Not built yet. It stands in the open list with the flow.
+   * - The LNA noise bench charges the quad switches' own shot noise to the
+       LNA, about 0.6 in F - 1 at ss_hot.
+     - medium
+     - lna_noise subtracts the four switches' contributions, as .noise lists
+       them, before it computes ``nf_db``. The tail noise stays in. The
+       switching noise belongs to the DSB figure.
+     - lna_noise prints ``nf_db`` and ``nf_with_switches_db``.
+   * - The LO drive level was not defined, although the quad's headroom
+       depends on it.
+     - medium
+     - The LO swing at the macro pins is defined in the port table and used
+       by every bench.
+     - conversion at the lowest and highest LO swing, rows of the project's
+       own.

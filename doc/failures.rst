@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that
+is in the design now. Figures come from schematic runs of ``signoff sim`` at
+the corner named.
+
+Signal path
+-----------
+
+LNA off at its first operating point
+   The replica collectors were internal nodes, not the ports that the bias
+   cell feeds, so no current reached the LNA. The replicas now sit on
+   ``ib_cb`` and ``ib_ce`` themselves.
+
+Quad tails out of saturation
+   With a W/L of 40/1 the 30 uA mirror diode ran at a Vov near 0.35 V, more
+   than the 0.28 V that the emitters leave. The tails are now 70/0.6 with a
+   7/0.6 diode, for a Vov near 0.2 V.
+
+Conversion gain still rising in the measured window (tt)
+   The LO bias node carried 1.9 pF and was charged by 20 uA, so the quad took
+   over 100 ns to bias and the first half of the window read 1.1 dB low. The
+   decoupling capacitor was removed (see the next entry).
+
+Wake-up at 250 ns (ss_cold)
+   The IF common mode did not move until 130 ns after enable. At the cold
+   corner the LO bias current (14 uA) had to charge the two 1 pF LO coupling
+   capacitors through the base feed, and the tail gate filter (20 kohm and
+   1 pF) drew its charge from the 21 uA mirror diode. The LO bias current is
+   now 40 uA with 0.4 pF coupling capacitors, the tail filter is 4 kohm and
+   0.5 pF, and the CB base decoupling is 1 pF. The quad is biased 110 ns
+   after enable at ss_cold.
+
+Bias cell
+---------
+
+Start-up of 63 to 80 ns with a 20 uA core
+   About 2 pF of mirror gates on a 20 uA diode gives a 15 ns time constant.
+   The core runs at 40 uA (9 ns).
+
+Output compliance of -3.2 % at ff_hot
+   The output mirrors at W/L = 40 and L = 1 um had too little headroom. W/L
+   was doubled at the same L.
+
+Slow kick
+   A PMOS kick into the common base slewed ``pgate`` in about 30 ns, because
+   the Nx = 8 device's current is limited by its emitter resistor. The kick
+   now sinks ``pgate`` directly.
+
+Base driven to -0.3 V during the kick
+   The loop device's gate-drain capacitance coupled the kick edge into the
+   base. An NMOS follower on the kick node now holds the base up.
+
+Start-up hold current of 1.4 uA (ff_hot)
+   The hold device at L = 2 um drew too much while running. It is now
+   L = 8 um (under 300 nA). Moving its source to the base removed the current
+   but left the cell in the zero state on the ss_cold supply ramp, so that
+   change was not kept.
+
+Sense coupled high during a supply ramp
+   Sense rose to about 0.75 V during the ramp, which held the kick off until
+   the ramp ended. A 14 fF capacitor on sense and a wider copy device fixed
+   it.
+
+Restart after a short sleep took 161 ns (ss_cold)
+   Sense stayed high through a 20 ns sleep, so the kick did not fire on the
+   next enable. An NMOS gated by ``en_b`` now resets sense.
+
+Benches
+-------
+
+CE-grounded noise figure equal to the normal one
+   A second ``noise`` run in one deck makes plots with the same names as the
+   first, and ``setplot`` found the first run's. The deck now destroys the
+   first run's plots before the second.
+
+Switch noise charged to the LNA
+   The LO reaches the quad bases through capacitors, so a static LO leaves
+   both switches of each pair on, and their shot noise read as LNA noise
+   (4.76 dB against 3.06 dB at tt). lna_noise now subtracts the four
+   switches' contributions as .noise lists them.
+
+Start-up zero-state check failed on a good start
+   The first saved point of a ``uic`` transient is at 1 ps and carries about
+   600 nA of displacement current. The check uses node voltages under 1 mV.
+
+Whole-macro transients of 9.5 minutes (tt)
+   The 26 sequencer cells at transistor level cost about 80 % of each time
+   step. The conversion record was cut to 280 ns with a 10 ps step limit, at
+   5.4 minutes.

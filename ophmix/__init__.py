@@ -1,0 +1,1 @@
+"""Ophmix measurement code: ngspice raw files, conversion gain and wake-up time."""

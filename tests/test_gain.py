@@ -1,0 +1,335 @@
+import math
+
+import numpy as np
+import pytest
+
+from make_cases import (
+    CASES,
+    F_IN_CONVERSION,
+    F_IN_WAKEUP,
+    F_OUT,
+    NGSPICE_ASCII_GAIN_DB,
+    NGSPICE_BINARY_GAIN_DB,
+    ngspice_like_times,
+)
+from ophmix.gain import GainError, conversion, tone_amplitude, wakeup, window_gain, worst_gain
+from ophmix.rawfile import read_raw
+
+LO = 2e9
+PERIOD = 1 / F_OUT
+
+
+def sine(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def times(stop, seed=1, max_step=25e-12, breakpoints=()):
+    return ngspice_like_times(stop, max_step, seed, breakpoints)
+
+
+def differential(time, amplitude, frequency=F_OUT, phase=0.0, common=1.2):
+    half = sine(time, amplitude / 2, frequency, phase)
+    return common + half, common - half
+
+
+# synthetic IF tone against its known gain
+
+@pytest.mark.parametrize(
+    "if_amplitude, rf_amplitude, phase, seed",
+    [(50e-3, 10e-3, 0.0, 1), (3e-3, 1e-3, 1.1, 2), (0.2, 5e-3, 2.5, 3), (10e-3, 20e-3, 4.0, 4)],
+)
+def test_if_tone_reads_its_gain(if_amplitude, rf_amplitude, phase, seed):
+    time = times(4 * PERIOD, seed)
+    if_p, if_n = differential(time, if_amplitude, phase=phase)
+
+    # LO feedthrough and DC offset on the output must not count
+    if_p = if_p + sine(time, 30e-3, LO) + 2e-3
+    if_n = if_n + sine(time, 30e-3, LO, 0.4)
+    rf_in = sine(time, rf_amplitude, F_IN_CONVERSION, phase / 3)
+
+    reading = window_gain(time, if_p, if_n, rf_in, F_IN_CONVERSION, F_OUT, 0.0, 4)
+    assert reading.gain_db == pytest.approx(db(if_amplitude / rf_amplitude), abs=0.1)
+
+
+def test_amplitude_is_peak():
+    time = times(3 * PERIOD, seed=5)
+    amplitude = tone_amplitude(time, 0.3 * np.cos(2 * np.pi * F_OUT * time), F_OUT, 0.0, 3)
+    assert amplitude == pytest.approx(0.3, rel=1e-4)
+
+
+# tones that a bench meets at the wrong frequency
+
+WRONG_TONES = [
+    pytest.param(LO, id="lo_2ghz"),
+    pytest.param(F_IN_CONVERSION, id="rf_2p02ghz"),
+    pytest.param(2 * F_OUT, id="twice_if"),
+    pytest.param(0.0, id="dc"),
+    pytest.param(
+        1.5 * F_OUT,
+        id="not_harmonic_30mhz",
+        marks=pytest.mark.xfail(
+            strict=True,
+            reason="a rectangular window of 5 IF periods leaks a 30 MHz tone (7.5 cycles) "
+            "into the 20 MHz bin at about -18 dB",
+        ),
+    ),
+]
+
+
+@pytest.mark.parametrize("frequency", WRONG_TONES)
+def test_wrong_frequency_reads_40_db_low(frequency):
+    time = times(5 * PERIOD, seed=6)
+    amplitude = 50e-3
+    signal = np.full_like(time, amplitude) if frequency == 0 else sine(time, amplitude, frequency, 0.7)
+
+    read = tone_amplitude(time, signal, F_OUT, 0.0, 5, highest=F_IN_CONVERSION)
+    assert read == 0 or db(read / amplitude) <= -40
+
+
+def test_right_frequency_reads_full_on_same_grid():
+    time = times(5 * PERIOD, seed=6)
+    read = tone_amplitude(time, sine(time, 50e-3, F_OUT, 0.7), F_OUT, 0.0, 5, highest=F_IN_CONVERSION)
+    assert db(read / 50e-3) == pytest.approx(0.0, abs=0.01)
+
+
+# worst of unequal readings, in both orders
+
+@pytest.mark.parametrize("gains", [[12.5, 15.0], [15.0, 12.5]])
+def test_worst_gain_is_the_lower(gains):
+    assert worst_gain(gains) == 12.5
+
+
+@pytest.mark.parametrize("gains", [[-math.inf, 15.0], [15.0, -math.inf]])
+def test_worst_gain_with_no_tone(gains):
+    assert worst_gain(gains) == -math.inf
+
+
+@pytest.mark.parametrize("gains", [[math.nan, 15.0], [15.0, math.nan], []])
+def test_worst_gain_refuses_nan_and_nothing(gains):
+    with pytest.raises(GainError):
+        worst_gain(gains)
+
+
+def step_record(first_amplitude, second_amplitude, periods, split):
+    time = times(periods * PERIOD, seed=7, breakpoints=[split * PERIOD])
+    amplitude = np.where(time < split * PERIOD, first_amplitude, second_amplitude)
+    half = amplitude / 2 * np.sin(2 * np.pi * F_OUT * time)
+    return time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_CONVERSION)
+
+
+@pytest.mark.parametrize(
+    "first, second, low_half",
+    [(25e-3, 50e-3, "gain_first_db"), (50e-3, 25e-3, "gain_second_db")],
+    ids=["unsettled", "collapsing"],
+)
+def test_conversion_reports_the_lower_half(first, second, low_half):
+    result = conversion(*step_record(first, second, 4, 2))
+    assert result.gain_db == getattr(result, low_half)
+    assert result.gain_db == pytest.approx(db(25e-3 / 10e-3), abs=0.1)
+    assert max(result.gain_first_db, result.gain_second_db) == pytest.approx(db(5.0), abs=0.1)
+
+
+def test_conversion_odd_periods_split_two_and_three():
+    result = conversion(*step_record(25e-3, 50e-3, 5, 2))
+    assert result.periods == 5
+    assert result.gain_first_db == pytest.approx(db(2.5), abs=0.1)
+    assert result.gain_second_db == pytest.approx(db(5.0), abs=0.1)
+
+
+def test_conversion_window_from_start():
+    start = 30e-9
+    time = times(start + 4 * PERIOD, seed=8, breakpoints=[start])
+    if_p, if_n = differential(time, 50e-3)
+    rf_in = sine(time, 10e-3, F_IN_CONVERSION)
+
+    # a large transient before the start must not enter the window
+    if_p = if_p + np.where(time < start, 0.3 * np.exp(-time / 5e-9), 0.0)
+
+    result = conversion(time, if_p, if_n, rf_in, start=start)
+    assert result.periods == 4
+    assert result.gain_db == pytest.approx(db(5.0), abs=0.1)
+    assert result.if_amplitude == pytest.approx(50e-3, rel=1e-3)
+    assert result.rf_amplitude == pytest.approx(10e-3, rel=1e-3)
+
+
+# known answers against a factor of 2 or a swapped sign
+
+def test_tone_on_if_n_alone():
+    time = times(2 * PERIOD, seed=9)
+    if_p = np.full_like(time, 1.2)
+    if_n = 1.2 + sine(time, 40e-3, F_OUT)
+    reading = window_gain(time, if_p, if_n, sine(time, 10e-3, F_IN_CONVERSION), F_IN_CONVERSION, F_OUT, 0.0, 2)
+    assert reading.gain_db == pytest.approx(db(4.0), abs=0.05)
+    assert reading.if_amplitude == pytest.approx(40e-3, rel=1e-3)
+
+
+def test_antiphase_sides_read_6_02_db():
+    time = times(2 * PERIOD, seed=10)
+    if_p = 1.2 + sine(time, 10e-3, F_OUT)
+    if_n = 1.2 - sine(time, 10e-3, F_OUT)
+    reading = window_gain(time, if_p, if_n, sine(time, 10e-3, F_IN_CONVERSION), F_IN_CONVERSION, F_OUT, 0.0, 2)
+    assert reading.gain_db == pytest.approx(6.0206, abs=0.05)
+
+
+def test_common_mode_reads_no_tone():
+    time = times(2 * PERIOD, seed=11)
+    side = 1.2 + sine(time, 10e-3, F_OUT)
+    reading = window_gain(time, side, side.copy(), sine(time, 10e-3, F_IN_CONVERSION), F_IN_CONVERSION, F_OUT, 0.0, 2)
+    assert reading.gain_db == -math.inf
+
+
+# non-uniform steps as ngspice takes them
+
+def test_nonuniform_steps_agree_with_uniform():
+    stop = 3 * PERIOD
+    readings = []
+    for time in (times(stop, seed=12, max_step=40e-12, breakpoints=[11e-9, 47e-9, 90e-9]), np.linspace(0, stop, 60001)):
+        if_p, if_n = differential(time, 30e-3, phase=0.3)
+        rf_in = sine(time, 7e-3, F_IN_CONVERSION, 1.0)
+        readings.append(window_gain(time, if_p, if_n, rf_in, F_IN_CONVERSION, F_OUT, 0.0, 3).gain_db)
+    assert readings[0] == pytest.approx(readings[1], abs=0.01)
+    assert readings[1] == pytest.approx(db(30 / 7), abs=0.01)
+
+
+def test_steps_are_really_nonuniform():
+    steps = np.diff(times(2 * PERIOD, seed=12, max_step=40e-12, breakpoints=[11e-9]))
+    assert steps.max() / steps.min() > 100
+
+
+def test_repeated_time_points_are_taken():
+    time = times(2 * PERIOD, seed=13)
+    time = np.sort(np.concatenate([time, time[100:105]]))
+    if_p, if_n = differential(time, 50e-3)
+    reading = window_gain(time, if_p, if_n, sine(time, 10e-3, F_IN_CONVERSION), F_IN_CONVERSION, F_OUT, 0.0, 2)
+    assert reading.gain_db == pytest.approx(db(5.0), abs=0.05)
+
+
+def test_ngspice_record_reads_its_gain():
+    plot = read_raw(CASES / "ngspice_binary.raw")
+    result = conversion(plot["time"], plot["v(if_p)"], plot["v(if_n)"], plot["v(rf_in)"])
+    assert result.periods == 2
+    assert result.gain_db == pytest.approx(NGSPICE_BINARY_GAIN_DB, abs=0.1)
+
+
+def test_ngspice_ascii_record_reads_its_gain():
+    plot = read_raw(CASES / "ngspice_ascii.raw")
+    vectors = [plot[name] for name in ("time", "v(if_p)", "v(if_n)", "v(rf_in)")]
+    reading = window_gain(*vectors, F_IN_WAKEUP, F_OUT, 0.0, 1)
+    assert reading.gain_db == pytest.approx(NGSPICE_ASCII_GAIN_DB, abs=0.1)
+
+
+# measurement failures
+
+def good_record(periods=2):
+    time = times(periods * PERIOD, seed=14)
+    if_p, if_n = differential(time, 50e-3)
+    return time, if_p, if_n, sine(time, 10e-3, F_IN_CONVERSION)
+
+
+def test_fewer_than_two_periods_fails():
+    with pytest.raises(GainError, match="fewer than two"):
+        conversion(*good_record(periods=1.5))
+
+
+@pytest.mark.parametrize("rf_level", [0.0, 0.3], ids=["zero", "dc_only"])
+def test_no_input_tone_fails(rf_level):
+    time, if_p, if_n, _ = good_record()
+    with pytest.raises(GainError, match="zero input amplitude"):
+        conversion(time, if_p, if_n, np.full_like(time, rf_level))
+
+
+def test_input_not_whole_periods_fails():
+    with pytest.raises(GainError, match="not a whole number"):
+        conversion(*good_record(), f_in=2.025e9)
+
+
+def test_nan_sample_fails():
+    time, if_p, if_n, rf_in = good_record()
+    if_p[500] = math.nan
+    with pytest.raises(GainError, match="non-finite"):
+        conversion(time, if_p, if_n, rf_in)
+
+
+def test_window_outside_record_fails():
+    with pytest.raises(GainError, match="outside the record"):
+        window_gain(*good_record(), F_IN_CONVERSION, F_OUT, -1e-9, 1)
+
+
+def test_unequal_lengths_fail():
+    time, if_p, if_n, rf_in = good_record()
+    with pytest.raises(GainError, match="same length"):
+        conversion(time, if_p[:-1], if_n, rf_in)
+
+
+# wake-up
+
+ENABLE = 7e-9
+
+
+def wake_record(amplitude_of, windows=6, seed=15):
+    """IF amplitude set per window of one IF period after enable, exactly flat where zero."""
+    edges = [ENABLE + index * PERIOD for index in range(windows)]
+    time = times(ENABLE + windows * PERIOD, seed, max_step=50e-12, breakpoints=edges)
+    amplitude = np.array([amplitude_of(moment - ENABLE) for moment in time])
+    half = amplitude / 2 * np.sin(2 * np.pi * F_OUT * time)
+    return time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_WAKEUP)
+
+
+def test_wakeup_step():
+    result = wakeup(*wake_record(lambda after: 50e-3 if after >= 130e-9 else 0.0), enable=ENABLE)
+    assert result.wake_ns == pytest.approx(200.0)
+    assert result.final_gain_db == pytest.approx(db(5.0), abs=0.1)
+    assert result.window_gains_db[:2] == (-math.inf, -math.inf)
+    assert len(result.window_gains_db) == 6
+
+
+def test_wakeup_overshoot_counts():
+    result = wakeup(*wake_record(lambda after: 200e-3 if after < 100e-9 else 50e-3), enable=ENABLE)
+    assert result.window_gains_db[1] == pytest.approx(db(20.0), abs=0.1)
+    assert result.wake_ns == pytest.approx(150.0)
+
+
+def test_wakeup_late_dip_moves_the_answer():
+    def amplitude(after):
+        return 35e-3 if 200e-9 <= after < 250e-9 else 50e-3
+
+    result = wakeup(*wake_record(amplitude, windows=8), enable=ENABLE)
+    assert result.window_gains_db[4] == pytest.approx(db(3.5), abs=0.1)
+    assert result.wake_ns == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("offset_db, wake_ns", [(0.9, 100.0), (1.1, 150.0)])
+def test_wakeup_one_db_band(offset_db, wake_ns):
+    def amplitude(after):
+        if after < 50e-9:
+            return 0.0
+        if after < 100e-9:
+            return 50e-3 * 10 ** (-offset_db / 20)
+        return 50e-3
+
+    result = wakeup(*wake_record(amplitude), enable=ENABLE)
+    assert result.wake_ns == pytest.approx(wake_ns)
+
+
+def test_wakeup_without_final_tone_fails():
+    with pytest.raises(GainError, match="never settles"):
+        wakeup(*wake_record(lambda after: 50e-3 if after < 200e-9 else 0.0), enable=ENABLE)
+
+
+def test_wakeup_settling_only_in_last_window_fails():
+    with pytest.raises(GainError, match="ends before it settles"):
+        wakeup(*wake_record(lambda after: 50e-3 if after >= 250e-9 else 10e-3), enable=ENABLE)
+
+
+def test_wakeup_short_record_fails():
+    with pytest.raises(GainError, match="fewer than two"):
+        wakeup(*wake_record(lambda after: 50e-3, windows=2), enable=ENABLE + 20e-9)
+
+
+def test_wakeup_enable_before_record_fails():
+    with pytest.raises(GainError, match="before the record"):
+        wakeup(*wake_record(lambda after: 50e-3), enable=-1e-9)
