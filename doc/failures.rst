@@ -32,6 +32,11 @@ Wake-up at 250 ns (ss_cold)
    0.5 pF, and the CB base decoupling is 1 pF. The quad is biased 110 ns
    after enable at ss_cold.
 
+IF clamp that did not clamp (tt)
+   A 4 um clamp PMOS has about 5 kohm on, against 1.1 kohm across the IF,
+   so the IF carried 14.7 dB of gain 50 to 100 ns after enable, long before
+   the release. The clamp is now 120 um (about 180 ohm).
+
 Bias cell
 ---------
 
@@ -66,6 +71,23 @@ Sense coupled high during a supply ramp
 Restart after a short sleep took 161 ns (ss_cold)
    Sense stayed high through a 20 ns sleep, so the kick did not fire on the
    next enable. An NMOS gated by ``en_b`` now resets sense.
+
+Logic and level shifter
+-----------------------
+
+Level shifter delay of 2.5 to 3.3 ns (ss_hot)
+   A latch followed by a buffer chain was too slow, because an sg13_hv
+   stage takes about 0.5 ns per fan-out of four on vcc and 0.9 ns on 1.2 V.
+   Each output is now driven by a NOR of the 1.2 V input and a latch node
+   (1.8 ns).
+
+Sleep current of the logic over its allocation (ff_hot)
+   With ref_clk running, the clock gate's internal clock inverters draw
+   about 0.64 uA and the leakage of six reset flops and the gate another
+   0.22 uA, 0.85 uA against the 0.7 uA share of the power-down budget. A
+   first netlist of 34 cells drew 0.89 uA. The specification's limit of
+   2 uA for the whole macro is met (powerdown, 0.86 uA), so the share was
+   left as it is.
 
 Benches
 -------
