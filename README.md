@@ -33,13 +33,38 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire
-loads; nothing is drawn yet), made by `signoff run signoff/ophmix.toml` at
-the corners of the specification. The model, the layout, the sequencer
+Every figure below comes from the schematic (transistors with estimated wire
+loads, since nothing is drawn yet), in one whole run of
+`signoff run signoff/ophmix.toml` at the corners of the specification. The model, the layout, the sequencer
 testbench and its flow are not built yet, and their rows stand in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.3 dB | 18.7 dB (ss_hot) |
+| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.2 dB (ss_hot, 0.3 V) |
+| S11, 0.7 to 3 GHz | at most -8 dB | -17.2 dB | -14.7 dB (ss_hot) |
+| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.06 dB | 3.65 dB (ss_hot) |
+| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.15 dB (tt) |
+| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.9 dB | |
+| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | |
+| Power-down current, both supplies | at most 2 uA | | 0.86 uA (ff_hot) |
+| vcc current with the logic supply at 0 V | at most 2 uA | | 0.035 uA (ff_hot) |
+| Wake-up to within 1 dB, count 5 | at most 200 ns | 200 ns | 200 ns (every corner) |
+| Bias start-up | at most 100 ns | 36 ns | 54 ns (ss_hot) |
+| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) |
+
+The corners are tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C), ss_hot
+(1.425 V, 85 C) and ff_hot (1.575 V, 85 C), with the resistor, capacitor and
+HBT corners that go with them. The LNA noise figure is the LNA's own: the quad
+switches' noise, which .noise lists separately, is left out of it and belongs
+to the mixer's DSB figure. Wake-up reads the gain in windows of one IF period
+from enable, so with the clamp released at 118.5 ns the window from 150 to
+200 ns is the first that can count. The power-down current is almost all the
+sequencer's clock gate with ref_clk running (0.86 uA of logic supply at
+ff_hot), above the 0.7 uA that the plan allotted to the logic but within the
+limit. The DSB noise figure, the model's agreement, IIP3, the sequencer's
+testbench and its flow have no figures yet.
 
 ## Ports
 
@@ -55,10 +80,9 @@ RESULTS_TABLE
 | ready | out | 1.2 V | high once the IF clamp is released |
 | vcc, vdd, gnd | supply | | 1.5 V analog, 1.2 V logic, common ground |
 
-The LO swing is the open-circuit swing of a 50 ohm source, which the pins see
-almost unloaded. Below 0.3 V the quad no longer switches hard, and above 0.8 V
-the base peaks rise more than 0.3 V above the IF collectors at the cold
-corner.
+The LO swing is the open-circuit swing of a 50 ohm source a side, which the
+pins see almost unloaded. Conversion gain is checked at both ends of the range
+at ss_cold and ss_hot.
 
 ## Operation
 
