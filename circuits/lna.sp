@@ -14,7 +14,7 @@ xrrcb ib_cb nrcb gnd rppd w=1u l=19u b=0 m=1        $ 5 kohm: 10 x the CB base r
 * common-emitter cancelling stage, gm_CE = gm_CB
 xqce1 out_ce bce gnd gnd npn13G2 Nx=10           $ three Nx 10 in parallel: rb + re near 5 ohm
 xqce2 out_ce bce gnd gnd npn13G2 Nx=10           $ repeated, not m=, so each gets its own mismatch
-xqce3 out_ce bce gnd gnd npn13G2 Nx=10
+xqce3 out_ce bce gnd gnd npn13G2 Nx=10            $ third of three
 xrlce vcc out_ce gnd rppd w=2u l=5.8u b=0 m=1     $ equal to the CB load, so the output currents match
 xccce rf_in bce cap_cmim w=40u l=40u              $ 2.4 pF coupling: under 35 ohm at 2 GHz
 xrbce ib_ce bce gnd rppd w=1u l=19u b=0 m=1         $ 5 kohm: its noise current sees about 50 ohm, F-1 near 0.035
@@ -25,11 +25,11 @@ xrrce ib_ce nrce gnd rppd w=0.5u l=95u b=0 m=1      $ 50 kohm: 10 x the CE base 
 
 * sleep pull-downs
 xmpcb ib_cb en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small: leakage only
-xmpce ib_ce en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpce ib_ce en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmpcb
 
 * estimated wire loads
 xwrf rf_in gnd cparasitic c=40f                   $ pad-side input route
-xwcb out_cb gnd cparasitic c=20f
-xwce out_ce gnd cparasitic c=20f
-xwbe bce gnd cparasitic c=10f
+xwcb out_cb gnd cparasitic c=20f                  $ route to the quad coupling cap
+xwce out_ce gnd cparasitic c=20f                  $ as xwcb
+xwbe bce gnd cparasitic c=10f                     $ short route beside the CE devices
 .ends lna

@@ -3,17 +3,17 @@
 
 * RF current into the emitters
 xcinp in_p ep cap_cmim w=58u l=58u                $ 5 pF: 45 ohm at 0.7 GHz against the 86 ohm pair input
-xcinn in_n en cap_cmim w=58u l=58u
+xcinn in_n en cap_cmim w=58u l=58u                $ equal to xcinp
 
 * switches, collectors crossed
 xq1 if_p bp ep gnd npn13G2 Nx=1                   $ Nx 1: least capacitance at 0.3 mA a pair
-xq2 if_n bn ep gnd npn13G2 Nx=1
-xq3 if_p bn en gnd npn13G2 Nx=1
-xq4 if_n bp en gnd npn13G2 Nx=1
+xq2 if_n bn ep gnd npn13G2 Nx=1                   $ as xq1
+xq3 if_p bn en gnd npn13G2 Nx=1                   $ as xq1
+xq4 if_n bp en gnd npn13G2 Nx=1                   $ as xq1
 
 * tail sinks, 10 x the mirror diode
-xmtp ep ng gnd gnd sg13_hv_nmos w=70u l=0.6u ng=7 as=14.7p ad=14.7p ps=84u pd=84u      $ Vov near 0.2 V: Vdsat under the 0.25 V emitter headroom, noise conductance near 2 mS
-xmtn en ng gnd gnd sg13_hv_nmos w=70u l=0.6u ng=7 as=14.7p ad=14.7p ps=84u pd=84u
+xmtp ep ng gnd gnd sg13_hv_nmos w=70u l=0.6u ng=7 as=14.7p ad=14.7p ps=84u pd=84u      $ Vov near 0.2 V: Vdsat stays under the emitter voltage, and the noise conductance stays low
+xmtn en ng gnd gnd sg13_hv_nmos w=70u l=0.6u ng=7 as=14.7p ad=14.7p ps=84u pd=84u $ equal to xmtp
 xmtd ib_tail ib_tail gnd gnd sg13_hv_nmos w=7u l=0.6u ng=1 as=2.4p ad=2.4p ps=14.4u pd=14.4u  $ 30 uA diode, 1/10 of each tail
 xrtg ib_tail ng gnd rppd w=0.5u l=7.6u b=0 m=1    $ 4 kohm: filters the diode's noise at RF, settles in 5 ns
 xctg ng gnd cap_cmim w=18u l=18u                  $ 0.5 pF, with the tail gates a corner near 40 MHz
@@ -23,17 +23,17 @@ xctg ng gnd cap_cmim w=18u l=18u                  $ 0.5 pF, with the tail gates 
 xrlo ib_lo nlod gnd rppd w=0.5u l=17u b=0 m=1    $ 8.8 kohm at 40 uA: emitters near 0.3 V
 xqlo nlod nlod gnd gnd npn13G2 Nx=1               $ density reference for the switches
 xrbp ib_lo bp gnd rppd w=0.5u l=4u b=0 m=1        $ 2 kohm: light load on the LO
-xrbn ib_lo bn gnd rppd w=0.5u l=4u b=0 m=1
+xrbn ib_lo bn gnd rppd w=0.5u l=4u b=0 m=1        $ equal to xrbp
 xclp lo_p bp cap_cmim w=16u l=16u                 $ 0.4 pF: 400 ohm at 1 GHz against the 2 kohm base feed
-xcln lo_n bn cap_cmim w=16u l=16u
+xcln lo_n bn cap_cmim w=16u l=16u                 $ equal to xclp
 
 * sleep pull-downs
-xmpt ng en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpl ib_lo en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpt ng en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small: leakage only
+xmpl ib_lo en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ grounds the LO bias node asleep
 
 * estimated wire loads
-xwep ep gnd cparasitic c=20f
-xwen en gnd cparasitic c=20f
-xwbp bp gnd cparasitic c=10f
-xwbn bn gnd cparasitic c=10f
+xwep ep gnd cparasitic c=20f                      $ emitter node route
+xwen en gnd cparasitic c=20f                      $ as xwep
+xwbp bp gnd cparasitic c=10f                      $ base route
+xwbn bn gnd cparasitic c=10f                      $ as xwbp
 .ends quad

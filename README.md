@@ -34,10 +34,10 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire
-loads, since nothing is drawn yet), in one whole run of
-`signoff run signoff/ophmix.toml` at the corners of the specification. The model, the layout, the sequencer
-testbench and its flow are not built yet, and their rows stand in
-signoff/pending.
+loads, since nothing is drawn yet), in one whole run of `signoff run
+signoff/ophmix.toml` at the corners of the specification. The model, the
+layout, the sequencer testbench and its flow are not built yet, and their rows
+stand in signoff/pending.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
@@ -62,8 +62,8 @@ to the mixer's DSB figure. Wake-up reads the gain in windows of one IF period
 from enable, so with the clamp released at 118.5 ns the window from 150 to
 200 ns is the first that can count. The power-down current is almost all the
 sequencer's clock gate with ref_clk running (0.86 uA of logic supply at
-ff_hot), above the 0.7 uA that the plan allotted to the logic but within the
-limit. The DSB noise figure, the model's agreement, IIP3, the sequencer's
+ff_hot), above the 0.7 uA share that the power-down budget gives the logic, but
+within the limit. The DSB noise figure, the model's agreement, IIP3, the sequencer's
 testbench and its flow have no figures yet.
 
 ## Ports
