@@ -18,7 +18,7 @@ xqce ce ce 0 0 npn13G2 Nx=1
 xwtail tail 0 cparasitic c=50f
 xntail tail tail 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xwlo lo 0 cparasitic c=50f
-xrlo lo lod 0 rppd w=0.5u l=17u b=0 m=1
+xrlo lo lod 0 rppd w=0.5u l=17u b=0
 xqlo lod lod 0 0 npn13G2 Nx=1
 
 .control

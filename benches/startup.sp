@@ -24,7 +24,7 @@ vmtail1 tail1 taild1 dc 0
 xntail1 taild1 taild1 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xwlo1 lo1 0 cparasitic c=50f
 vmlo1 lo1 lor1 dc 0
-xrlo1 lor1 lod1 0 rppd w=0.5u l=17u b=0 m=1
+xrlo1 lor1 lod1 0 rppd w=0.5u l=17u b=0
 xqlo1 lod1 lod1 0 0 npn13G2 Nx=1
 
 xwcb2 cb2 0 cparasitic c=50f
@@ -38,7 +38,7 @@ vmtail2 tail2 taild2 dc 0
 xntail2 taild2 taild2 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xwlo2 lo2 0 cparasitic c=50f
 vmlo2 lo2 lor2 dc 0
-xrlo2 lor2 lod2 0 rppd w=0.5u l=17u b=0 m=1
+xrlo2 lor2 lod2 0 rppd w=0.5u l=17u b=0
 xqlo2 lod2 lod2 0 0 npn13G2 Nx=1
 
 .options method=gear

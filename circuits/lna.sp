@@ -3,25 +3,25 @@
 
 * common-base input, gm = 1/50 ohm sets the match
 xqcb out_cb bcb rf_in gnd npn13G2 Nx=10          $ Nx 10: 0.52 mA at the replica's density, low rb
-xrlcb vcc out_cb gnd rppd w=2u l=5.8u b=0 m=1     $ 780 ohm: 0.4 V drop at 0.52 mA, equal to the CE load
+xrlcb vcc out_cb gnd rppd w=2u l=5.8u b=0     $ 780 ohm: 0.4 V drop at 0.52 mA, equal to the CE load
 xcdcb bcb gnd cap_cmim w=26u l=26u                $ 1 pF: 230 ohm at 0.7 GHz, divided by beta at the emitter; charges within the wake-up
-xrbcb ib_cb bcb gnd rppd w=1u l=1.8u b=0 m=1        $ 500 ohm: isolates the replica, drop matched in the replica
+xrbcb ib_cb bcb gnd rppd w=1u l=1.8u b=0        $ 500 ohm: isolates the replica, drop matched in the replica
 
 * CB bias replica, 1/10 of the CB device
 xqrcb ib_cb nrcb gnd gnd npn13G2 Nx=1               $ Nx 1 at 52 uA: the CB current density
-xrrcb ib_cb nrcb gnd rppd w=1u l=19u b=0 m=1        $ 5 kohm: 10 x the CB base resistor, same IR drop
+xrrcb ib_cb nrcb gnd rppd w=1u l=19u b=0        $ 5 kohm: 10 x the CB base resistor, same IR drop
 
 * common-emitter cancelling stage, gm_CE = gm_CB
 xqce1 out_ce bce gnd gnd npn13G2 Nx=10           $ three Nx 10 in parallel: rb + re near 5 ohm
 xqce2 out_ce bce gnd gnd npn13G2 Nx=10           $ repeated, not m=, so each gets its own mismatch
 xqce3 out_ce bce gnd gnd npn13G2 Nx=10            $ third of three
-xrlce vcc out_ce gnd rppd w=2u l=5.8u b=0 m=1     $ equal to the CB load, so the output currents match
+xrlce vcc out_ce gnd rppd w=2u l=5.8u b=0     $ equal to the CB load, so the output currents match
 xccce rf_in bce cap_cmim w=40u l=40u              $ 2.4 pF coupling: under 35 ohm at 2 GHz
-xrbce ib_ce bce gnd rppd w=1u l=19u b=0 m=1         $ 5 kohm: its noise current sees about 50 ohm, F-1 near 0.035
+xrbce ib_ce bce gnd rppd w=1u l=19u b=0         $ 5 kohm: its noise current sees about 50 ohm, F-1 near 0.035
 
 * CE bias replica, 1/10 of the CE devices
 xqrce ib_ce nrce gnd gnd npn13G2 Nx=3               $ Nx 3 at 52 uA: the CE current density
-xrrce ib_ce nrce gnd rppd w=0.5u l=95u b=0 m=1      $ 50 kohm: 10 x the CE base resistor
+xrrce ib_ce nrce gnd rppd w=0.5u l=95u b=0      $ 50 kohm: 10 x the CE base resistor
 
 * sleep pull-downs
 xmpcb ib_cb en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small: leakage only
