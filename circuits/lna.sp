@@ -13,7 +13,7 @@ xrrcb ib_cb nrcb gnd rppd w=1u l=19u b=0        $ 5 kohm: 10 x the CB base resis
 
 * common-emitter cancelling stage, gm_CE = gm_CB
 xqce1 out_ce bce gnd gnd npn13G2 Nx=10           $ three Nx 10 in parallel: rb + re near 5 ohm
-xqce2 out_ce bce gnd gnd npn13G2 Nx=10           $ repeated, not m=, so each gets its own mismatch
+xqce2 out_ce bce gnd gnd npn13G2 Nx=10           $ repeated instance: each draws its own mismatch
 xqce3 out_ce bce gnd gnd npn13G2 Nx=10            $ third of three
 xrlce vcc out_ce gnd rppd w=2u l=5.8u b=0     $ equal to the CB load, so the output currents match
 xccce rf_in bce cap_cmim w=40u l=40u              $ 2.4 pF coupling: under 35 ohm at 2 GHz

@@ -62,9 +62,10 @@ to the mixer's DSB figure. Wake-up reads the gain in windows of one IF period
 from enable, so with the clamp released at 118.5 ns the window from 150 to
 200 ns is the first that can count. The power-down current is almost all the
 sequencer's clock gate with ref_clk running (0.86 uA of logic supply at
-ff_hot), above the 0.7 uA share that the power-down budget gives the logic, but
-within the limit. The DSB noise figure, the model's agreement, IIP3, the sequencer's
-testbench and its flow have no figures yet.
+ff_hot), above the 0.7 uA share that the power-down budget gives the logic,
+but within the limit. The DSB noise figure, the model's agreement, IIP3, the
+sequencer's testbench and its flow have no figures yet. CI's run of the same
+command on a clean clone gave the same figures.
 
 ## Ports
 
