@@ -1,17 +1,31 @@
 # Ophmix build
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-PYTHON ?= python3
+HOST_PYTHON ?= python3
 YOSYS ?= yosys
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
 export PDK_ROOT
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
-.PHONY: all sequencer typical test signoff clean
+# The benches' post steps call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: sequencer
+.PHONY: all venv sequencer typical test signoff clean
+
+all: venv sequencer
+
+# pinned Python packages, in a venv of our own so that an empty HOME works
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 sequencer: build/rtl/wake_sequencer.sp
 
@@ -21,17 +35,17 @@ build/rtl/wake_sequencer.json: rtl/wake_sequencer.sv scripts/synth_sequencer.tcl
 	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l build/rtl/wake_sequencer.yosys.log -c scripts/synth_sequencer.tcl
 
 build/rtl/wake_sequencer.sp: build/rtl/wake_sequencer.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	$(HOST_PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--top wake_sequencer --clock ref_clk --source "rtl/wake_sequencer.sv through yosys"
 
 # whole macro at the typical corner, every transistor bench, figures printed
-typical: sequencer
+typical: all
 	signoff sim signoff/ophmix.toml conversion match lna_noise power powerdown wakeup startup bias_loop --corner tt --samples 0
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: all
 	signoff run signoff/ophmix.toml
 
 clean:
