@@ -1,4 +1,10 @@
 * Ophmix input match, 0.7 to 3 GHz, choke and DC block included
+.include circuits/ptat_bias.sp
+.include circuits/lna.sp
+.include circuits/quad.sp
+.include circuits/if_load.sp
+.include circuits/level_shifter.sp
+.include build/rtl/wake_sequencer.sp
 .include circuits/ophmix_core.sp
 .include benches/board.sp
 

@@ -1,4 +1,10 @@
 * Ophmix power from both supplies, awake, LO and reference clock running
+.include circuits/ptat_bias.sp
+.include circuits/lna.sp
+.include circuits/quad.sp
+.include circuits/if_load.sp
+.include circuits/level_shifter.sp
+.include build/rtl/wake_sequencer.sp
 .include circuits/ophmix_core.sp
 .include benches/board.sp
 

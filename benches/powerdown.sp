@@ -1,4 +1,10 @@
 * Ophmix power-down current, reference clock running, LO and RF off
+.include circuits/ptat_bias.sp
+.include circuits/lna.sp
+.include circuits/quad.sp
+.include circuits/if_load.sp
+.include circuits/level_shifter.sp
+.include build/rtl/wake_sequencer.sp
 .include circuits/ophmix_core.sp
 .include benches/board.sp
 

@@ -1,4 +1,10 @@
 * Ophmix wake-up: enable to settled gain, RF 1.02 GHz, LO 1 GHz, count 5
+.include circuits/ptat_bias.sp
+.include circuits/lna.sp
+.include circuits/quad.sp
+.include circuits/if_load.sp
+.include circuits/level_shifter.sp
+.include build/rtl/wake_sequencer.sp
 .include circuits/ophmix_core.sp
 .include benches/board.sp
 

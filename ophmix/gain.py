@@ -15,6 +15,7 @@ F_OUT = 20e6
 F_IN_CONVERSION = 2.02e9
 F_IN_WAKEUP = 1.02e9
 SETTLE_DB = 1.0
+SLIDE_STEP = 1e-9
 NO_TONE_PRINTED = -999.0
 
 POINTS_PER_PERIOD = 64
@@ -56,6 +57,8 @@ class Wakeup:
     wake_ns: float
     final_gain_db: float
     window_gains_db: tuple
+    slid_gains_db: tuple
+    step_ns: float
 
 
 def _record(time, if_p, if_n, rf_in):
@@ -221,45 +224,55 @@ def conversion(time, if_p, if_n, rf_in, f_in=F_IN_CONVERSION, f_out=F_OUT, start
     )
 
 
-def wakeup(time, if_p, if_n, rf_in, f_in=F_IN_WAKEUP, f_out=F_OUT, enable=0.0, settle_db=SETTLE_DB):
-    """Wake-up time read in windows of one IF period from the enable time.
+def wakeup(
+    time, if_p, if_n, rf_in, f_in=F_IN_WAKEUP, f_out=F_OUT, enable=0.0, settle_db=SETTLE_DB, step=SLIDE_STEP
+):
+    """Wake-up time from the gain over one IF period, slid from enable in steps of at most step.
 
-    wake_ns is the end of the first window from which every later window is within
-    settle_db of the last complete window.
+    wake_ns is the end of the earliest window from which every later window is within
+    settle_db of the last one, counted from enable. The gains of the windows aligned to
+    enable are returned beside it.
     """
     time = _record(time, if_p, if_n, rf_in)[0]
     _check_number(f_in, "input frequency", positive=True)
     _check_number(f_out, "output frequency", positive=True)
+    _check_number(step, "window step", positive=True)
     enable = float(enable)
     _check_number(enable, "enable time")
     if enable < time[0]:
         raise GainError(f"enable at {enable * 1e9:.6g} ns is before the record starts")
-    windows = _record_periods(time, enable, f_out)
+    periods = _record_periods(time, enable, f_out)
 
-    gains = []
-    for index in range(windows):
-        start = enable + index / f_out
-        gains.append(window_gain(time, if_p, if_n, rf_in, f_in, f_out, start, 1).gain_db)
+    # window starts on a grid that holds the aligned windows
+    per_period = math.ceil(1 / (f_out * step) - PERIOD_SLACK)
+    span = (time[-1] - enable) * f_out
+    count = math.floor((span - 1 + PERIOD_SLACK) * per_period) + 1
+    starts = enable + np.arange(count) / (per_period * f_out)
+    gains = [window_gain(time, if_p, if_n, rf_in, f_in, f_out, start, 1).gain_db for start in starts]
+    aligned = tuple(gains[index * per_period] for index in range(periods))
 
     final = gains[-1]
     if not math.isfinite(final):
         raise GainError("the last IF period carries no tone, so the gain never settles")
 
-    settled = windows - 1
+    settled = count - 1
     while settled > 0 and abs(gains[settled - 1] - final) <= settle_db:
         settled -= 1
 
-    # The last window always agrees with itself, so we ask for one more to confirm.
-    if settled == windows - 1:
+    # The last window agrees with itself, so one more whole IF period must confirm it.
+    if count - 1 - settled < per_period:
         raise GainError(
-            f"the gain is within {settle_db:g} dB of its final value only in the last "
-            "IF period, so the record ends before it settles"
+            f"the gain is within {settle_db:g} dB of its final value only from the window "
+            f"ending {(settled / per_period + 1) / f_out * 1e9:.6g} ns after enable, less than "
+            "one IF period before the last, so the record ends before it settles"
         )
 
     return Wakeup(
-        wake_ns=(settled + 1) / f_out * 1e9,
+        wake_ns=(settled / per_period + 1) / f_out * 1e9,
         final_gain_db=final,
-        window_gains_db=tuple(gains),
+        window_gains_db=aligned,
+        slid_gains_db=tuple(gains),
+        step_ns=1e9 / (per_period * f_out),
     )
 
 

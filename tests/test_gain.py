@@ -11,6 +11,7 @@ from make_cases import (
     NGSPICE_ASCII_GAIN_DB,
     NGSPICE_BINARY_GAIN_DB,
     ngspice_like_times,
+    step_settle_time,
 )
 from ophmix.gain import GainError, conversion, tone_amplitude, wakeup, window_gain, worst_gain
 from ophmix.rawfile import read_raw
@@ -279,6 +280,13 @@ def wake_record(amplitude_of, windows=6, seed=15):
     return time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_WAKEUP)
 
 
+ALIGNED_WINDOWS = (
+    "written for windows aligned to enable; the window now slides from enable in 1 ns steps, "
+    "and one that holds only a small part of the old level already reads within 1 dB"
+)
+
+
+@pytest.mark.xfail(strict=True, reason=ALIGNED_WINDOWS + " (reads 178 ns, not 200 ns)")
 def test_wakeup_step():
     result = wakeup(*wake_record(lambda after: 50e-3 if after >= 130e-9 else 0.0), enable=ENABLE)
     assert result.wake_ns == pytest.approx(200.0)
@@ -287,12 +295,14 @@ def test_wakeup_step():
     assert len(result.window_gains_db) == 6
 
 
+@pytest.mark.xfail(strict=True, reason=ALIGNED_WINDOWS + " (reads 148 ns, not 150 ns)")
 def test_wakeup_overshoot_counts():
     result = wakeup(*wake_record(lambda after: 200e-3 if after < 100e-9 else 50e-3), enable=ENABLE)
     assert result.window_gains_db[1] == pytest.approx(db(20.0), abs=0.1)
     assert result.wake_ns == pytest.approx(150.0)
 
 
+@pytest.mark.xfail(strict=True, reason=ALIGNED_WINDOWS + " (reads 279 ns, not 300 ns)")
 def test_wakeup_late_dip_moves_the_answer():
     def amplitude(after):
         return 35e-3 if 200e-9 <= after < 250e-9 else 50e-3
@@ -302,7 +312,15 @@ def test_wakeup_late_dip_moves_the_answer():
     assert result.wake_ns == pytest.approx(300.0)
 
 
-@pytest.mark.parametrize("offset_db, wake_ns", [(0.9, 100.0), (1.1, 150.0)])
+@pytest.mark.parametrize(
+    "offset_db, wake_ns",
+    [
+        (0.9, 100.0),
+        pytest.param(
+            1.1, 150.0, marks=pytest.mark.xfail(strict=True, reason=ALIGNED_WINDOWS + " (reads 103 ns, not 150 ns)")
+        ),
+    ],
+)
 def test_wakeup_one_db_band(offset_db, wake_ns):
     def amplitude(after):
         if after < 50e-9:
@@ -333,3 +351,100 @@ def test_wakeup_short_record_fails():
 def test_wakeup_enable_before_record_fails():
     with pytest.raises(GainError, match="before the record"):
         wakeup(*wake_record(lambda after: 50e-3), enable=-1e-9)
+
+
+# wake-up read over one IF period slid from enable
+
+def stepped_record(before, after, step_at, phase_at_step, stop, seed=16):
+    """IF amplitude stepping at step_at after enable, tone phase phase_at_step at the step."""
+    edges = [ENABLE, ENABLE + step_at]
+    time = times(ENABLE + stop, seed, max_step=50e-12, breakpoints=edges)
+    amplitude = np.where(time < ENABLE + step_at, before, after)
+    half = amplitude / 2 * np.sin(2 * np.pi * F_OUT * (time - ENABLE - step_at) + phase_at_step)
+    return time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_WAKEUP)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.6, 1.2, 1.8, 2.4, 3.0])
+def test_wakeup_step_reads_the_step_plus_one_period(phase):
+    step_at = 130e-9
+    result = wakeup(*stepped_record(5e-3, 50e-3, step_at, phase, 6 * PERIOD), enable=ENABLE)
+
+    # the window average lets a little of the old level in, depending on the IF phase
+    expected = (step_at + step_settle_time(5e-3, 50e-3, phase)) * 1e9
+    assert result.wake_ns == pytest.approx(expected, abs=result.step_ns)
+    assert 130 + 0.7 * 50 < result.wake_ns <= 130 + 50 + result.step_ns
+    assert result.final_gain_db == pytest.approx(db(5.0), abs=0.05)
+    assert result.step_ns == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.5])
+def test_wakeup_step_moved_later_reads_later(phase):
+    readings = []
+    for step_at in (130e-9, 140e-9):
+        readings.append(wakeup(*stepped_record(5e-3, 50e-3, step_at, phase, 6 * PERIOD), enable=ENABLE).wake_ns)
+    assert readings[1] - readings[0] == pytest.approx(10.0, abs=1.0)
+
+
+def test_wakeup_finer_step():
+    step_at = 130e-9
+    result = wakeup(*stepped_record(5e-3, 50e-3, step_at, 0.6, 6 * PERIOD), enable=ENABLE, step=0.3e-9)
+    expected = (step_at + step_settle_time(5e-3, 50e-3, 0.6)) * 1e9
+    assert result.step_ns <= 0.3
+    assert result.wake_ns == pytest.approx(expected, abs=result.step_ns)
+
+
+def test_wakeup_overshoot_reads_after_the_drop():
+    step_at = 100e-9
+    result = wakeup(*stepped_record(200e-3, 50e-3, step_at, 0.9, 6 * PERIOD), enable=ENABLE)
+    expected = (step_at + step_settle_time(200e-3, 50e-3, 0.9)) * 1e9
+    assert result.wake_ns == pytest.approx(expected, abs=result.step_ns)
+    assert result.window_gains_db[0] == pytest.approx(db(20.0), abs=0.1)
+
+
+@pytest.mark.parametrize("offset_db", [0.9, 1.1])
+def test_wakeup_slid_one_db_band(offset_db):
+    before = 50e-3 * 10 ** (-offset_db / 20)
+    result = wakeup(*stepped_record(before, 50e-3, 100e-9, 2.0, 6 * PERIOD), enable=ENABLE)
+    if offset_db < 1:
+        assert result.wake_ns == pytest.approx(50.0)
+    else:
+        expected = (100e-9 + step_settle_time(before, 50e-3, 2.0)) * 1e9
+        assert result.wake_ns == pytest.approx(expected, abs=result.step_ns)
+        assert result.wake_ns > 100
+
+
+def test_wakeup_late_dip_reads_after_it():
+    def amplitude(after):
+        return 35e-3 if 200e-9 <= after < 250e-9 else 50e-3
+
+    result = wakeup(*wake_record(amplitude, windows=8), enable=ENABLE)
+    assert 250 < result.wake_ns <= 300
+    assert result.window_gains_db[4] == pytest.approx(db(3.5), abs=0.1)
+
+
+def test_wakeup_aligned_windows_beside():
+    result = wakeup(*stepped_record(0.0, 50e-3, 130e-9, 0.0, 6 * PERIOD), enable=ENABLE)
+    assert len(result.window_gains_db) == 6
+    assert result.window_gains_db[:2] == (-math.inf, -math.inf)
+    assert result.window_gains_db[-1] == pytest.approx(db(5.0), abs=0.05)
+    assert result.slid_gains_db[::50][:6] == result.window_gains_db
+
+
+def test_wakeup_still_rising_fails():
+    time = times(ENABLE + 6 * PERIOD, seed=17, max_step=50e-12)
+    amplitude = 10e-3 * 10 ** (3 / 20 * (time - ENABLE) / PERIOD)
+    half = amplitude / 2 * np.sin(2 * np.pi * F_OUT * time)
+    with pytest.raises(GainError, match="before it settles"):
+        wakeup(time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_WAKEUP), enable=ENABLE)
+
+
+def test_wakeup_settled_only_in_last_slid_window_fails():
+    # an antiphase level 20 times larger puts every window holding any of it out of the band
+    record = stepped_record(-1.0, 50e-3, 5 * PERIOD, 0.0, 6 * PERIOD)
+    with pytest.raises(GainError, match="ends before it settles"):
+        wakeup(*record, enable=ENABLE)
+
+
+def test_wakeup_step_must_be_positive():
+    with pytest.raises(GainError, match="window step"):
+        wakeup(*stepped_record(5e-3, 50e-3, 100e-9, 0.0, 4 * PERIOD), enable=ENABLE, step=0.0)

@@ -21,7 +21,7 @@ NGSPICE_BINARY_GAIN_DB = 20 * np.log10(50e-3 / 10e-3)
 NGSPICE_ASCII_GAIN_DB = 20 * np.log10(40e-3 / 10e-3)
 WAKEUP_ENABLE = 2e-9
 WAKEUP_TONE_ON = 80e-9
-WAKEUP_WAKE_NS = 150.0
+WAKEUP_WAKE_NS = 150.0  # read in windows aligned to enable
 WAKEUP_GAIN_DB = 20 * np.log10(50e-3 / 10e-3)
 
 # ngspice decks, ideal sources only. The edge source is not written out: its breakpoints
@@ -70,6 +70,32 @@ write ngspice_ac.raw v(rf_in)
 .endc
 .end
 """
+
+
+def step_settle_time(before, after, phase, settle_db=1.0, f_out=F_OUT):
+    """Time from a step of IF amplitude to the end of the earliest one-period window that,
+    with every later window, reads within settle_db of the amplitude after the step.
+
+    phase is the IF tone's phase at the step. A window whose end lies u after the step
+    reads, from the single-bin DFT of the stepped tone in closed form,
+    |before + d u / P - d exp(-2j phase) (1 - exp(-4j pi u / P)) / (4j pi)| with
+    d = after - before. Zero means that every window holding the step reads within the band.
+    """
+    period = 1 / f_out
+    ends = np.linspace(0, period, 200001)
+    change = after - before
+    image = change * np.exp(-2j * phase) * (1 - np.exp(-4j * np.pi * ends / period)) / (4j * np.pi)
+    reading = np.abs(before + change * ends / period - image)
+    with np.errstate(divide="ignore"):
+        within = np.abs(20 * np.log10(reading / abs(after))) <= settle_db
+    outside = np.flatnonzero(~within)
+    return 0.0 if len(outside) == 0 else float(ends[outside[-1] + 1])
+
+
+# the wake-up case read with the window slid from enable, to within one step
+WAKEUP_SLID_WAKE_NS = 1e9 * (
+    WAKEUP_TONE_ON + step_settle_time(0.0, 50e-3, 2 * np.pi * F_OUT * (WAKEUP_ENABLE + WAKEUP_TONE_ON))
+)
 
 
 def ngspice_like_times(stop, max_step, seed, breakpoints=()):
