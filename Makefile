@@ -14,7 +14,7 @@ SHELL := /bin/bash
 # The benches' post steps call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sequencer typical test signoff clean
+.PHONY: all venv sequencer layout pictures typical test signoff clean
 
 all: venv sequencer
 
@@ -37,6 +37,18 @@ build/rtl/wake_sequencer.json: rtl/wake_sequencer.sv scripts/synth_sequencer.tcl
 build/rtl/wake_sequencer.sp: build/rtl/wake_sequencer.json scripts/netlist_spice.py
 	$(HOST_PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--top wake_sequencer --clock ref_clk --source "rtl/wake_sequencer.sv through yosys"
+
+# LNA and quad from the kit's PCells; KLayout takes its PCell library from KLAYOUT_PATH
+layout: build/gds/lna.gds build/gds/quad.gds
+
+build/gds/%.gds: scripts/draw_core.py scripts/draw_%.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py -rd cells=$*
+
+# layout pictures for the README and the datasheet, committed
+pictures: doc/figures/lna_layout.png doc/figures/quad_layout.png
+
+doc/figures/%_layout.png: build/gds/%.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # whole macro at the typical corner, every transistor bench, figures printed
 typical: all
