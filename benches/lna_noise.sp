@@ -26,21 +26,11 @@ vc3 count3 0 0
 
 xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
 
-* the simulation temperature, for the resistor tempcos below
-btemp temperature 0 v=temper
-rtemp temperature 0 1meg
-
 * CE input to ground for the cancellation check; 1 aF while measuring the LNA itself
 cground xcore.xlna.bce 0 1e-18
 
 .control
 op
-* CE rb + re: intrinsic base from the operating point, extrinsic rbx and re from the model card
-let t_ratio = (v(temperature) + 273.15)/300.15
-let ce_rbi = 1/@q.xcore.xlna.xqce1.qnpn13g2[gx]
-let ce_rb_re = (ce_rbi + 3.25*t_ratio^0.9 + 2.85*t_ratio^(-0.42))/3
-echo "ce_rb_re_ohm = $&ce_rb_re"
-
 * The LO reaches the bases through coupling capacitors, so a static LO leaves both
 * switches of each pair on. Their own noise is charged to the mixer, not the LNA.
 noise v(xcore.out_cb,xcore.out_ce) vrf lin 1 2G 2G 1

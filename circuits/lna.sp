@@ -26,10 +26,4 @@ xrrce ib_ce nrce gnd rppd w=0.5u l=95u b=0      $ 50 kohm: 10 x the CE base resi
 * sleep pull-downs
 xmpcb ib_cb en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ small: leakage only
 xmpce ib_ce en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmpcb
-
-* estimated wire loads
-xwrf rf_in gnd cparasitic c=40f                   $ pad-side input route
-xwcb out_cb gnd cparasitic c=20f                  $ route to the quad coupling cap
-xwce out_ce gnd cparasitic c=20f                  $ as xwcb
-xwbe bce gnd cparasitic c=10f                     $ short route beside the CE devices
 .ends lna
