@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv sequencer layout pictures typical test signoff clean
 
-all: venv sequencer
+all: venv sequencer layout
 
 # pinned Python packages, in a venv of our own so that an empty HOME works
 venv: $(VENV)/installed

@@ -30,10 +30,4 @@ xcln lo_n bn cap_cmim w=16u l=16u                 $ equal to xclp
 * sleep pull-downs
 xmpt ng en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small: leakage only
 xmpl ib_lo en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ grounds the LO bias node asleep
-
-* estimated wire loads
-xwep ep gnd cparasitic c=20f                      $ emitter node route
-xwen en gnd cparasitic c=20f                      $ as xwep
-xwbp bp gnd cparasitic c=10f                      $ base route
-xwbn bn gnd cparasitic c=10f                      $ as xwbp
 .ends quad
