@@ -17,8 +17,9 @@ view.load_layout(source, False)
 view.load_layer_props(layer_properties)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.max_hier()
+
 view.zoom_fit()
 
 # keep the cell's aspect ratio
