@@ -14,7 +14,7 @@ SHELL := /bin/bash
 # The benches' post steps call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sequencer layout pictures typical test signoff clean
+.PHONY: all venv sequencer layout pictures typical test signoff crossings mismatch clean
 
 all: venv sequencer layout
 
@@ -59,6 +59,14 @@ test: venv
 
 signoff: all
 	signoff run signoff/ophmix.toml
+
+# crossings of the specification's ranges and 100 mismatch samples, outside CI
+crossings: all
+	signoff sim benches/crossings/crossings.toml startup bias_loop match lna_noise conversion if_offset powerdown \
+		--corner ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs --samples 0 -j 2 --out build/crossings
+
+mismatch: all
+	signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -20,7 +20,10 @@ three rows. Nothing in this table eases a limit of the specification.
      - high
      - The CE stage is three repeated Nx = 10 devices (no m=), with a
        2.4 pF coupling capacitor.
-     - lna_noise prints ``ce_rb_re_ohm`` beside ``nf_db`` at every corner.
+     - lna_noise (``nf_db``) at every corner on the extracted LNA. The
+       first cut printed the CE rb + re from the operating point (5.2 ohm
+       at ss_hot). Extraction merges the three parallel CE devices and
+       renames them, so that probe was dropped when the LNA was drawn.
    * - Noise at 85 C. Every uncancelled source runs at 358 K against the
        290 K source, so the old noise budget had no margin at ss_hot.
      - high
@@ -91,3 +94,56 @@ three rows. Nothing in this table eases a limit of the specification.
        by every bench.
      - conversion at the lowest and highest LO swing, rows of the project's
        own.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed in the same way: its blocks, benches,
+sequencer and gain extractor were read, CI was run on a clean clone, and the
+conversion and wake-up waveforms were read at each corner. Four cases were
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake-up read used IF windows aligned to enable, so every corner
+       read exactly 200 ns against the 200 ns limit while the clamp
+       released at 118.5 ns. A release 1 ns or 30 ns after a window edge
+       read the same, so the figure showed no margin.
+     - medium
+     - The extractor reads the gain over one IF period slid along the
+       record in 1 ns steps and reports the end of the earliest window from
+       which every later one is within 1 dB of the final gain. The
+       enable-aligned window gains are printed beside it.
+     - Extractor tests with a step at a known time, the step moved 10 ns
+       later, a record that never settles and one settled only in its last
+       window. wakeup at every corner in CI (159 ns at tt with the clamp
+       released at 118.5 ns).
+   * - The README's two commands needed a third (``make all``) first, and
+       ``make test`` failed on a fresh machine without numpy and scipy.
+       CI ran its own pytest line instead of the README's command.
+     - low
+     - ``make typical`` and ``make test`` each build what they need,
+       including build/venv from requirements.txt. .ci/run calls
+       ``make test``.
+     - .ci/run on a clean clone with an empty HOME.
+   * - lna_noise reads 4.76 dB at tt with the switches' noise left in, so
+       the mixer's DSB noise could have been over its budget with the quad
+       already drawn.
+     - medium
+     - A hand estimate of the DSB noise figure at ss_hot from .noise
+       contributions was made before the quad was drawn: 4.4 dB against a
+       6.5 dB budget, so nothing was resized (:doc:`dsb_estimate`).
+     - The estimate now, the model's dsb_nf row later.
+   * - conversion and wakeup take about 4 and 5.5 minutes a corner on the
+       schematic, and extraction, two drawn-block configurations and the
+       model would push CI past 30 minutes.
+     - low
+     - Each bench's time per corner is recorded from the sign-off run logs
+       (:doc:`bench_times`). No transient was shortened.
+     - CI on a clean clone on 8 cores, timed.

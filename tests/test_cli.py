@@ -8,7 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from make_cases import CASES, NGSPICE_BINARY_GAIN_DB, WAKEUP_ENABLE, WAKEUP_GAIN_DB, WAKEUP_WAKE_NS
+from make_cases import (
+    CASES,
+    NGSPICE_BINARY_GAIN_DB,
+    WAKEUP_ENABLE,
+    WAKEUP_GAIN_DB,
+    WAKEUP_SLID_WAKE_NS,
+    WAKEUP_WAKE_NS,
+)
 from ophmix.gain import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,6 +88,11 @@ def test_conversion_options(capsys, monkeypatch):
     assert "fewer than two whole IF periods" in err
 
 
+@pytest.mark.xfail(
+    strict=True,
+    reason="written for windows aligned to enable; the window now slides from enable in 1 ns steps "
+    "and reads 117 ns, not 150 ns",
+)
 def test_wakeup_from_signoff_dir(tmp_path):
     shutil.copyfile(CASES / "synthetic_wakeup.raw", tmp_path / "wakeup.raw")
     result = run(["wakeup", "--enable", str(WAKEUP_ENABLE)], signoff_dir=tmp_path)
@@ -89,6 +101,19 @@ def test_wakeup_from_signoff_dir(tmp_path):
     names, values = figures(result.stdout)
     assert names == ["wake_ns", "final_gain_db"] + [f"window{index}_gain_db" for index in range(1, 5)]
     assert values["wake_ns"] == pytest.approx(WAKEUP_WAKE_NS)
+    assert values["final_gain_db"] == pytest.approx(WAKEUP_GAIN_DB, abs=0.1)
+    assert values["window1_gain_db"] == -999
+    assert values["window4_gain_db"] == values["final_gain_db"]
+
+
+def test_wakeup_slid_from_signoff_dir(tmp_path):
+    shutil.copyfile(CASES / "synthetic_wakeup.raw", tmp_path / "wakeup.raw")
+    result = run(["wakeup", "--enable", str(WAKEUP_ENABLE)], signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    names, values = figures(result.stdout)
+    assert names == ["wake_ns", "final_gain_db"] + [f"window{index}_gain_db" for index in range(1, 5)]
+    assert values["wake_ns"] == pytest.approx(WAKEUP_SLID_WAKE_NS, abs=1.0)
     assert values["final_gain_db"] == pytest.approx(WAKEUP_GAIN_DB, abs=0.1)
     assert values["window1_gain_db"] == -999
     assert values["window4_gain_db"] == values["final_gain_db"]

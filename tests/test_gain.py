@@ -355,11 +355,18 @@ def test_wakeup_enable_before_record_fails():
 
 # wake-up read over one IF period slid from enable
 
+RAMP = 0.2e-9
+
+
 def stepped_record(before, after, step_at, phase_at_step, stop, seed=16):
-    """IF amplitude stepping at step_at after enable, tone phase phase_at_step at the step."""
-    edges = [ENABLE, ENABLE + step_at]
-    time = times(ENABLE + stop, seed, max_step=50e-12, breakpoints=edges)
-    amplitude = np.where(time < ENABLE + step_at, before, after)
+    """IF amplitude stepping at step_at after enable, tone phase phase_at_step at the step.
+
+    The step is a 0.2 ns ramp centred on step_at, because a record that jumps between two
+    close points makes the spline ring, which no simulator's record does.
+    """
+    ramp_start = ENABLE + step_at - RAMP / 2
+    time = times(ENABLE + stop, seed, max_step=50e-12, breakpoints=[ENABLE, ramp_start, ramp_start + RAMP])
+    amplitude = before + (after - before) * np.clip((time - ramp_start) / RAMP, 0.0, 1.0)
     half = amplitude / 2 * np.sin(2 * np.pi * F_OUT * (time - ENABLE - step_at) + phase_at_step)
     return time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_WAKEUP)
 
@@ -375,6 +382,17 @@ def test_wakeup_step_reads_the_step_plus_one_period(phase):
     assert 130 + 0.7 * 50 < result.wake_ns <= 130 + 50 + result.step_ns
     assert result.final_gain_db == pytest.approx(db(5.0), abs=0.05)
     assert result.step_ns == pytest.approx(1.0)
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="a window holding a 20 dB step is within 1 dB once about 88 % of it lies after the "
+    "step, so a 0.1 to 1 step reads 37 to 47 ns after the step, not one IF period after it",
+)
+def test_wakeup_step_reads_one_period_after_the_step():
+    step_at = 130e-9
+    result = wakeup(*stepped_record(5e-3, 50e-3, step_at, 0.0, 6 * PERIOD), enable=ENABLE)
+    assert result.wake_ns == pytest.approx(130 + 50, abs=result.step_ns)
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.5])
@@ -439,9 +457,9 @@ def test_wakeup_still_rising_fails():
 
 
 def test_wakeup_settled_only_in_last_slid_window_fails():
-    # an antiphase level 20 times larger puts every window holding any of it out of the band
-    record = stepped_record(-1.0, 50e-3, 5 * PERIOD, 0.0, 6 * PERIOD)
-    with pytest.raises(GainError, match="ends before it settles"):
+    # an antiphase level 20 times larger, stepped at this phase, leaves only the last window in the band
+    record = stepped_record(-1.0, 50e-3, 5 * PERIOD, 1.5, 6 * PERIOD)
+    with pytest.raises(GainError, match="window ending 300 ns after enable.*ends before it settles"):
         wakeup(*record, enable=ENABLE)
 
 

@@ -1,0 +1,144 @@
+Mismatch
+========
+
+The IF is differential, so a matched quad and IF load give no DC offset and
+almost no LO at the IF pins. Each IF side takes one collector of each pair
+into its own 600 ohm rppd load, and the LO currents of the two pairs cancel
+there. Mismatch of the loads, the tail sinks and the switches breaks that
+balance. The result is a DC offset between ``if_p`` and ``if_n`` and a 2 GHz
+residue. Both are untrimmed. The LNA's noise figure depends on matching too,
+because cancellation needs equal CB and CE output currents. We check all
+three with the PDK's mismatch models, drawn at the typical corner. Every
+figure below is from the schematic, with estimated wire loads.
+
+Offset testbench
+----------------
+
+``benches/if_offset.sp`` wires the blocks as ``ophmix_core`` does, except for
+the sequencer. Its two outputs are static in this measurement (bias on, clamp
+released), so they are held at the logic level through 1 kohm. The level
+shifters, the bias cell and the clamp's own gate drive are all there. Because
+the logic is left out and the run starts from the awake operating point, a
+sample takes about 6 s, against minutes for a whole-macro transient. The LO
+runs at 2 GHz and 0.5 V through ``lo_drive``, the RF source sits at 0 V
+through ``rf_board``, and ``if_next`` loads the IF.
+
+The deck reads the mean of ``v(if_p) - v(if_n)`` over the forty LO periods
+from 20 to 40 ns, once the start of the LO has settled. It also reads the
+2 GHz amplitude of the same difference over the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_mv``
+     - IF DC offset, differential mean over whole LO periods
+   * - ``lo_feedthrough_mv``, ``lo_feedthrough_dbv``
+     - 2 GHz peak amplitude of the IF difference
+   * - ``if_common_drop_mv``
+     - vcc minus the IF common mode, about 160 mV when the quad is biased
+   * - ``clamp_off_v``
+     - clamp gate at the end of the run, at vcc when released
+
+A sleeping quad or a closed clamp would also read a small offset. The deck
+prints no offset or feedthrough when ``if_common_drop_mv`` is under 100 mV or
+``clamp_off_v`` is more than 0.1 V under vcc, so the rows fail then.
+
+Without mismatch the offset is 6 uV at tt and the LO residue is 0.26 mV
+(-71.7 dBV). The offset left after 20 ns is a settling tail, and it falls to
+0.1 uV by 60 ns.
+
+Rows
+----
+
+The offset and LO rows are stretch rows of the project's own. Each is the
+sigma of 10 samples at tt. The bounds are stated against the IF's linear
+range. Each side carries 0.3 mA of DC in about 540 ohm (the load in parallel
+with half the next stage), so the differential IF can swing about 0.32 V peak
+before one side runs out of current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound on sigma
+     - Reason
+   * - ``if_offset_mismatch``
+     - ``if_offset.offset_mv``
+     - 10 mV
+     - 3 sigma (30 mV) costs at most 1 dB of the IF range
+   * - ``lo_feedthrough_mismatch``
+     - ``if_offset.lo_feedthrough_mv``
+     - 0.3 mV
+     - 3 sigma (0.9 mV) stays 50 dB under the IF range
+   * - ``lna_nf_mismatch``
+     - ``lna_noise.nf_db``
+     - every sample at most 4 dB
+     - the specification's LNA noise figure row
+
+With the default draw of 10 samples, ``signoff sim signoff/ophmix.toml
+if_offset --corner tt --samples 10`` gave an offset sigma of 3.60 mV and an LO
+sigma of 0.029 mV.
+
+Results of 100 samples
+----------------------
+
+``make mismatch`` runs 100 samples of both benches at tt with a fixed seed::
+
+    signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
+
+It takes about 10 minutes on two cores. The per-sample figures are in each
+sample's ``run.log`` under ``build/mismatch/spec``. The figures below were
+made with the circuits of commit c4b6390, whose LNA and quad schematics still
+carried their estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Within the limit
+   * - LNA noise figure (dB)
+     - at most 4
+     - 3.07
+     - 0.099
+     - 2.87
+     - 3.32
+     - 100 of 100
+   * - IF offset (mV)
+     - sigma at most 10
+     - -0.89
+     - 3.60
+     - -9.13
+     - 6.83
+     - 100 of 100 within 30 mV
+   * - LO at the IF (mV)
+     - sigma at most 0.3
+     - 0.28
+     - 0.051
+     - 0.20
+     - 0.49
+     - 100 of 100 under 0.9 mV
+   * - IF common-mode drop (mV)
+     - none
+     - 161.3
+     - 13.8
+     - 131.1
+     - 197.3
+     -
+
+The worst noise figure (3.32 dB) leaves 0.7 dB to the limit, and the mean
+plus three sigma is 3.36 dB. The worst LO sample is -66.2 dBV. The sigmas are
+taken with n - 1 in the denominator, as signoff takes them.
+
+The IF common-mode drop follows the quad's tail current. Its spread is
+8.6 % (sigma), four times the offset's 2.2 % of the same 161 mV, so most of
+it is common to both sides. It comes from the shared tail mirror and the bias
+cell, not from the loads. It moves the IF DC level by up to 36 mV, well inside
+the quad's headroom, but the datasheet should state it beside the offset.
