@@ -89,6 +89,33 @@ Sleep current of the logic over its allocation (ff_hot)
    2 uA for the whole macro is met (powerdown, 0.86 uA), so the share was
    left as it is.
 
+Layout
+------
+
+LVS refused both drawn schematics
+   The estimated wire loads (cparasitic) count as ideal elements in LVS.
+   They were removed from the lna and quad schematics once the cells were
+   drawn, since the extracted netlists now carry the wiring.
+
+Off-grid vias in both cells (DRC, 2,520 hits in the LNA)
+   Via stacks were centred on a pin's computed centre, which lies off the
+   5 nm grid (y = -0.0075 um on an npn13G2 emitter). The centres are now
+   rounded to the grid.
+
+LNA substrate ring corners (DRC CntB.a, CntB.b, Cnt.b, M1.c1)
+   The vertical ptap1 strips overlapped the horizontal ones and their
+   contacts collided. The vertical strips now stop where the horizontal ones
+   begin.
+
+Thick-oxide spacing in the tail row (DRC TGO.e, 16 hits)
+   Each single-finger nmosHV PCell draws its own ThickGateOx, and at a 2 um
+   finger pitch those boxes sat 0.18 um apart against 0.86 um. One box now
+   covers the whole tail row.
+
+Small gate-contact pads (DRC M1.d)
+   The pull-downs' gate pads were 0.29 by 0.30 um, under the 0.09 um² Metal1
+   area. They are now 0.30 by 0.32 um.
+
 Benches
 -------
 
@@ -111,3 +138,16 @@ Whole-macro transients of 9.5 minutes (tt)
    The 26 sequencer cells at transistor level cost about 80 % of each time
    step. The conversion record was cut to 280 ns with a 10 ps step limit, at
    5.4 minutes.
+
+CE rb + re probe lost on the extracted LNA
+   lna_noise read the CE device's gx by name, but extraction merges the
+   three parallel CE devices and renames them, so the bench stopped with an
+   unknown device. The probe was dropped, and the noise figure itself still
+   covers the CE's base resistance.
+
+Power-down operating point at -40 C
+   powerdown gives no figure at ss_cold and at the ss_cold_bcs crossing.
+   The operating point of its two macros together does not converge
+   (ngspice's temperature limiter receives NaN in the bias cell), while each
+   macro alone does. No locked row runs powerdown there, so the case is
+   listed in signoff/pending with the split deck's figures.

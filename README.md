@@ -33,39 +33,83 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire
-loads, since nothing is drawn yet), in one whole run of `signoff run
-signoff/ophmix.toml` at the corners of the specification. The model, the
-layout, the sequencer testbench and its flow are not built yet, and their rows
-stand in signoff/pending.
+The figures below come from one whole CI run of `.ci/run` on a clean clone of
+this commit (8 cores). The whole-macro rows are from `signoff run
+signoff/ophmix.toml`, which simulates the LNA and the quad from their
+extracted layouts (capacitance only) and every other block from its
+schematic. The cell rows are from `signoff run signoff/lna.toml` and
+`signoff run signoff/quad.toml`, which simulate that cell alone extracted.
+The model, the sequencer testbench and its flow are not built yet, and their
+rows stand in signoff/pending.
 
-| Row | Limit | tt | Worst (corner) |
-|---|---|---|---|
-| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.3 dB | 18.7 dB (ss_hot) |
-| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.2 dB (ss_hot, 0.3 V) |
-| S11, 0.7 to 3 GHz | at most -8 dB | -17.2 dB | -14.7 dB (ss_hot) |
-| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.06 dB | 3.65 dB (ss_hot) |
-| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.15 dB (tt) |
-| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.9 dB | |
-| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | |
-| Power-down current, both supplies | at most 2 uA | | 0.86 uA (ff_hot) |
-| vcc current with the logic supply at 0 V | at most 2 uA | | 0.035 uA (ff_hot) |
-| Wake-up to within 1 dB, count 5 | at most 200 ns | 200 ns | 200 ns (every corner) |
-| Bias start-up | at most 100 ns | 36 ns | 54 ns (ss_hot) |
-| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) |
+| Row | Limit | tt | Worst (corner) | Netlist, run |
+|---|---|---|---|---|
+| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | LNA and quad extracted, ophmix |
+| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | LNA and quad extracted, ophmix |
+| Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | quad extracted, quad |
+| S11, 0.7 to 3 GHz | at most -8 dB | -17.5 dB | -15.1 dB (ss_hot) | LNA and quad extracted, ophmix |
+| S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | LNA extracted, lna |
+| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.00 dB | 3.58 dB (ss_hot) | LNA and quad extracted, ophmix |
+| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.09 dB (tt) | LNA and quad extracted, ophmix |
+| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.7 dB | | LNA and quad extracted, ophmix |
+| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | LNA and quad extracted, ophmix |
+| Power-down current, both supplies | at most 2 uA | | 0.86 uA (ff_hot) | LNA and quad extracted, ophmix |
+| vcc current with the logic supply at 0 V | at most 2 uA | | 0.035 uA (ff_hot) | LNA and quad extracted, ophmix |
+| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | LNA and quad extracted, ophmix |
+| Bias start-up | at most 100 ns | 36 ns | 54 ns (ss_hot) | schematic, ophmix |
+| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | schematic, ophmix |
+| IF offset, sigma of 10 samples, untrimmed (stretch) | at most 10 mV | 2.8 mV | | LNA and quad extracted, ophmix |
+| LO at the IF, sigma of 10 samples, untrimmed (stretch) | at most 0.3 mV | 0.10 mV | | LNA and quad extracted, ophmix |
 
 The corners are tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C), ss_hot
 (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), with the resistor, capacitor and
 HBT corners that go with them. The LNA noise figure is the LNA's own: the quad
 switches' noise, which .noise lists separately, is left out of it and belongs
-to the mixer's DSB figure. Wake-up reads the gain in windows of one IF period
-from enable, so with the clamp released at 118.5 ns the window from 150 to
-200 ns is the first that can count. The power-down current is almost all the
+to the mixer's DSB figure. A hand estimate of that DSB figure at ss_hot gives
+4.4 dB ([doc/dsb_estimate.rst](doc/dsb_estimate.rst), schematic); the model's
+dsb_nf row is not built yet.
+
+Wake-up reads the gain over one IF period slid along the record in 1 ns steps,
+and gives the end of the earliest window from which every later one is within
+1 dB of the final gain. The clamp is released 118.4 to 118.6 ns after enable
+at the four corners, and the gain has settled 159 to 162 ns after enable, so
+the row has 38 ns of margin. The power-down current is almost all the
 sequencer's clock gate with ref_clk running (0.86 uA of logic supply at
 ff_hot), above the 0.7 uA share that the power-down budget gives the logic,
-but within the limit. The DSB noise figure, the model's agreement, IIP3, the
-sequencer's testbench and its flow have no figures yet. CI's run of the same
-command on a clean clone gave the same figures.
+but within the limit.
+
+Outside CI, each block's shortest benches were run at four crossings of the
+specification's ranges, and every figure met its limit
+([doc/crossings.rst](doc/crossings.rst)). The powerdown bench gives no
+figure at -40 C, because the operating point of its two macros together does
+not converge; each alone gives 0.61 uA asleep and 0.016 uA with the logic
+supply at 0 V. One hundred mismatch samples at tt gave every LNA noise figure
+under 4 dB (worst 3.32 dB), an IF offset sigma of 3.6 mV and an LO feedthrough
+sigma of 0.05 mV ([doc/mismatch.rst](doc/mismatch.rst)). Both were run on the
+schematic with estimated wire loads, before the layout key was set. The
+extracted quad's small asymmetries raise the LO feedthrough sigma to 0.10 mV
+in CI's 10 samples. Each bench's time per corner is in
+[doc/bench_times.rst](doc/bench_times.rst).
+
+## Layout
+
+The LNA and the quad are drawn by scripts/draw_core.py from the kit's SG13_dev
+PCells (`make layout`, into build/gds, never committed), and both pass the
+kit's DRC with zero errors and match their schematics in LVS (signoff's lna
+and quad configurations). The pictures are made by `make pictures`.
+
+| Cell | Drawn area | Wiring capacitance | Arrangement |
+|---|---|---|---|
+| lna | 10,172 um² (127 x 80 um) | 169 fF | one npn13G2 row: dummy, CE replica, three CE devices, CB device, CB replica, dummy; identical loads side by side with rppd dummies; the coupling and decoupling MIMs below |
+| quad | 12,507 um² (199 x 62 um) | 211 fF | switches as a cross-quad with each emitter pair on a diagonal and dummies at the row ends; tails interleaved finger by finger with the mirror diode at the centre; coupling MIMs mirrored about the axis |
+
+![LNA layout](doc/figures/lna_layout.png)
+
+![Quad layout](doc/figures/quad_layout.png)
+
+A planted layout fault (tests/faults/tail_interleave_unflipped.patch, a tail
+interleave that does not flip at the diode) must be caught by LVS in the quad
+configuration, and is.
 
 ## Ports
 
@@ -91,28 +135,40 @@ When enable rises (with rst_n high), the bias starts at once and the IF clamp
 stays closed. The sequencer's first gated reference edge catches enable, the
 following edges count, and the clamp is released on edge count + 1. With a
 count of 5 and enable 2 ns after a reference edge, ready rises 118.5 ns after
-enable and the gain is within 1 dB of its final value by 200 ns. enable low
+enable and the gain is within 1 dB of its final value by 162 ns. enable low
 or rst_n low cuts every bias branch, pulls every npn13G2 base and tail gate
 low, closes the clamp and clears the sequencer. With the logic supply absent
 both level shifters read asleep.
 
 ## Use
 
-Two commands, from the project's root, after `make all` has synthesised the
-sequencer:
+Two commands, from the project's root on a fresh clone, each building what it
+needs first (the venv in build/venv, the sequencer netlist and the layout):
 
     make typical     # the whole macro at the typical corner, every bench, figures printed
     make test        # the gain extractor's tests (pytest)
 
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make all` | venv, sequencer netlist, and build/gds/lna.gds and quad.gds from scripts/draw_core.py |
+| `make signoff` | `signoff run signoff/ophmix.toml`, every bench at every corner |
+| `make pictures` | the layout PNGs in doc/figures from the GDS (scripts/plot_layout.py); the PNGs are committed |
+| `make crossings` | each block's shortest benches at four crossings of the specification's ranges, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
+| `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt, seed 1, outside CI ([doc/mismatch.rst](doc/mismatch.rst)) |
+
 The project needs these tools: ngspice, yosys (with read_slang), Icarus
-Verilog, Python 3.11 with numpy and scipy (pinned in requirements.txt, with
-pytest), and `signoff`, the sign-off command. `signoff run
-signoff/ophmix.toml` runs every bench at every corner and judges each figure
-against the specification's limits. Its last line is the verdict, and only a
-last line of SIGNOFF PASS is signed off. Items not met yet are listed in
-signoff/pending and are still run and printed. CI (`.ci/run`) builds from
-source, runs the tests and runs `signoff run` on every configuration in
-signoff/.
+Verilog, KLayout with the kit's PCells, Magic and netgen (through signoff),
+Python 3.11 with numpy and scipy (pinned in requirements.txt, with pytest),
+and `signoff`, the sign-off command. `signoff run signoff/NAME.toml` runs
+every check of a configuration and judges each figure against the
+specification's limits. Its last line is the verdict, and only a last line of
+SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending and
+are still run and printed. CI (`.ci/run`) builds from source, runs `make
+test` and runs `signoff run` on every configuration in signoff/: ophmix (the
+whole macro, kind models), lna and quad (the drawn cells, kind analog, with
+DRC, LVS and the extracted netlist).
 
 ## Layout of the project
 
@@ -120,9 +176,9 @@ signoff/.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ptat_bias, lna, quad, if_load, level_shifter, and the analog top ophmix_core |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | synthesis of the sequencer and the SPICE netlist writer |
-| benches/ | ngspice decks, one a figure group, and the board parts they share |
+| scripts/ | synthesis of the sequencer, the SPICE netlist writer, the layout script (draw_core.py with draw_lna.py and draw_quad.py), the layout pictures and the bench time table |
+| benches/ | ngspice decks, one a figure group, the board parts they share, and the crossings configuration |
 | ophmix/ | the gain extractor, which reads ngspice waveform files |
-| tests/ | the gain extractor's tests; tests/cases holds the case generator |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table and the design failures met |
+| tests/ | the gain extractor's tests, tests/cases with the case generator, tests/faults with the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| doc/ | design review, design failures, DSB noise estimate, crossings, mismatch, bench times, figures |
