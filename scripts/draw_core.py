@@ -16,6 +16,7 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
+    "ThickGateOx": (44, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Via1": (19, 0),
@@ -87,6 +88,14 @@ class Drawing:
         """A via stack from bottom to top metal, centred on (x, y)."""
         params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
         return self.place("via_stack", params, x, y)
+
+    def ring_contacts(self, x, y1, y2, half_width=0.2):
+        """Contacts up one side of an npn13G2 substrate ring, which the PCell leaves bare, under Metal1."""
+        y = y1
+        while y + 0.16 <= y2:
+            self.box("Cont", x - 0.08, y, x + 0.08, y + 0.16)
+            y += 0.34
+        self.box("Metal1", x - half_width, y1 - 0.1, x + half_width, y2 + 0.1)
 
     def label(self, layer, text, x, y):
         """A port label; it must sit on metal of that layer in the top cell."""

@@ -54,15 +54,6 @@ def pins(placed):
     return sorted(placed.shapes("Metal1", 2), key=lambda b: (b[1], b[0]))
 
 
-def ring_contacts(drawing, x, y1, y2):
-    """Contacts up one side of an npn13G2 substrate ring, under Metal1."""
-    y = y1
-    while y + 0.16 <= y2:
-        drawing.box("Cont", x - 0.08, y, x + 0.08, y + 0.16)
-        y += 0.34
-    drawing.box("Metal1", x - 0.18, y1 - 0.1, x + 0.18, y2 + 0.1)
-
-
 def gate_contact(drawing, device):
     """Poly head and one contact beyond the gate's right end, for a rotated single finger."""
     gate = device.shapes("GatPoly")[0]
@@ -109,7 +100,7 @@ def draw(drawing):
 
     # ring sides and grounded emitters
     for side in sides:
-        ring_contacts(drawing, side, -2.8, 3.2)
+        drawing.ring_contacts(side, -2.8, 3.2, half_width=0.18)
         via("Metal1", "Metal2", side, 0.0, 1, 3)
     cb_left, cb_right = sides[5], sides[6]
     box("Metal2", sides[0] - 0.3, EMITTER_LOW, cb_left + 0.3, EMITTER_HIGH)

@@ -1,7 +1,5 @@
 """Ophmix quad layout: cross-quad switches, interdigitated tails, coupling MIMs either side."""
 
-import pya
-
 # cross-quad, two rows sharing their middle substrate ring, dummies at the row ends
 QUAD_Y = 50.0
 COLUMN = 2.9
@@ -26,21 +24,6 @@ SPINE = 37.5
 def tie(drawing, x1, y1, x2, y2):
     drawing.place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, x1, y1)
     drawing.box("Metal1", x1, y1, x2, y2)
-
-
-def thick_oxide(drawing, x1, y1, x2, y2):
-    """A ThickGateOx box, a layer that Drawing.box does not carry."""
-    layer = drawing.layout.layer(44, 0)
-    drawing.top.shapes(layer).insert(pya.Box(*(int(round(v * 1000)) for v in (x1, y1, x2, y2))))
-
-
-def contact_column(drawing, x, y1, y2):
-    """Cont squares up an npn13G2 substrate ring side, under a Metal1 strip."""
-    y = y1
-    while y + 0.16 <= y2:
-        drawing.box("Cont", x - 0.08, y, x + 0.08, y + 0.16)
-        y += 0.34
-    drawing.box("Metal1", x - 0.2, y1 - 0.1, x + 0.2, y2 + 0.1)
 
 
 def gate_head(drawing, device, above, reach=0.75):
@@ -92,7 +75,7 @@ def draw(drawing):
             drawing.place("npn13G2", {"Nx": 1}, x, y, mirror=row < 0)
             box("Metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.26)
             box("Metal1", x, y - 0.5, side * OUTER_RING, y + 0.5)
-        contact_column(drawing, side * OUTER_RING, QUAD_Y - 6.1, QUAD_Y + 6.1)
+        drawing.ring_contacts(side * OUTER_RING, QUAD_Y - 6.1, QUAD_Y + 6.1)
         box("Metal1", side * OUTER_RING - 0.2, QUAD_Y, side * OUTER_RING + 0.2, RING_TOP)
 
     # collectors to the IF buses, top row on if_p and bottom row on if_n
@@ -196,7 +179,7 @@ def draw(drawing):
     # One box covers the row, because the PCells' own ThickGateOx boxes sit closer
     # than the 0.86 um space rule.
     edge = TAIL_PITCH * 8 + 0.91
-    thick_oxide(drawing, -edge, TAIL_Y - 0.52, edge, TAIL_Y + 10.52)
+    drawing.box("ThickGateOx", -edge, TAIL_Y - 0.52, edge, TAIL_Y + 10.52)
     ng_y = gates[0][1]
     box("Metal1", -19.8, ng_y - 0.18, gates[-1][0] + 0.4, ng_y + 0.18)
     for side in (-1, 1):
