@@ -56,5 +56,14 @@ let nf_grounded = 10*log10((s_total_g - s_switch_g)/s_source_g)
 let nf_drop = nf_grounded - $nf_normal
 echo "nf_ce_grounded_db = $&nf_grounded"
 echo "nf_drop_db = $&nf_drop"
+
+* over the band with the CE stage back in, for the datasheet's curve
+destroy all
+alter cground = 1e-18
+noise v(xcore.out_cb,xcore.out_ce) vrf lin 24 0.7G 3G 1
+setplot noise1
+let s_switch_band = onoise_q.xcore.xquad.xq1.qnpn13g2^2 + onoise_q.xcore.xquad.xq2.qnpn13g2^2 + onoise_q.xcore.xquad.xq3.qnpn13g2^2 + onoise_q.xcore.xquad.xq4.qnpn13g2^2
+let nf_band = 10*log10((onoise_spectrum^2 - s_switch_band)/onoise_r.xrf.rsrc^2)
+wrdata lna_nf_band.txt nf_band
 .endc
 .end

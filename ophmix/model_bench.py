@@ -1,0 +1,311 @@
+"""Model bench: characterise the blocks at the corner, fit the model, run one transistor conversion."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .gain import GainError, conversion, tone_amplitude
+from .rawfile import RawFileError, parse_raw, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ("ptat_bias", "lna", "quad", "if_load", "level_shifter")
+F_RF = 2.02e9
+F_LO = 2.0e9
+F_IF = 20e6
+RF_POINTS = 4
+HARMONICS = tuple(range(1, 50, 2))
+LNA_LEVELS = (4e-3, 8e-3, 12e-3, 16e-3, 20e-3)
+QUAD_LEVELS = (30e-6, 60e-6, 90e-6, 120e-6, 150e-6)
+CONVERSION_START = 180e-9
+NGSPICE_MINUTES = 40
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {models}/osdi/mosvar.osdi
+osdi {models}/osdi/psp103.osdi
+osdi {models}/osdi/psp103_nqs.osdi
+osdi {models}/osdi/r3_cmc.osdi
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Decks
+
+
+def compose(deck, header, netlist):
+    """The deck with the corner's header and cells in place of its own cell includes."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: no title line")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = match.group(1)
+            leaf = Path(target).stem
+            if target.startswith("circuits/") and leaf in LEAVES or target == "build/rtl/wake_sequencer.sp":
+                continue
+            line = f".include {ROOT / target}"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def set_parameters(text, parameters):
+    """Give the deck's own .param defaults the values asked for; each must be there."""
+    for name, value in parameters.items():
+        pattern = re.compile(rf"(?im)^(\.param\b.*\b{name}=)\S+")
+        if not pattern.search(text):
+            raise BenchError(f"the deck has no .param {name} to set")
+        text = pattern.sub(lambda match: f"{match.group(1)}{value:.6g}", text)
+    return text
+
+
+def run_deck(name, deck, folder, header, netlist, parameters=None):
+    """Run one deck in batch mode; fail on a non-zero exit or any ngspice error line."""
+    text = set_parameters(compose(ROOT / deck, header, netlist), parameters or {})
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    # ngspice's notes go to stderr and would split the printed lines, so it has a file of its own
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", path.name],
+                cwd=folder,
+                stdout=out,
+                stderr=err,
+                timeout=NGSPICE_MINUTES * 60,
+            )
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran over {NGSPICE_MINUTES} minutes") from None
+    output = log.read_text(errors="replace")
+    text = output + "\n" + notes.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|MIF-ERROR)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{name}: {detail} (see {log})")
+    return output
+
+
+# Printed block results
+
+
+def rows(output, key, width, source):
+    """Lines 'key v1 v2 ...' of a block's output, as float rows of the given width."""
+    found = []
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != key:
+            continue
+        if len(fields) != width + 1:
+            raise model.ModelError(f"{source}: garbled line '{line.strip()}'")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise model.ModelError(f"{source}: garbled line '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise model.ModelError(f"{source}: a value is not finite in '{line.strip()}'")
+        found.append(values)
+    if not found:
+        raise model.ModelError(f"{source}: no '{key}' line in the simulation output")
+    return np.array(found)
+
+
+def by_index(table, count, source, key):
+    if sorted(table[:, 0].astype(int)) != list(range(count)):
+        raise model.ModelError(f"{source}: expected {count} '{key}' lines indexed 0 to {count - 1}")
+    return table[np.argsort(table[:, 0])]
+
+
+def lna_parameters(output, source="lna_block"):
+    admittance = by_index(rows(output, "lna_y", 6, source), RF_POINTS, source, "lna_y")
+    impedance = by_index(rows(output, "lna_z", 5, source), RF_POINTS, source, "lna_z")
+    noise = by_index(rows(output, "lna_noise", 3, source), RF_POINTS, source, "lna_noise")
+    return model.Lna(
+        frequency=admittance[:, 1],
+        y_cb=admittance[:, 2] + 1j * admittance[:, 3],
+        y_ce=admittance[:, 4] + 1j * admittance[:, 5],
+        z_cb=impedance[:, 1] + 1j * impedance[:, 2],
+        z_ce=impedance[:, 3] + 1j * impedance[:, 4],
+        noise_total=noise[:, 1],
+        noise_source=noise[:, 2],
+    )
+
+
+def quad_parameters(output, source="quad_block"):
+    transfer = by_index(rows(output, "quad_ac", 6, source), RF_POINTS, source, "quad_ac")
+    rf_noise = by_index(rows(output, "quad_rf_noise", 3, source), RF_POINTS, source, "quad_rf_noise")
+    if_noise = rows(output, "quad_if_noise", 2, source)[-1]
+    z_if = rows(output, "if_z", 2, source)[-1]
+    sweep = rows(output, "quad_dc", 2, source)
+    vt, _, _ = model.fit_pair(sweep[:, 0], sweep[:, 1])
+    return model.Quad(
+        frequency=transfer[:, 1],
+        alpha=transfer[:, 2] + 1j * transfer[:, 3],
+        z_in=transfer[:, 4] + 1j * transfer[:, 5],
+        rf_noise_total=rf_noise[:, 1],
+        rf_noise_switch=rf_noise[:, 2],
+        if_noise_total=float(if_noise[0]),
+        if_noise_switch=float(if_noise[1]),
+        z_if=complex(z_if[0], z_if[1]),
+        pair_vt=vt,
+    )
+
+
+def lo_waveform(path):
+    plot = read_raw(path)
+    return np.asarray(plot["time"]), np.asarray(plot["v(xquad.bp)"]) - np.asarray(plot["v(xquad.bn)"])
+
+
+def sweep_plots(path, count):
+    plots = parse_raw(Path(path).read_bytes(), str(path))
+    if len(plots) != count:
+        raise model.ModelError(f"{path}: {len(plots)} runs where {count} were expected")
+    return plots
+
+
+def lna_cubic(path, f_rf=F_RF):
+    """LNA differential short-circuit current over source EMF, four RF periods after 3 ns."""
+    fundamentals = []
+    for plot in sweep_plots(path, len(LNA_LEVELS)):
+        difference = np.asarray(plot["i(vshort_cb)"]) - np.asarray(plot["i(vshort_ce)"])
+        fundamentals.append(tone_amplitude(plot["time"], difference, f_rf, 3e-9, 4))
+    return model.fit_cubic(LNA_LEVELS, fundamentals)
+
+
+def quad_cubic(path, f_rf=F_RF):
+    """Quad IF amplitude over the RF current into its inputs, one IF period after 25 ns."""
+    currents, outputs = [], []
+    for plot in sweep_plots(path, len(QUAD_LEVELS)):
+        time = plot["time"]
+        current = np.asarray(plot["i(vin_p)"]) - np.asarray(plot["i(vin_n)"])
+        voltage = np.asarray(plot["v(if_p)"]) - np.asarray(plot["v(if_n)"])
+        currents.append(tone_amplitude(time, current, f_rf, 25e-9, round(f_rf / F_IF)))
+        outputs.append(tone_amplitude(time, voltage, F_IF, 25e-9, 1))
+    return model.fit_cubic(currents, outputs)
+
+
+# Bench
+
+
+def characterise(folder, header, netlist, f_lo=F_LO, distortion=True):
+    """Block parameters at one LO frequency, with the RF one IF above it."""
+    f_rf = f_lo + F_IF
+    both = {"f_rf": f_rf, "f_lo": f_lo}
+
+    def run(name, **parameters):
+        return run_deck(name, f"benches/model/{name}.sp", folder, header, netlist, parameters)
+
+    blocks = {"f_lo": f_lo}
+    blocks["lna"] = lna_parameters(run("lna_block", **both))
+    blocks["quad"] = quad_parameters(run("quad_block", **both))
+    run("quad_lo", f_lo=f_lo)
+    blocks["lo"] = lo_waveform(folder / "quad_lo.raw")
+    if distortion:
+        run("lna_large", f_rf=f_rf)
+        blocks["lna_cubic"] = lna_cubic(folder / "lna_large.raw", f_rf)
+        run("quad_large", **both)
+        blocks["quad_cubic"] = quad_cubic(folder / "quad_large.raw", f_rf)
+    return blocks
+
+
+def transistor_conversion(folder, header, netlist):
+    run_deck("conversion", "benches/conversion.sp", folder, header, netlist)
+    plot = read_raw(folder / "conversion.raw")
+    result = conversion(plot["time"], plot["v(if_p)"], plot["v(if_n)"], plot["v(rf_in)"], F_RF, F_IF, CONVERSION_START)
+    return result.gain_db
+
+
+def evaluate(blocks):
+    """The model's figures from the characterised blocks."""
+    lna, quad = blocks["lna"], blocks["quad"]
+    time, lo = blocks["lo"]
+    switching = model.pair_transfer(lo, quad.pair_vt)
+    coefficients = model.harmonic_coefficients(time, switching, blocks["f_lo"], HARMONICS)
+    gain_db = model.conversion_gain_db(lna, quad, coefficients[0])
+    factor, terms = model.dsb_noise(lna, quad, coefficients, model.switching_weight(lo, quad.pair_vt))
+
+    figures = {
+        "gain_db": gain_db,
+        "transition": coefficients[0] / (4 / math.pi),
+        "pair_vt": quad.pair_vt,
+        "nf_factor": factor,
+        "terms": terms,
+    }
+
+    # LNA into the quad's inputs through the signal's own division
+    if "lna_cubic" in blocks:
+        division = abs(model.quad_current(lna, quad)[0] / (lna.y_cb[0] - lna.y_ce[0]))
+        a1, a3 = blocks["lna_cubic"]
+        cascade = model.cascade_cubic((a1 * division, a3 * division), blocks["quad_cubic"])
+        figures["iip3_dbm"] = model.available_power_dbm(model.iip3_amplitude(*cascade))
+        figures["lna_iip3_dbm"] = model.available_power_dbm(model.iip3_amplitude(a1, a3))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ophmix.model_bench", description=__doc__)
+    parser.parse_args(argv)
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set: run this through signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        (folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
+
+        # the transistor conversion is the long run, so it goes beside the block runs
+        transistor = {}
+
+        def convert():
+            try:
+                transistor["gain_db"] = transistor_conversion(folder, header, netlist)
+            except Exception as error:  # reported below, after the blocks
+                transistor["error"] = error
+
+        worker = threading.Thread(target=convert)
+        worker.start()
+        blocks = characterise(folder, header, netlist)
+        worker.join()
+        if "error" in transistor:
+            raise transistor["error"]
+
+        figures = evaluate(blocks)
+    except (BenchError, model.ModelError, GainError, RawFileError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    transistor_db = transistor["gain_db"]
+    print(f"model_gain_db = {figures['gain_db']:.4f}")
+    print(f"transistor_gain_db = {transistor_db:.4f}")
+    print(f"gain_error_db = {abs(figures['gain_db'] - transistor_db):.4f}")
+    print(f"transition_loss_db = {-20 * math.log10(figures['transition']):.4f}")
+    print(f"pair_vt_mv = {figures['pair_vt'] * 1e3:.3f}")
+    print("dsb_nf_db below is an estimate from .noise: ngspice has no periodic noise analysis")
+    print(f"dsb_nf_db = {model.noise_figure_db(figures['nf_factor']):.4f}")
+    for name, value in figures["terms"].items():
+        print(f"nf_term_{name} = {value:.4f}")
+    print(f"lna_iip3_dbm = {figures['lna_iip3_dbm']:.3f}")
+    print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
