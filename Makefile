@@ -1,12 +1,13 @@
 # Ophmix build
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 HOST_PYTHON ?= python3
 YOSYS ?= yosys
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -14,7 +15,7 @@ SHELL := /bin/bash
 # The benches' post steps call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sequencer layout pictures typical test signoff crossings mismatch clean
+.PHONY: all venv sequencer layout pictures typical test signoff crossings mismatch records figures clean
 
 all: venv sequencer layout
 
@@ -34,9 +35,17 @@ build/rtl/wake_sequencer.json: rtl/wake_sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l build/rtl/wake_sequencer.yosys.log -c scripts/synth_sequencer.tcl
 
-build/rtl/wake_sequencer.sp: build/rtl/wake_sequencer.json scripts/netlist_spice.py
-	$(HOST_PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
-		--top wake_sequencer --clock ref_clk --source "rtl/wake_sequencer.sv through yosys"
+# The benches take the routed netlist from the stock OpenROAD flow in build/flow.
+# The synthesised netlist sets its port order.
+FLOW_FILES := scripts/flow_sequencer.py scripts/netlist_spice.py $(wildcard scripts/flow/*)
+
+build/rtl/wake_sequencer.sp: rtl/wake_sequencer.sv build/rtl/wake_sequencer.json $(FLOW_FILES)
+	$(HOST_PYTHON) scripts/flow_sequencer.py --work build/flow --spice $@ --ports-from build/rtl/wake_sequencer.json
+
+# the flow again, with its figures
+.PHONY: flow
+flow:
+	$(HOST_PYTHON) scripts/flow_sequencer.py --work build/flow
 
 # LNA and quad from the kit's PCells; KLayout takes its PCell library from KLAYOUT_PATH
 layout: build/gds/lna.gds build/gds/quad.gds
@@ -52,7 +61,8 @@ doc/figures/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 
 # whole macro at the typical corner, every transistor bench, figures printed
 typical: all
-	signoff sim signoff/ophmix.toml conversion match lna_noise power powerdown wakeup startup bias_loop --corner tt --samples 0
+	signoff sim signoff/ophmix.toml conversion match lna_noise power powerdown wakeup startup bias_loop model enable_pulse logic flow \
+		--corner tt --samples 0 -j 4
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -67,6 +77,18 @@ crossings: all
 
 mismatch: all
 	signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
+
+# records too long for CI: the model over the band and over the IF, the model's LO
+# feedthrough over 100 mismatch samples, and the transistor two-tone at tt
+records: all
+	signoff sim benches/records/records.toml band if_noise --corner tt -j 2 --out build/records
+	signoff sim benches/records/records.toml lo_mismatch --corner tt --samples 100 --seed 1 -j 2 --out build/records_mismatch
+	signoff sim benches/records/records.toml two_tone --corner tt --at pin_dbm=-40,-35,-30 -j 2 --out build/records_two_tone
+
+# datasheet curves from the last whole run of signoff/ophmix.toml and the records, committed
+figures:
+	$(PYTHON) scripts/plot_datasheet.py --runs build/signoff/ophmix/spec --records build/records/spec \
+		--two-tone build/records_two_tone/spec
 
 clean:
 	rm -rf build

@@ -24,8 +24,10 @@ vc2 count2 0 {vlogic}
 vc3 count3 0 0
 xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
 
-* logic supply absent, analog supply ramped up in 200 ns
-vsupply2 vcc2 0 pwl(0 0 200n {vdd})
+* Logic supply absent, analog supply ramped up in 200 ns. The ramp starts at 0.1 V, because
+* with every node of this copy at 0 V the operating point of the two copies together does
+* not converge at tt. At -40 C it still does not converge.
+vsupply2 vcc2 0 pwl(0 0.1 200n {vdd})
 vlogic2 vdd2 0 0
 vrf2 src2 0 0
 xrf2 src2 port2 rf_in2 0 rf_board
