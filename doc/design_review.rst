@@ -147,3 +147,57 @@ found.
      - Each bench's time per corner is recorded from the sign-off run logs
        (:doc:`bench_times`). No transient was shortened.
      - CI on a clean clone on 8 cores, timed.
+
+Cases found while the model, the sequencer's testbench and its flow were built
+------------------------------------------------------------------------------
+
+These were found by the model, the testbenches and the flow themselves, or in
+reading their first runs, and are kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The hand estimate of the DSB noise figure took the IF load's noise at
+       0.08 of the source's, while the source's own noise at the IF (its pin
+       noise times the gain squared in both sidebands) puts it near 0.5.
+     - medium
+     - The model's dsb_nf replaces the estimate: 5.2 dB at ss_hot against
+       the 7.5 dB limit, so the quad and IF load stay as drawn
+       (:doc:`model`).
+     - model at every corner in CI.
+   * - An enable pulse that did nothing would still pass a wake-up read after
+       it, because the gain after enable's return is then settled from the
+       first window.
+     - medium
+     - The enable pulse bench prints ready_fell and clamp_closed beside its
+       wake-up time, and each has a row of its own.
+     - enable_pulse at ss_cold in CI (159 ns). A run at ss_hot gave 159 ns too.
+   * - Icarus 13 cannot compile the kit's cell models as shipped (an
+       ``ifnone`` with an edge-sensitive path), and without ``-gspecify``
+       the gate runs are zero-delay.
+     - low
+     - The logic bench compiles a copy of the cell models without the bare
+       ``ifnone`` lines. The gate run checks the routed netlist's function,
+       and the flow's slack at the slow and fast corners covers its timing.
+     - logic and flow in CI.
+   * - In RTL simulation the flops clear only on a falling edge of enable or
+       rst_n, so inputs held low from time zero leave them unknown. The gate
+       netlist's flops clear on the level, as silicon does.
+     - low
+     - None in the design. Both testbenches hold their inputs unknown until
+       1 ns, as at power-up.
+     - logic_reset on the RTL and the routed netlist.
+   * - A buffer on ref_clk ahead of the clock gate (port buffering or the
+       clock tree) would toggle asleep and raise the power-down current.
+     - medium
+     - The flow does not buffer ports, and the tree builder leaves ref_clk,
+       which has one sink. The flow script fails when the routed ref_clk
+       reaches anything but the clock gate's CLK pin, and a buffer forced on
+       ref_clk after the tree was refused.
+     - flow in CI, and the power, powerdown and wakeup benches on the routed
+       netlist.

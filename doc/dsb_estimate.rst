@@ -7,7 +7,11 @@ quad or the IF load had to be resized first. The estimate is 4.4 dB against
 the 6.5 dB that the budget allows and the specification's 7.5 dB, so both
 were drawn at the sizes of the first cut. It is an estimate from .noise on
 the schematic (with estimated wire loads), not a periodic noise analysis,
-which ngspice lacks. The model's dsb_nf row will replace it.
+which ngspice lacks. The model's dsb_nf row has since replaced it
+(doc/model.rst): the model gives 5.2 dB at ss_hot on the extracted LNA and
+quad, because this estimate's IF load term (0.080 below) is about seven times
+too low. The decision not to resize before drawing still holds, with 2.3 dB
+left to the limit.
 
 How it was made
 ---------------

@@ -89,6 +89,21 @@ Sleep current of the logic over its allocation (ff_hot)
    2 uA for the whole macro is met (powerdown, 0.86 uA), so the share was
    left as it is.
 
+Sequencer flow
+--------------
+
+Stock power grid on a small core
+   The kit platform's own grid stops on a core of about 47 by 47 um
+   (PDN-0185). The flow takes a small grid of its own
+   (scripts/flow/pdn.tcl): Metal1 rails, Metal4 straps and a Metal4/Metal5
+   ring.
+
+Rails into the ring
+   With the Metal1 rails running on into the ring, a VDD short to count[1]
+   on Metal3 under the ring took the detailed router 27 passes to clear.
+   The rails now stop at the core edge, and the router finishes clean in
+   one pass.
+
 Layout
 ------
 
@@ -150,4 +165,35 @@ Power-down operating point at -40 C
    The operating point of its two macros together does not converge
    (ngspice's temperature limiter receives NaN in the bias cell), while each
    macro alone does. No locked row runs powerdown there, so the case is
-   listed in signoff/pending with the split deck's figures.
+   listed in signoff/pending with the split deck's figures. With the routed
+   sequencer netlist the same happened at tt. The second copy's supply ramp
+   now starts at 0.1 V, which mends tt (0.62 uA asleep) but not -40 C.
+
+Model windows a rounding short of the record
+   The LNA's large-signal record ended at 3 ns plus four RF periods, and
+   the reader's window of four periods reached 20 fs past its end at
+   ss_hot, so the model bench stopped. The record now runs half a period
+   longer.
+
+Model output split by ngspice's notes
+   ngspice writes its notes to stderr, and with both streams in one file a
+   note landed in the middle of a printed line at ss_hot, which the model
+   then refused as garbled. Each block run now keeps stderr in a file of its
+   own, and both are searched for errors.
+
+First planted LNA fault left a floating capacitor
+   A CE coupling capacitor entered at a tenth of its area, in the schematic
+   and the layout script alike, left the drawn straps short of the smaller
+   plates. The extracted LNA then had a floating capacitor, and lna_noise
+   stopped with no operating point instead of failing its row. The planted
+   fault is now the CE base feed returned to gnd, which schematic and
+   layout carry alike, so LVS still matches and the rows fail on their
+   figures.
+
+Shorter transistor conversion in the model bench
+   To save CI time, the model bench's transistor run was tried with the
+   least count (2) and enable at 2 ns, read from 120 ns over two IF
+   periods. It read 19.05 dB at tt against the conversion bench's 19.10 dB,
+   but 18.15 dB at ss_cold against 18.53 dB, because the macro had not
+   settled by then. The model bench runs the conversion bench's own deck
+   again.

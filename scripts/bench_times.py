@@ -8,22 +8,24 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def run_seconds(folder):
-    """ngspice's time for one run: from its command file to the end of its log."""
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
+def run_seconds(folder, stem="run"):
+    """Time of one run: from its command file to the end of its log (run for a deck, command for a script)."""
+    command = folder / f"{stem}.log.cmd"
+    log = folder / f"{stem}.log"
     if not command.exists() or not log.exists():
-        raise FileNotFoundError(f"{folder}: run.log or run.log.cmd is missing")
+        raise FileNotFoundError(f"{folder}: {stem}.log or {stem}.log.cmd is missing")
     return log.stat().st_mtime - command.stat().st_mtime
 
 
 def collect(spec):
     times = defaultdict(list)
-    for command in sorted(spec.glob("*/**/run.log.cmd")):
+    commands = sorted(spec.glob("*/**/run.log.cmd")) + sorted(spec.glob("*/**/command.log.cmd"))
+    for command in commands:
         folder = command.parent
+        stem = command.name.split(".")[0]
         bench = folder.relative_to(spec).parts[0]
         corner = re.sub(r"_sample_\d+$", " (samples)", folder.relative_to(spec).parts[1])
-        times[(bench, corner)].append(run_seconds(folder))
+        times[(bench, corner)].append(run_seconds(folder, stem))
     if not times:
         raise FileNotFoundError(f"{spec}: no bench runs")
     return times

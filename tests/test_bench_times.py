@@ -9,10 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bench_times  # noqa: E402
 
 
-def run_folder(spec, bench, corner, start, end):
+def run_folder(spec, bench, corner, start, end, stem="run"):
     folder = spec / bench / corner
     folder.mkdir(parents=True)
-    for name, stamp in (("run.log.cmd", start), ("run.log", end)):
+    for name, stamp in ((f"{stem}.log.cmd", start), (f"{stem}.log", end)):
         path = folder / name
         path.write_text("")
         os.utime(path, (stamp, stamp))
@@ -23,8 +23,10 @@ def test_times_per_bench_and_corner(tmp_path):
     run_folder(spec, "conversion", "tt", 1000, 1240)
     run_folder(spec, "lna_noise", "tt_sample_10001", 1000, 1007)
     run_folder(spec, "lna_noise", "tt_sample_10002", 1000, 1004)
+    run_folder(spec, "model", "ss_hot", 1000, 1350, stem="command")
     times = bench_times.collect(spec)
     assert times[("conversion", "tt")] == [240]
+    assert times[("model", "ss_hot")] == [350]
     assert sorted(times[("lna_noise", "tt (samples)")]) == [4, 7]
 
 

@@ -1,0 +1,322 @@
+Ophmix datasheet
+================
+
+Ophmix is a wideband receive front end for IHP SG13G2, delivered as a hard
+macro. It takes a single-ended 50 ohm input from 0.7 to 3 GHz through a
+noise-cancelling balun LNA into a double-balanced npn13G2 mixer, and gives a
+differential IF of 20 MHz. A PTAT bias cell holds the LNA's transconductance,
+and so the input match, over temperature. The macro sleeps between bursts
+and wakes on a pin-set count of reference-clock cycles, through a small
+sequencer on the 1.2 V logic supply.
+
+Block diagram
+-------------
+
+::
+
+                 +-----------------+          +------------------+
+  rf_in ---+-----| lna             |--cmim--->| quad             |--+-- if_p
+           |     | CB npn13G2      |          | 4 x npn13G2      |  |
+     off-chip    | CE 3 x npn13G2  |--cmim--->| NMOS tails       |--+-- if_n
+     choke       | rppd loads      |          | LO via cmim      |  |
+                 +-----------------+          +------------------+  if_load:
+                          ^                      ^        ^        rppd || cmim,
+                          |                      |   lo_p, lo_n    PMOS clamp
+                 +-----------------+             |
+                 | ptat_bias       |-------------+
+                 | dVbe, start-up  |
+                 +-----------------+
+                          ^                          clamp
+  enable, rst_n,  +----------------+   +----------------+
+  ref_clk, -----> | wake_sequencer |-->| level_shifter  |--> bias enable, clamp (1.5 V)
+  count[3:0]      | 1.2 V          |   | x 2            |
+                  +----------------+   +----------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 10 66
+
+   * - Pin
+     - Dir
+     - Domain
+     - Description
+   * - rf_in
+     - in
+     - RF
+     - single-ended 50 ohm input; DC return through an off-chip choke
+       (68 nH, Q 20), fed through a DC block
+   * - lo_p, lo_n
+     - in
+     - RF
+     - LO, differential, AC-coupled on chip, about 2 kohm a side; 0.3 to
+       0.8 V peak to peak differential at the pins, 0.5 V nominal
+   * - if_p, if_n
+     - out
+     - 1.5 V
+     - differential IF, for a next stage of 10 kohm in parallel with 1 pF
+   * - ref_clk
+     - in
+     - 1.2 V
+     - 50 MHz reference; asleep it reaches the sequencer's clock gate alone
+   * - enable
+     - in
+     - 1.2 V
+     - wake request, high to run, asynchronous
+   * - rst_n
+     - in
+     - 1.2 V
+     - reset, low forces sleep, asynchronous
+   * - count[3:0]
+     - in
+     - 1.2 V
+     - wake-up count in reference cycles, static while enabled; 0 and 1 run
+       as 2
+   * - ready
+     - out
+     - 1.2 V
+     - high once the IF clamp is released
+   * - vcc, vdd, gnd
+     - supply
+     -
+     - 1.5 V analog, 1.2 V logic, common ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - Analog supply vcc
+     - 1.425 V
+     - 1.5 V
+     - 1.575 V
+   * - Logic supply vdd
+     -
+     - 1.2 V
+     -
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - RF input
+     - 0.7 GHz
+     -
+     - 3 GHz
+   * - LO swing at the pins, differential peak to peak
+     - 0.3 V
+     - 0.5 V
+     - 0.8 V
+   * - IF
+     -
+     - 20 MHz
+     -
+   * - Reference clock
+     -
+     - 50 MHz
+     -
+
+Electrical characteristics
+--------------------------
+
+Over the four sign-off corners: tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C),
+ss_hot (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), LO 0.5 V, RF 2.02 GHz and
+LO 2 GHz unless stated. Min and max are over the corners that the row runs
+at. The source column says whether a figure comes from the model, from
+transistors with the LNA and quad extracted (the other blocks as
+schematics), or from the schematic alone. The figures marked ophmix, lna or
+quad are from one whole run of the three sign-off configurations on this
+commit (``signoff run signoff/ophmix.toml``, ``signoff/lna.toml`` and
+``signoff/quad.toml``). Those marked records come from ``make records`` at
+tt, outside CI, and are described in the model's notes (doc/model.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 30
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Conversion gain, IF differential over RF pin voltage
+     - 18.5
+     - 19.1
+     - 19.5
+     - dB
+     - extracted, ophmix
+   * - Conversion gain at 0.3 and 0.8 V of LO, ss_cold and ss_hot
+     - 18.0
+     -
+     - 18.5
+     - dB
+     - extracted, ophmix
+   * - Conversion gain, model
+     - 18.4
+     - 19.1
+     - 19.5
+     - dB
+     - model, ophmix
+   * - Model against transistors, conversion gain
+     - 0.04
+     -
+     - 0.08
+     - dB
+     - model and extracted, ophmix
+   * - Conversion gain over 0.7 to 3 GHz, tt
+     - 18.6
+     -
+     - 19.4
+     - dB
+     - model, records
+   * - S11, worst over 0.7 to 3 GHz
+     - -19.5
+     - -17.5
+     - -15.1
+     - dB
+     - extracted, ophmix
+   * - LNA noise figure at 2 GHz, from .noise
+     - 2.52
+     - 3.00
+     - 3.58
+     - dB
+     - extracted, ophmix
+   * - DSB noise figure at 20 MHz IF, estimate from .noise
+     - 3.81
+     - 4.45
+     - 5.20
+     - dB
+     - model, ophmix
+   * - IIP3, tt
+     -
+     - -8.2
+     -
+     - dBm
+     - model, ophmix
+   * - IIP3, tt, two tones at 2.02 and 2.025 GHz, -35 dBm a tone
+     -
+     - -9.5
+     -
+     - dBm
+     - extracted, records
+   * - Flicker corner of the DSB noise figure, tt
+     -
+     - 3 to 6
+     -
+     - kHz
+     - model, records
+   * - Power, both supplies, LO drive excluded, tt
+     -
+     - 2.75
+     -
+     - mW
+     - extracted, ophmix
+   * - Power-down current, both supplies, ff_hot
+     -
+     -
+     - 0.89
+     - uA
+     - extracted, ophmix
+   * - vcc current with vdd at 0 V, ff_hot
+     -
+     -
+     - 0.034
+     - uA
+     - extracted, ophmix
+   * - Wake-up, enable to gain within 1 dB, count 5
+     - 159
+     - 160
+     - 162
+     - ns
+     - extracted, ophmix
+   * - Wake-up after an 8 ns enable pulse, ss_cold
+     -
+     -
+     - 159
+     - ns
+     - extracted, ophmix
+   * - Bias start-up, from enable or a supply ramp
+     - 36
+     - 36
+     - 54
+     - ns
+     - schematic, ophmix
+   * - IF DC offset, untrimmed, sigma of 10 samples, tt
+     -
+     - 2.8
+     -
+     - mV
+     - extracted, ophmix
+   * - LO at the IF pins, untrimmed, sigma of 10 samples, tt
+     -
+     - 0.10
+     -
+     - mV
+     - extracted, ophmix
+
+The IF offset and the LO feedthrough are untrimmed. With a sigma of 2.8 mV,
+three sigma (8.5 mV) is under 3 % of the 0.32 V peak differential IF range.
+The LO residue's three sigma (0.3 mV) lies about 60 dB under it. The drawn
+cells alone give an S11 of -17.3 dB at tt and -14.8 dB at ss_hot (lna) and a
+conversion gain of 19.2 dB at tt and 18.6 dB at ss_hot (quad).
+
+The sequencer meets its timing at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate: setup slack 18.66 and
+19.45 ns, hold slack 0.40 and 0.17 ns, after the stock OpenROAD flow with no
+routing or antenna violation. Its testbench and reset test report no failure
+on the RTL or the routed netlist.
+
+Main curves
+-----------
+
+The curves are drawn by ``make figures`` (scripts/plot_datasheet.py) from
+the output of the whole ophmix run and of ``make records``.
+
+.. figure:: figures/s11.png
+
+   S11 at tt, LNA and quad extracted, from the match bench's Touchstone file.
+
+.. figure:: figures/conversion_band.png
+
+   Conversion gain over the RF band at tt, model.
+
+.. figure:: figures/lna_nf.png
+
+   LNA noise figure over the band at tt, from .noise, LNA and quad extracted.
+
+.. figure:: figures/two_tone.png
+
+   IF output over RF input power, two tones at tt on transistors, with the
+   IIP3 extrapolation from the -35 dBm level.
+
+.. figure:: figures/wakeup.png
+
+   Wake-up at tt: gain over one IF period slid in 1 ns steps, count 5.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn area
+   * - lna
+     - 10,172 um² (127 x 80 um)
+   * - quad
+     - 12,507 um² (199 x 62 um)
+
+.. figure:: figures/lna_layout.png
+
+   LNA, drawn by scripts/draw_core.py from the kit's PCells.
+
+.. figure:: figures/quad_layout.png
+
+   Quad, with the switches as a cross-quad and interleaved tails.

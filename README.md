@@ -33,50 +33,60 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone of
-this commit (8 cores). The whole-macro rows are from `signoff run
-signoff/ophmix.toml`, which simulates the LNA and the quad from their
-extracted layouts (capacitance only) and every other block from its
-schematic. The cell rows are from `signoff run signoff/lna.toml` and
-`signoff run signoff/quad.toml`, which simulate that cell alone extracted.
-The model, the sequencer testbench and its flow are not built yet, and their
-rows stand in signoff/pending.
+The figures below come from one whole run of the three configurations, as
+`.ci/run` runs them, on this commit (8 cores). The whole-macro rows are from
+`signoff run signoff/ophmix.toml`, which simulates the LNA and the quad from
+their extracted layouts (capacitance only) and every other block from its
+schematic, with the sequencer as the routed netlist of the stock OpenROAD
+flow. The cell rows are from `signoff run signoff/lna.toml` and `signoff run
+signoff/quad.toml`, which simulate that cell alone extracted. The
+[datasheet](doc/datasheet.rst) gives the same figures with min, typ and max.
 
-| Row | Limit | tt | Worst (corner) | Netlist, run |
+| Row | Limit | tt | Worst (corner) | Source, run |
 |---|---|---|---|---|
-| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | LNA and quad extracted, ophmix |
-| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | LNA and quad extracted, ophmix |
-| Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | quad extracted, quad |
-| S11, 0.7 to 3 GHz | at most -8 dB | -17.5 dB | -15.1 dB (ss_hot) | LNA and quad extracted, ophmix |
-| S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | LNA extracted, lna |
-| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.00 dB | 3.58 dB (ss_hot) | LNA and quad extracted, ophmix |
-| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.09 dB (tt) | LNA and quad extracted, ophmix |
-| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.7 dB | | LNA and quad extracted, ophmix |
-| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | LNA and quad extracted, ophmix |
-| Power-down current, both supplies | at most 2 uA | | 0.86 uA (ff_hot) | LNA and quad extracted, ophmix |
-| vcc current with the logic supply at 0 V | at most 2 uA | | 0.035 uA (ff_hot) | LNA and quad extracted, ophmix |
-| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | LNA and quad extracted, ophmix |
+| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | extracted, ophmix |
+| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | extracted, ophmix |
+| Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | extracted, quad |
+| S11, 0.7 to 3 GHz | at most -8 dB | -17.5 dB | -15.1 dB (ss_hot) | extracted, ophmix |
+| S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | extracted, lna |
+| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.00 dB | 3.58 dB (ss_hot) | extracted, ophmix |
+| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.15 dB (tt) | extracted, ophmix |
+| DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.45 dB | 5.20 dB (ss_hot) | model, ophmix |
+| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.08 dB (ss_hot) | model and extracted, ophmix |
+| IIP3 (stretch) | at least -15 dBm | -8.2 dBm | | model, ophmix |
+| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.7 dB | | extracted, ophmix |
+| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | extracted, ophmix |
+| Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | extracted, ophmix |
+| vcc current with the logic supply at 0 V | at most 2 uA | | 0.034 uA (ff_hot) | extracted, ophmix |
+| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | extracted, ophmix |
+| Wake-up after an 8 ns enable pulse (ready and clamp fall) | at most 200 ns | | 159 ns (ss_cold) | extracted, ophmix |
 | Bias start-up | at most 100 ns | 36 ns | 54 ns (ss_hot) | schematic, ophmix |
 | Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | schematic, ophmix |
-| IF offset, sigma of 10 samples, untrimmed (stretch) | at most 10 mV | 2.8 mV | | LNA and quad extracted, ophmix |
-| LO at the IF, sigma of 10 samples, untrimmed (stretch) | at most 0.3 mV | 0.10 mV | | LNA and quad extracted, ophmix |
+| IF offset, sigma of 10 samples, untrimmed (stretch) | at most 10 mV | 2.8 mV | | extracted, ophmix |
+| LO at the IF, sigma of 10 samples, untrimmed (stretch) | at most 0.3 mV | 0.10 mV | | extracted, ophmix |
+| Sequencer testbench failures, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
+| Unknown outputs after reset, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
+| Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD, ophmix |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 18.66 and 0.40 ns | | OpenROAD, ophmix |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 19.45 and 0.17 ns | | OpenROAD, ophmix |
 
 The corners are tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C), ss_hot
 (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), with the resistor, capacitor and
-HBT corners that go with them. The LNA noise figure is the LNA's own: the quad
-switches' noise, which .noise lists separately, is left out of it and belongs
-to the mixer's DSB figure. A hand estimate of that DSB figure at ss_hot gives
-4.4 dB ([doc/dsb_estimate.rst](doc/dsb_estimate.rst), schematic); the model's
-dsb_nf row is not built yet.
+HBT corners that go with them. The sequencer's slack is judged at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The LNA noise
+figure is the LNA's own: the quad switches' noise, which .noise lists
+separately, is left out of it and belongs to the mixer's DSB figure, which
+the model gives ([doc/model.rst](doc/model.rst)). The model characterises the
+blocks at each corner and runs one transistor conversion beside them, and
+the two gains agree within 0.1 dB at every corner.
 
 Wake-up reads the gain over one IF period slid along the record in 1 ns steps,
 and gives the end of the earliest window from which every later one is within
-1 dB of the final gain. The clamp is released 118.4 to 118.6 ns after enable
-at the four corners, and the gain has settled 159 to 162 ns after enable, so
-the row has 38 ns of margin. The power-down current is almost all the
-sequencer's clock gate with ref_clk running (0.86 uA of logic supply at
-ff_hot), above the 0.7 uA share that the power-down budget gives the logic,
-but within the limit.
+1 dB of the final gain. The clamp is released about 118.5 ns after enable,
+and the gain has settled 159 to 162 ns after enable, so the row has 38 ns of
+margin. The power-down current is almost all the sequencer's clock gate with
+ref_clk running (0.88 uA of logic supply at ff_hot), above the 0.7 uA share
+that the power-down budget gives the logic, but within the limit.
 
 Outside CI, each block's shortest benches were run at four crossings of the
 specification's ranges, and every figure met its limit
@@ -88,7 +98,10 @@ under 4 dB (worst 3.32 dB), an IF offset sigma of 3.6 mV and an LO feedthrough
 sigma of 0.05 mV ([doc/mismatch.rst](doc/mismatch.rst)). Both were run on the
 schematic with estimated wire loads, before the layout key was set. The
 extracted quad's small asymmetries raise the LO feedthrough sigma to 0.10 mV
-in CI's 10 samples. Each bench's time per corner is in
+in CI's 10 samples. The model's records over the band, over the IF (flicker
+corner between 3.2 and 5.6 kHz) and over 100 mismatch samples, and a
+transistor two-tone run (IIP3 -9.5 dBm against the model's -8.2 dBm at tt),
+are in [doc/model.rst](doc/model.rst). Each bench's time per corner is in
 [doc/bench_times.rst](doc/bench_times.rst).
 
 ## Layout
@@ -107,9 +120,17 @@ and quad configurations). The pictures are made by `make pictures`.
 
 ![Quad layout](doc/figures/quad_layout.png)
 
-A planted layout fault (tests/faults/tail_interleave_unflipped.patch, a tail
-interleave that does not flip at the diode) must be caught by LVS in the quad
-configuration, and is.
+## Planted faults
+
+Each is a patch in tests/faults that signoff applies to a copy of the
+project, and each must make its check fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| startup_kick_length | the bias start-up's kick device at L = 45 um for 0.45 um | bias_startup |
+| tail_interleave_unflipped | the quad's tail interleave does not flip at the mirror diode | LVS of the quad |
+| ce_base_feed_grounded | the LNA's CE base feed resistor returned to gnd for ib_ce, in schematic and layout | lna_nf, and the model's dsb_nf |
+| release_one_early | the sequencer compares the counter's next value, so the clamp is released one cycle early | logic_bench |
 
 ## Ports
 
@@ -143,42 +164,47 @@ both level shifters read asleep.
 ## Use
 
 Two commands, from the project's root on a fresh clone, each building what it
-needs first (the venv in build/venv, the sequencer netlist and the layout):
+needs first (the venv in build/venv, the routed sequencer netlist and the
+layout):
 
-    make typical     # the whole macro at the typical corner, every bench, figures printed
-    make test        # the gain extractor's tests (pytest)
+    make typical     # the whole macro at the typical corner, every bench and the model, figures printed
+    make test        # the tests of the gain extractor, the model, the two-tone reader and the bench scripts (pytest)
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make all` | venv, sequencer netlist, and build/gds/lna.gds and quad.gds from scripts/draw_core.py |
+| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, and build/gds/lna.gds and quad.gds from scripts/draw_core.py |
 | `make signoff` | `signoff run signoff/ophmix.toml`, every bench at every corner |
+| `make flow` | the sequencer's flow again, with its violations and slack printed |
 | `make pictures` | the layout PNGs in doc/figures from the GDS (scripts/plot_layout.py); the PNGs are committed |
 | `make crossings` | each block's shortest benches at four crossings of the specification's ranges, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
 | `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt, seed 1, outside CI ([doc/mismatch.rst](doc/mismatch.rst)) |
+| `make records` | the model over the band and the IF, its LO feedthrough over 100 mismatch samples, and the transistor two-tone run at tt, outside CI ([doc/model.rst](doc/model.rst)) |
+| `make figures` | the datasheet's curves in doc/figures (scripts/plot_datasheet.py), from the last `signoff run signoff/ophmix.toml` and `make records`; the PNGs are committed |
 
 The project needs these tools: ngspice, yosys (with read_slang), Icarus
-Verilog, KLayout with the kit's PCells, Magic and netgen (through signoff),
-Python 3.11 with numpy and scipy (pinned in requirements.txt, with pytest),
-and `signoff`, the sign-off command. `signoff run signoff/NAME.toml` runs
-every check of a configuration and judges each figure against the
-specification's limits. Its last line is the verdict, and only a last line of
-SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending and
-are still run and printed. CI (`.ci/run`) builds from source, runs `make
-test` and runs `signoff run` on every configuration in signoff/: ophmix (the
-whole macro, kind models), lna and quad (the drawn cells, kind analog, with
-DRC, LVS and the extracted netlist).
+Verilog, KLayout with the kit's PCells, OpenROAD with OpenROAD-flow-scripts
+(FLOW_HOME, /opt/orfs/flow by default), Magic and netgen (through signoff),
+Python 3.11 with numpy, scipy, scikit-rf and matplotlib (pinned in
+requirements.txt, with pytest), and `signoff`, the sign-off command. `signoff
+run signoff/NAME.toml` runs every check of a configuration and judges each
+figure against the specification's limits. Its last line is the verdict, and
+only a last line of SIGNOFF PASS is signed off. Items not met yet are listed
+in signoff/pending and are still run and printed. CI (`.ci/run`) builds from
+source, runs `make test` and runs `signoff run` on every configuration in
+signoff/: ophmix (the whole macro, kind models), lna and quad (the drawn
+cells, kind analog, with DRC, LVS and the extracted netlist).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ptat_bias, lna, quad, if_load, level_shifter, and the analog top ophmix_core |
-| rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | synthesis of the sequencer, the SPICE netlist writer, the layout script (draw_core.py with draw_lna.py and draw_quad.py), the layout pictures and the bench time table |
-| benches/ | ngspice decks, one a figure group, the board parts they share, and the crossings configuration |
-| ophmix/ | the gain extractor, which reads ngspice waveform files |
-| tests/ | the gain extractor's tests, tests/cases with the case generator, tests/faults with the planted faults |
+| rtl/ | the wake-up sequencer in SystemVerilog, and in rtl/tb its self-checking testbench and reset test |
+| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout script (draw_core.py with draw_lna.py and draw_quad.py), the two-tone reader, the pictures and the bench time table |
+| benches/ | ngspice decks, one a figure group, the board parts they share, the model's block decks (benches/model), and the crossings and records configurations |
+| ophmix/ | the gain extractor, which reads ngspice waveform files, and the model with its bench and records |
+| tests/ | the tests, tests/cases with the case generator, tests/faults with the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | design review, design failures, DSB noise estimate, crossings, mismatch, bench times, figures |
+| doc/ | datasheet, model, design review, design failures, DSB noise estimate, crossings, mismatch, bench times, figures |
