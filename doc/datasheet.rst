@@ -131,9 +131,9 @@ LO 2 GHz unless stated. Min and max are over the corners that the row runs
 at. The source column says whether a figure comes from the model, from
 transistors with the LNA and quad extracted (the other blocks as
 schematics), or from the schematic alone. The figures marked ophmix, lna or
-quad are from one whole run of the three sign-off configurations on this
-commit (``signoff run signoff/ophmix.toml``, ``signoff/lna.toml`` and
-``signoff/quad.toml``). Those marked records come from ``make records`` at
+quad are from the last whole CI run of the three sign-off configurations
+(``signoff run signoff/ophmix.toml``, ``signoff/lna.toml`` and
+``signoff/quad.toml``), on a clean clone. Those marked records come from ``make records`` at
 tt, outside CI, and are described in the model's notes (doc/model.rst).
 
 .. list-table::

@@ -42,8 +42,8 @@ three rows. Nothing in this table eases a limit of the specification.
      - high
      - Every flop sits behind a hand-placed clock gate driven by enable and
        rst_n, with nothing on ref_clk ahead of it.
-     - powerdown at ff_hot, with the synthesised sequencer at transistor
-       level and ref_clk running.
+     - powerdown at ff_hot, with the routed sequencer at transistor level
+       and ref_clk running (0.89 uA).
    * - Wake-up timing. A two-flop synchroniser, five counted edges and a
        registered decode release the clamp at 160 ns, so the row reads
        250 ns.
@@ -71,15 +71,17 @@ three rows. Nothing in this table eases a limit of the specification.
        count of 0 lets a possibly metastable flop drive the release.
      - low
      - Counts below 2 are treated as 2.
-     - Sequencer testbench with counts 0, 1, 5 and 15: later work.
+     - logic: the sequencer testbench runs every count from 0 to 15 on the
+       RTL and the routed netlist.
    * - A buffer that the flow adds on ref_clk ahead of the clock gate toggles
        through sleep and costs about 1.2 uA, unseen by a powerdown bench
        that uses the synthesised netlist.
      - high
-     - The benches are to use the routed netlist once the flow exists, and
-       the flow script is to fail when ref_clk reaches anything but the
-       clock gate's clock pin.
-     - Not built yet. It stands in the open list with the flow.
+     - The power, powerdown and wakeup benches use the routed netlist of the
+       stock flow, and the flow script fails when ref_clk reaches anything
+       but the clock gate's clock pin.
+     - flow in CI. A buffer forced onto ref_clk after the clock tree was
+       refused by the script.
    * - The LNA noise bench charges the quad switches' own shot noise to the
        LNA, about 0.6 in F - 1 at ss_hot.
      - medium
