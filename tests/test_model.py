@@ -200,3 +200,34 @@ def test_a_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# Mismatch
+
+
+def test_matched_quad_has_no_offset_and_no_lo_feedthrough():
+    lo = square_lo(0.25)[1]
+    assert model.if_offset(300e-6, 300e-6, 0.0, 0.0, 0.03, lo, 600.0, 0.0, 300e-6) == pytest.approx(0, abs=1e-15)
+    assert model.lo_feedthrough(300e-6, 300e-6, 4 / math.pi, 20.0) == 0
+
+
+def test_tail_mismatch_feeds_the_lo_through_but_gives_no_offset():
+    lo = square_lo(0.25)[1]
+    assert model.if_offset(303e-6, 297e-6, 0.0, 0.0, 0.03, lo, 600.0, 0.0, 300e-6) == pytest.approx(0, abs=1e-12)
+    # 6 uA commutated with c1 = 4/pi into 20 ohm: 0.153 mV, in either order
+    expected = 6e-6 * 4 / math.pi * 20.0
+    assert model.lo_feedthrough(303e-6, 297e-6, 4 / math.pi, 20.0) == pytest.approx(expected)
+    assert model.lo_feedthrough(297e-6, 303e-6, 4 / math.pi, 20.0) == pytest.approx(expected)
+
+
+def test_load_mismatch_offset_is_the_common_current_times_the_step():
+    lo = square_lo(0.25)[1]
+    assert model.if_offset(300e-6, 300e-6, 0.0, 0.0, 0.03, lo, 600.0, 6.0, 300e-6) == pytest.approx(1.8e-3)
+
+
+def test_pair_offset_against_a_soft_lo_moves_the_output():
+    time = np.arange(8000) / (2000 * F_LO)
+    lo = 0.1 * np.cos(2 * np.pi * F_LO * time)
+    shifted = model.if_offset(300e-6, 300e-6, 2e-3, 0.0, 0.03, lo, 600.0, 0.0, 300e-6)
+    # the first pair steers less of its tail to if_p, so the offset is negative
+    assert shifted < -1e-4
