@@ -34,7 +34,7 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-(8 cores, 43 minutes, over the 30 minutes that CI aims at; see
+(8 cores, 52 minutes, over the 30 minutes that CI aims at; see
 [doc/bench_times.rst](doc/bench_times.rst)). The whole-macro rows are from
 `signoff run signoff/ophmix.toml`, which simulates the LNA and the quad from
 their extracted layouts (capacitance only) and every other block from its
