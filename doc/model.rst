@@ -193,7 +193,8 @@ is in the IF noise other than the switches', whose own part stays flat in
 .noise. Which device it comes from was not broken down.
 
 **LO feedthrough over mismatch.** One hundred samples of the quad block at
-tt, seed 1. The tails differ by a sigma of 3.35 uA (1.2 % of 269 uA), and
+tt, seed 1. The two pairs' collector currents, fully steered, differ by a
+sigma of 3.35 uA (1.2 % of 269 uA), and
 the model turns that into an LO amplitude at the IF pins with a sigma of
 0.052 mV (worst of 100: 0.23 mV). The transistor bench ``if_offset`` gave
 0.05 mV over 100 samples on the schematic (doc/mismatch.rst) and 0.10 mV over

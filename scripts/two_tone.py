@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ophmix.gain import GainError, tone_amplitude  # noqa: E402
+from ophmix.model import available_power_dbm  # noqa: E402
 from ophmix.rawfile import RawFileError, read_raw  # noqa: E402
 
 RF_LOW = 2.02e9
@@ -67,7 +68,9 @@ def _dbm(power):
 
 def available_dbm(amplitude):
     """Available power of a source tone of this peak EMF behind 50 ohm."""
-    return _dbm(amplitude**2 / (8 * SOURCE_OHMS))
+    if not amplitude > 0:
+        raise GainError("a tone reads zero, so its level in dBm is undefined")
+    return available_power_dbm(amplitude, SOURCE_OHMS)
 
 
 def load_dbm(amplitude):

@@ -24,7 +24,7 @@ xbias vcc 0 en en_b pgate pgate ib_cb ib_ce ib_tail ib_lo ptat_bias
 xlna rf_in out_cb out_ce ib_cb ib_ce en_b vcc 0 lna
 
 * Outputs into an RF short: 1 uF to 0 V sources that read the current, and noiseless
-* current-to-voltage senses for .noise. The quad's 1 mA tails never reach these nodes.
+* current-to-voltage senses for .noise.
 cshort_cb out_cb short_cb 1u
 vshort_cb short_cb 0 0
 cshort_ce out_ce short_ce 1u

@@ -79,7 +79,7 @@ while index < length(s_total)
   let index = index + 1
 end
 
-* pair transfer: steer the bases with 40 uA more in ep than in en
+* pair transfer: steer the bases with the two pairs' currents 40 uA apart
 destroy all
 alter iimbalance dc = 20u
 dc isteer -60u 60u 4u
@@ -101,7 +101,7 @@ op
 let v_steer = v(xquad.bp) - v(xquad.bn)
 echo "quad_switched_v $&v_steer"
 
-* each pair's tail reaches one IF side alone, so the collector currents are the tails
+* each pair's tail reaches one IF side alone, so the collector currents are alpha times the tails
 let tail_p = -i(vcol_p)
 let tail_n = -i(vcol_n)
 echo "quad_tails $&tail_p $&tail_n"
