@@ -17,10 +17,13 @@ rlop lop lo_p 50
 rlon lon lo_n 50
 .ends lo_drive
 
-* next stage: 10 kohm in parallel with 1 pF, differential
+* next stage: 10 kohm in parallel with 1 pF, differential, behind the IF route to the
+* macro edge (30 fF a side, estimated until the assembled macro carries the route)
 .subckt if_next if_p if_n
 rnext if_p if_n 10k
 cnext if_p if_n 1p
+xroutep if_p 0 cparasitic c=30f
+xrouten if_n 0 cparasitic c=30f
 .ends if_next
 
 * 50 MHz reference from the 1.2 V logic through 50 ohm, first rising edge at 20 ns

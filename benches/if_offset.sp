@@ -4,7 +4,7 @@
 .include circuits/quad.sp
 .include circuits/if_load.sp
 .include circuits/level_shifter.sp
-.include build/rtl/wake_sequencer.sp
+.include benches/awake_core.sp
 .include benches/board.sp
 
 vsupply vcc 0 {vdd}
@@ -17,24 +17,10 @@ xrf src port rf_in 0 rf_board
 xlo lo_p lo_n 0 lo_drive freq=2e9 vpp={lo_vpp}
 xnext if_p if_n if_next
 
-* The blocks are wired as ophmix_core wires them, with the sequencer left out. Its outputs
-* are static here (bias on, clamp released), so they are held at the logic level through
-* 1 kohm, and the run starts from the awake operating point. This saves the sequencer's
-* transistors and the count of reference cycles, about 80 % of a whole-macro step.
-vbias_en bias_en_src 0 {vlogic}
-rbias_en bias_en_src bias_en 1k
-vready ready_src 0 {vlogic}
-rready ready_src ready 1k
-
-xlsbias bias_en en en_b vcc vdd 0 level_shifter
-xlsclamp ready clamp_off clamp_on vcc vdd 0 level_shifter
-xbias vcc 0 en en_b pgate pgate ib_cb ib_ce ib_tail ib_lo ptat_bias
-xlna rf_in out_cb out_ce ib_cb ib_ce en_b vcc 0 lna
-xquad out_cb out_ce lo_p lo_n if_p if_n ib_tail ib_lo en_b vcc 0 quad
-xif if_p if_n clamp_off vcc 0 if_load
+xcore rf_in lo_p lo_n if_p if_n vcc vdd 0 awake_core
 
 .control
-save v(if_p) v(if_n) v(clamp_off) v(vcc)
+save v(if_p) v(if_n) v(xcore.clamp_off) v(vcc)
 tran 2p 40n 0 10p
 set tran_plot = $curplot
 
@@ -42,7 +28,7 @@ set tran_plot = $curplot
 let if_difference = v(if_p) - v(if_n)
 meas tran offset_v avg if_difference from=20n to=40n
 meas tran if_common_v avg v(if_p) from=20n to=40n
-meas tran clamp_off_end_v find v(clamp_off) at=40n
+meas tran clamp_off_end_v find v(xcore.clamp_off) at=40n
 meas tran vcc_v find v(vcc) at=40n
 let offset_mv = offset_v*1e3
 let drop_mv = (vcc_v - if_common_v)*1e3

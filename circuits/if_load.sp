@@ -7,8 +7,6 @@ xcp vcc if_p cap_cmim w=32u l=32u                 $ 1.5 pF: LO and 2 LO filtered
 xcn vcc if_n cap_cmim w=32u l=32u                 $ equal to xcp
 
 * clamp across the IF, on until released
-xmcl if_p clamp_off if_n vcc sg13_hv_pmos w=120u l=0.45u ng=12 as=20.4p ad=20.4p ps=132u pd=132u   $ about 180 ohm on: the IF reads about 20 dB down until release, and 0.3 pF of gate for the shifter
+xmcl if_p clamp_off if_n vcc sg13_hv_pmos w=120u l=0.45u ng=12 as=25.8p ad=25.8p ps=145.16u pd=145.16u   $ about 180 ohm on: the IF reads about 20 dB down until release, and 0.3 pF of gate for the shifter
 
-xwp if_p gnd cparasitic c=30f                     $ IF route to the macro edge
-xwn if_n gnd cparasitic c=30f                     $ as xwp
 .ends if_load

@@ -6,7 +6,6 @@
 xq1 base base gnd gnd npn13G2 Nx=1 $ unit emitter, sets the common base
 xq8 pgate base emit gnd npn13G2 Nx=8 $ eight emitters for Vt ln(8)
 xr1 emit gnd gnd rppd w=2u l=10.55u b=0 $ about 1.35 kohm, trimmed for 52 uA at ib_cb
-xwloop pgate_loop gnd cparasitic c=20f $ estimated route to the output mirrors
 
 * mirror diode and loop device
 * The core runs at 40 uA because the mirror gates put about 2 pF on pgate, and the cell settles with

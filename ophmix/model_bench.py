@@ -24,7 +24,7 @@ RF_POINTS = 4
 HARMONICS = tuple(range(1, 50, 2))
 LNA_LEVELS = (4e-3, 8e-3, 12e-3, 16e-3, 20e-3)
 QUAD_LEVELS = (30e-6, 60e-6, 90e-6, 120e-6, 150e-6)
-CONVERSION_START = 180e-9
+CONVERSION_START = 20e-9
 NGSPICE_MINUTES = 40
 
 SPICEINIT = """set num_threads=1

@@ -25,7 +25,7 @@ IM3_HIGH = 2 * IF_HIGH - IF_LOW
 
 # 200 ns holds whole periods of every IF tone (3, 4, 5 and 6) and of both RF tones (404, 405)
 WINDOW = 200e-9
-START = 200e-9
+START = 20e-9
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 10e3

@@ -41,9 +41,9 @@ EXPECTED = {
 EXPECTED["iip3_dbm"] = min(EXPECTED["iip3_15mhz_dbm"], EXPECTED["iip3_30mhz_dbm"])
 
 
-def record(seed=31, stop=400e-9, high_tone_dbm=TONE_DBM, im3_30=IM3_30, lo_leak=1e-3):
-    """A settled macro from 140 ns with the clamp closed before it, LO leaking to the IF."""
-    time = ngspice_like_times(stop, 10e-12, seed, breakpoints=[140e-9])
+def record(seed=31, stop=220e-9, high_tone_dbm=TONE_DBM, im3_30=IM3_30, lo_leak=1e-3):
+    """A macro started awake, settled from 15 ns with the IF a tenth of its level before, LO leaking to the IF."""
+    time = ngspice_like_times(stop, 10e-12, seed, breakpoints=[15e-9])
     low_emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
     high_emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (high_tone_dbm / 10))
     source = low_emf * np.sin(2 * np.pi * 2.02e9 * time) + high_emf * np.sin(2 * np.pi * 2.025e9 * time + 0.7)
@@ -56,7 +56,7 @@ def record(seed=31, stop=400e-9, high_tone_dbm=TONE_DBM, im3_30=IM3_30, lo_leak=
         + 2e-3 * np.sin(2 * np.pi * 5e6 * time)
         + lo_leak * np.sin(2 * np.pi * 2e9 * time)
     )
-    clamped = np.where(time < 140e-9, 0.1, 1.0)
+    clamped = np.where(time < 15e-9, 0.1, 1.0)
     difference = clamped * tones
     return time, 1.3 + difference / 2, 1.3 - difference / 2, source
 
@@ -128,9 +128,9 @@ def test_iip3_from_the_third_order_slope():
 
 
 def test_window_start_is_honoured(tmp_path):
-    # From 100 ns the window takes in the clamped stretch and reads low
+    # From 0 ns the window takes in the unsettled stretch and reads low
     path = write(tmp_path / "two_tone.raw", record())
-    result = run(["--raw", str(path), "--start", "100e-9"])
+    result = run(["--raw", str(path), "--start", "0"])
 
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -193,7 +193,7 @@ def test_missing_source_vector(tmp_path):
 
 
 def test_record_ends_inside_the_window(tmp_path):
-    path = write(tmp_path / "two_tone.raw", record(stop=390e-9))
+    path = write(tmp_path / "two_tone.raw", record(stop=210e-9))
     result = run(["--raw", str(path)])
 
     assert result.returncode != 0
