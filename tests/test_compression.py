@@ -1,0 +1,173 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from make_cases import ngspice_like_times, raw_bytes
+from ophmix.compression import CompressionError, compression_point, read_level
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[+-][0-9]+)?)$")
+NAMES = ["time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(src)"]
+LEVELS_DBM = [-40, -30, -27, -24, -22, -20, -18, -16, -14, -12]
+
+# cubic transfer: IF amplitude = GAIN * (emf - K3 * emf^3)
+GAIN = 5.0
+K3 = 20.0
+
+
+def emf(dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def cubic_transfer_db(dbm):
+    amplitude = emf(dbm)
+    return 20 * math.log10(GAIN * (amplitude - K3 * amplitude**3) / amplitude)
+
+
+def cubic_point_dbm():
+    # 1 - K3 e^2 = 10^(-1/20)
+    squared = (1 - 10 ** (-1 / 20)) / K3
+    return 10 * math.log10(squared / (8 * 50 * 1e-3))
+
+
+def test_cubic_point_within_a_tenth_of_a_db():
+    point = compression_point(LEVELS_DBM, [cubic_transfer_db(level) for level in LEVELS_DBM])
+    assert point == pytest.approx(cubic_point_dbm(), abs=0.1)
+    assert -22 < cubic_point_dbm() < -16
+
+
+def test_levels_in_either_order():
+    forward = compression_point(LEVELS_DBM, [cubic_transfer_db(level) for level in LEVELS_DBM])
+    levels = LEVELS_DBM[::-1]
+    backward = compression_point(levels, [cubic_transfer_db(level) for level in levels])
+    assert forward == pytest.approx(backward, abs=1e-9)
+
+
+def test_a_gain_twice_as_high_gives_the_same_point():
+    transfers = [cubic_transfer_db(level) + 6.02 for level in LEVELS_DBM]
+    assert compression_point(LEVELS_DBM, transfers) == pytest.approx(cubic_point_dbm(), abs=0.1)
+
+
+def test_stronger_cubic_compresses_earlier():
+    weak = compression_point(LEVELS_DBM, [cubic_transfer_db(level) for level in LEVELS_DBM])
+    levels = LEVELS_DBM[:-1]
+    strong = [20 * math.log10(1 - 2 * K3 * emf(level) ** 2) for level in levels]
+    assert compression_point(levels, strong) == pytest.approx(weak - 3.01, abs=0.1)
+
+
+def test_never_compresses_fails():
+    with pytest.raises(CompressionError, match="never falls"):
+        compression_point(LEVELS_DBM, [19.1 - 0.05 * index for index in range(len(LEVELS_DBM))])
+
+
+def test_starts_compressed_fails():
+    # the same cubic read only from 4 dB under its compression point
+    levels = [-24, -22, -20, -18, -16]
+    with pytest.raises(CompressionError, match="starts compressed"):
+        compression_point(levels, [cubic_transfer_db(level) for level in levels])
+
+
+@pytest.mark.parametrize(
+    "levels, transfers, message",
+    [
+        ([-40, -30], [19.0, 17.0], "at least three"),
+        ([-40, -30, -30], [19.0, 18.9, 17.0], "share one input power"),
+        ([-40, -30, -20], [19.0, math.nan, 17.0], "not a finite number"),
+        ([-40, -30, -20], [19.0, 18.9], "differ in number"),
+    ],
+)
+def test_garbled_readings_fail(levels, transfers, message):
+    with pytest.raises(CompressionError, match=message):
+        compression_point(levels, transfers)
+
+
+def level_columns(dbm, seed, stop=120e-9, common=1.3):
+    time = ngspice_like_times(stop, 10e-12, seed)
+    source_amplitude = emf(dbm)
+    pin = 0.52 * source_amplitude * np.sin(2 * np.pi * 2.02e9 * time)
+    source = source_amplitude * np.sin(2 * np.pi * 2.02e9 * time + 0.2)
+    if_amplitude = GAIN * (source_amplitude - K3 * source_amplitude**3)
+    difference = if_amplitude * np.sin(2 * np.pi * 20e6 * time + 0.4) + 1e-3 * np.sin(2 * np.pi * 2e9 * time)
+    return [time, common + difference / 2, common - difference / 2, pin, source]
+
+
+def write_record(path, levels, binary=True):
+    data = b"".join(
+        raw_bytes(NAMES, level_columns(level, seed=index + 3, common=1.3 - 0.002 * index), binary=binary)
+        for index, level in enumerate(levels)
+    )
+    path.write_bytes(data)
+    return path
+
+
+def run(arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "ophmix.compression", *arguments],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+
+
+def figures(stdout):
+    matches = [FIGURE.match(line) for line in stdout.splitlines()]
+    assert matches and all(matches), stdout
+    return {match.group(1): float(match.group(2)) for match in matches}
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_record_of_one_plot_a_level(tmp_path, binary):
+    result = run(["--raw", str(write_record(tmp_path / "compression.raw", LEVELS_DBM, binary))])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["p1db_dbm"] == pytest.approx(cubic_point_dbm(), abs=0.1)
+    assert values["level1_dbm"] == pytest.approx(-40, abs=0.01)
+    assert values["level10_dbm"] == pytest.approx(-12, abs=0.01)
+    small_signal = cubic_transfer_db(-40) - 20 * math.log10(0.52)
+    assert values["small_signal_gain_db"] == pytest.approx(small_signal, abs=0.01)
+    assert values["level1_if_common_v"] == pytest.approx(1.3, abs=1e-4)
+    assert values["level10_if_common_v"] == pytest.approx(1.282, abs=1e-4)
+
+
+def test_read_level_gain_over_the_pin():
+    level = read_level(*level_columns(-40, seed=9))
+    assert level.gain_db == pytest.approx(cubic_transfer_db(-40) - 20 * math.log10(0.52), abs=0.01)
+    assert level.transfer_db == pytest.approx(cubic_transfer_db(-40), abs=0.01)
+    assert level.available_dbm == pytest.approx(-40, abs=0.01)
+
+
+def test_record_that_stops_short_of_compression(tmp_path):
+    result = run(["--raw", str(write_record(tmp_path / "compression.raw", [-40, -35, -30, -27]))])
+    assert result.returncode != 0
+    assert "never falls" in result.stderr
+
+
+def test_truncated_record(tmp_path):
+    whole = write_record(tmp_path / "whole.raw", LEVELS_DBM).read_bytes()
+    path = tmp_path / "compression.raw"
+    path.write_bytes(whole[: len(whole) - 5000])
+    result = run(["--raw", str(path)])
+    assert result.returncode != 0
+    assert "compression:" in result.stderr
+
+
+def test_empty_and_missing_files(tmp_path):
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    for path in (empty, tmp_path / "absent.raw"):
+        result = run(["--raw", str(path)])
+        assert result.returncode != 0
+        assert "compression:" in result.stderr
+
+
+def test_record_shorter_than_the_window(tmp_path):
+    path = tmp_path / "compression.raw"
+    path.write_bytes(b"".join(raw_bytes(NAMES, level_columns(level, seed=5, stop=60e-9)) for level in LEVELS_DBM))
+    result = run(["--raw", str(path)])
+    assert result.returncode != 0
