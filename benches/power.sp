@@ -29,7 +29,7 @@ xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3
 
 .control
 save i(vsupply) i(vlogic) v(vcc) v(vdd)
-tran 5p 300n 0 20p
+tran 5p 300n 0 500p
 let p_total = -(v(vcc)*i(vsupply) + v(vdd)*i(vlogic))
 * two whole IF cycles after the clamp release
 meas tran p_avg avg p_total from=200n to=300n
