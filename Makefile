@@ -47,21 +47,23 @@ build/rtl/wake_sequencer.sp: rtl/wake_sequencer.sv build/rtl/wake_sequencer.json
 flow:
 	$(HOST_PYTHON) scripts/flow_sequencer.py --work build/flow
 
-# LNA and quad from the kit's PCells; KLayout takes its PCell library from KLAYOUT_PATH
-layout: build/gds/lna.gds build/gds/quad.gds
+# drawn cells from the kit's PCells; KLayout takes its PCell library from KLAYOUT_PATH
+DRAWN := lna quad ptat_bias if_load level_shifter
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: scripts/draw_core.py scripts/draw_%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py -rd cells=$*
 
 # layout pictures for the README and the datasheet, committed
-pictures: doc/figures/lna_layout.png doc/figures/quad_layout.png
+pictures: $(DRAWN:%=doc/figures/%_layout.png)
 
 doc/figures/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # whole macro at the typical corner, every transistor bench, figures printed
 typical: all
-	signoff sim signoff/ophmix.toml conversion match lna_noise power powerdown wakeup startup bias_loop model enable_pulse logic flow \
+	signoff sim signoff/ophmix.toml conversion match lna_noise power powerdown powerdown_novdd wakeup startup bias_loop model enable_pulse \
+		compression two_tone lo_leakage logic flow \
 		--corner tt --samples 0 -j 4
 
 test: venv
@@ -70,13 +72,16 @@ test: venv
 signoff: all
 	signoff run signoff/ophmix.toml
 
-# crossings of the specification's ranges and 100 mismatch samples, outside CI
+# crossings of the specification's ranges with power-down at -40 C, 100 mismatch samples,
+# and 20 of the compression point at ss_hot, outside CI
 crossings: all
-	signoff sim benches/crossings/crossings.toml startup bias_loop match lna_noise conversion if_offset powerdown \
+	signoff sim benches/crossings/crossings.toml startup bias_loop match lna_noise conversion if_offset powerdown powerdown_novdd \
 		--corner ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs --samples 0 -j 2 --out build/crossings
+	signoff sim signoff/ophmix.toml powerdown powerdown_novdd --corner ss_cold -j 2 --out build/powerdown_cold
 
 mismatch: all
 	signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
+	signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
 
 # records too long for CI: the model over the band and over the IF, the model's LO
 # feedthrough over 100 mismatch samples, and the transistor two-tone at tt

@@ -1,4 +1,4 @@
-"""Draw the Ophmix LNA and quad from the kit's SG13_dev PCells, run by `make layout` under KLayout."""
+"""Draw the Ophmix cells from the kit's SG13_dev PCells, run by `make layout` under KLayout."""
 
 import os
 import sys
@@ -117,4 +117,4 @@ def main(names):
 
 
 # klayout -zz -r scripts/draw_core.py -rd cells=lna draws one cell alone
-main(globals().get("cells", "lna,quad").split(","))
+main(globals().get("cells", "lna,quad,ptat_bias,if_load,level_shifter").split(","))
