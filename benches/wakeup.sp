@@ -30,7 +30,11 @@ xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3
 
 .control
 save v(if_p) v(if_n) v(rf_in) v(ready)
-tran 2p 475n 0 10p
+
+* The record ends 250 ns after enable, so the gain reader can place a wake-up at the
+* 200 ns limit and still confirm it over one more IF period. From 235 ns on, every end
+* read the same wake-up time at the four corners as the 475 ns record did.
+tran 2p 272n 0 10p
 meas tran ready_ns when v(ready)=0.6 rise=1
 let ready_after_enable = (ready_ns - 22e-9)*1e9
 echo "ready_after_enable_ns = $&ready_after_enable"
