@@ -51,8 +51,10 @@ flow:
 DRAWN := lna quad ptat_bias if_load level_shifter
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# The kit's PCell library writes fixed names into TMPDIR, so every run gets its own.
 build/gds/%.gds: scripts/draw_core.py scripts/draw_%.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py -rd cells=$*
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r scripts/draw_core.py -rd cells=$* && rm -rf $$scratch
 
 # layout pictures for the README and the datasheet, committed
 pictures: $(DRAWN:%=doc/figures/%_layout.png)

@@ -27,8 +27,9 @@ set appendwrite
 
 * Each level starts again from the awake operating point, and ophmix.compression reads
 * one IF period from 20 ns in each, the first level small-signal. At -22 dBm the periods
-* from 20 and 70 ns agree within 0.01 dB at tt.
-foreach level -40 -28 -24 -22 -20 -18 -16 -14 -12
+* from 20 and 70 ns agree within 0.01 dB at tt. Levels 3 dB apart straddle every corner's
+* compression point, and the reader's interpolation is exact for a cubic.
+foreach level -40 -25 -22 -19 -16
   alterparam pin_dbm = $level
   reset
   tran 2p 70n 0 10p

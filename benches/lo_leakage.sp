@@ -21,14 +21,14 @@ xcore rf_in lo_p lo_n if_p if_n vcc vdd 0 awake_core
 
 .control
 save v(port)
-tran 1p 30n 0 2p
+tran 1p 20n 0 2p
 
 * The port sits between the 50 ohm source and the DC block, so the power into the source
-* is the port voltage's over 50 ohm. The window holds 40, 80 and 120 whole periods of the
+* is the port voltage's over 50 ohm. The window holds 20, 40 and 60 whole periods of the
 * LO's first three harmonics.
 linearize v(port)
 let first = 10n/1p
-let last = 30n/1p - 1
+let last = 20n/1p - 1
 let window = v(port)[first,last]
 let moment = time[first,last]
 let worst = -1000

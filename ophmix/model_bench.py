@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -22,8 +22,8 @@ F_LO = 2.0e9
 F_IF = 20e6
 RF_POINTS = 4
 HARMONICS = tuple(range(1, 50, 2))
-LNA_LEVELS = (4e-3, 8e-3, 12e-3, 16e-3, 20e-3)
-QUAD_LEVELS = (30e-6, 60e-6, 90e-6, 120e-6, 150e-6)
+LNA_LEVELS = (4e-3, 12e-3, 20e-3)
+QUAD_LEVELS = (30e-6, 90e-6, 150e-6)
 CONVERSION_START = 20e-9
 NGSPICE_MINUTES = 40
 
@@ -203,24 +203,38 @@ def quad_cubic(path, f_rf=F_RF):
 # Bench
 
 
-def characterise(folder, header, netlist, f_lo=F_LO, distortion=True):
-    """Block parameters at one LO frequency, with the RF one IF above it."""
+def characterise(folder, header, netlist, f_lo=F_LO, distortion=True, extra=None):
+    """Block parameters at one LO frequency, with the RF one IF above it.
+
+    The block decks, and extra (a name and a function of no arguments) where given, run
+    side by side, one ngspice each, so the bench takes as long as its longest deck.
+    """
     f_rf = f_lo + F_IF
     both = {"f_rf": f_rf, "f_lo": f_lo}
+    decks = {"lna_block": both, "quad_block": both, "quad_lo": {"f_lo": f_lo}}
+    if distortion:
+        decks.update({"lna_large": {"f_rf": f_rf}, "quad_large": both})
 
-    def run(name, **parameters):
+    def run(name, parameters):
         return run_deck(name, f"benches/model/{name}.sp", folder, header, netlist, parameters)
 
+    with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
+        futures = {name: pool.submit(run, name, parameters) for name, parameters in decks.items()}
+        if extra is not None:
+            futures[extra[0]] = pool.submit(extra[1])
+        # every deck finishes before the first failure is raised, so no ngspice is left running
+        wait(futures.values())
+        outputs = {name: future.result() for name, future in futures.items()}
+
     blocks = {"f_lo": f_lo}
-    blocks["lna"] = lna_parameters(run("lna_block", **both))
-    blocks["quad"] = quad_parameters(run("quad_block", **both))
-    run("quad_lo", f_lo=f_lo)
+    blocks["lna"] = lna_parameters(outputs["lna_block"])
+    blocks["quad"] = quad_parameters(outputs["quad_block"])
     blocks["lo"] = lo_waveform(folder / "quad_lo.raw")
     if distortion:
-        run("lna_large", f_rf=f_rf)
         blocks["lna_cubic"] = lna_cubic(folder / "lna_large.raw", f_rf)
-        run("quad_large", **both)
         blocks["quad_cubic"] = quad_cubic(folder / "quad_large.raw", f_rf)
+    if extra is not None:
+        blocks[extra[0]] = outputs[extra[0]]
     return blocks
 
 
@@ -271,28 +285,15 @@ def main(argv=None):
         models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
         (folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
 
-        # the transistor conversion is the long run, so it goes beside the block runs
-        transistor = {}
-
-        def convert():
-            try:
-                transistor["gain_db"] = transistor_conversion(folder, header, netlist)
-            except Exception as error:  # reported below, after the blocks
-                transistor["error"] = error
-
-        worker = threading.Thread(target=convert)
-        worker.start()
-        blocks = characterise(folder, header, netlist)
-        worker.join()
-        if "error" in transistor:
-            raise transistor["error"]
-
+        blocks = characterise(
+            folder, header, netlist, extra=("transistor_db", lambda: transistor_conversion(folder, header, netlist))
+        )
         figures = evaluate(blocks)
     except (BenchError, model.ModelError, GainError, RawFileError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    transistor_db = transistor["gain_db"]
+    transistor_db = blocks["transistor_db"]
     print(f"model_gain_db = {figures['gain_db']:.4f}")
     print(f"transistor_gain_db = {transistor_db:.4f}")
     print(f"gain_error_db = {abs(figures['gain_db'] - transistor_db):.4f}")

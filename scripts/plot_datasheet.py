@@ -140,6 +140,25 @@ def two_tone(records, out):
     save(figure, "two_tone.png", out)
 
 
+def compression(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, color in (("tt", "C0"), ("ss_cold", "C1"), ("ss_hot", "C2"), ("ff_hot", "C3")):
+        found = figures_of(need(runs / "compression" / corner / "post.log"))
+        count = len([name for name in found if re.fullmatch(r"level\d+_dbm", name)])
+        if count < 3:
+            raise SystemExit(f"plot_datasheet: fewer than three compression levels at {corner}")
+        level = [found[f"level{number}_dbm"] for number in range(1, count + 1)]
+        gain = [found[f"level{number}_gain_db"] for number in range(1, count + 1)]
+        axes.plot(level, gain, "o-", color=color, markersize=3,
+                  label=f"{corner}, P1dB {found['p1db_dbm']:.1f} dBm")
+    axes.axvline(-24.6, color="k", linestyle="--", linewidth=1, label="least P1dB, -24.6 dBm")
+    axes.set(xlabel="RF power, available (dBm)", ylabel="conversion gain (dB)",
+             title="Compression at 2.02 GHz, transistors")
+    axes.legend(loc="lower left", fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, "compression.png", out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, required=True, help="spec folder of a signoff run or sim of signoff/ophmix.toml")
@@ -148,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")
     arguments = parser.parse_args(argv)
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for plot in (s11, lna_nf, wake):
+    for plot in (s11, lna_nf, wake, compression):
         plot(arguments.runs, arguments.out)
     band(arguments.records, arguments.out)
     two_tone(arguments.two_tone, arguments.out)

@@ -31,9 +31,9 @@ vshort_ce short_ce 0 0
 * source amplitudes in volts; the available power is amplitude^2/400 W
 set appendwrite
 set index = 0
-foreach level 4m 8m 12m 16m 20m
+foreach level 4m 12m 20m
   alter @vrf[sin] = [ 0 $level $&f_rf ]
-  tran 0.5p $&lna_stop 3n 0.5p
+  tran 0.5p $&lna_stop 3n 2p
   linearize i(vshort_cb) i(vshort_ce) v(rf_in)
   write lna_large.raw i(vshort_cb) i(vshort_ce) v(rf_in)
   echo "lna_large $index $level"

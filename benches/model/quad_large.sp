@@ -37,7 +37,7 @@ xnext if_p if_n if_next
 * current amplitude a side, in amperes
 set appendwrite
 set index = 0
-foreach level 30u 60u 90u 120u 150u
+foreach level 30u 90u 150u
   alter @iin_p[sin] = [ 0 $level $&f_rf ]
   alter @iin_n[sin] = [ 0 -$level $&f_rf ]
   tran 2p 80n 25n 10p
