@@ -203,3 +203,78 @@ reading their first runs, and are kept here with the same columns.
        ref_clk after the tree was refused.
      - flow in CI, and the power, powerdown and wakeup benches on the routed
        netlist.
+
+Review of the drawn core, and of the plan for the drawn cells
+-------------------------------------------------------------
+
+The landed drawn core and model were read again and CI was run on a clean
+clone, and the plan for drawing the remaining cells was read by a reviewer
+with no part in it. Rows 13 to 16 come from the first and rows 18 and 19 from
+the second. The other two cases of that review (the assembled macro's CI
+cost and its supply drop) belong to the macro's layout, which is not drawn
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every conversion-type run (conversion at four corners and two LO
+       swings, the model's own conversion, the quad alone) woke the whole
+       macro through the transistor-level sequencer and read the IF after
+       180 ns, at 7 to 15 minutes a run, so CI took 171 to 245 CPU minutes.
+     - high
+     - The steady-state benches (conversion, the model's conversion,
+       compression, two_tone, lo_leakage, if_offset) instantiate
+       ``awake_core``, the blocks wired as ophmix_core wires them with the
+       two level shifters' inputs held at the logic supply and no
+       sequencer. They read whole IF periods from 20 ns. The sequencer
+       stays in wakeup, enable_pulse, power and powerdown, and wakeup
+       prints the final gain at every corner.
+     - Each moved figure before and after at every corner in
+       :doc:`bench_times`: within 0.02 dB where the old deck had settled,
+       and within 0.01 dB of the old deck's second window where it had not.
+       CI prints each configuration's wall and CPU time.
+   * - powerdown held two macros in one deck, whose joint operating point
+       failed at -40 C, so the power-down current had no figure there.
+     - low
+     - One macro a deck: powerdown with both supplies up and
+       powerdown_novdd with the logic supply at 0 V and vcc ramped from
+       0 V. Both decks also lost the LO source's 2 GHz breakpoints.
+     - Both decks at ff_hot in CI, and at ss_cold and the four crossings
+       outside CI (:doc:`crossings`).
+   * - Linearity was judged only at tt and only by the model, so a corner
+       that compresses first would show in no row.
+     - medium
+     - A transistor compression bench at every corner with a row of the
+       project's own (p1db, at least -24.6 dBm), and the transistor
+       two-tone at every corner as a stretch row.
+     - compression and two_tone at every corner in CI; 20 mismatch samples
+       of compression at ss_hot outside CI (:doc:`mismatch`). The model's
+       IIP3 against the two-tone is the next piece of work.
+   * - The LO reaching the RF port was not measured, and the even harmonics
+       are common mode at the quad emitters, so they do not cancel.
+     - medium
+     - A bench of the LO's first three harmonics at the RF port, as power
+       into the 50 ohm source, with a row of the project's own at 0.5 and
+       0.8 V of LO (at most -47 dBm).
+     - lo_leakage at every corner and both swings in CI, each harmonic in
+       the datasheet.
+   * - Once the bias cell is drawn, a start-up fault that patches only the
+       schematic either leaves the extracted kick device unchanged or
+       breaks LVS, so it would not be caught.
+     - medium
+     - The patch changes the layout script the same way, and the fault
+       rebuilds the bias cell. The drawn kick gate grows into free space,
+       so the patched cell stays DRC and LVS clean.
+     - The fault in signoff/ptat_bias.toml, which fails bias_startup at
+       every corner on the extracted cell.
+   * - A compression limit of -25 dBm is looser than the IIP3 bound that it
+       stands for, because a cubic with its compression point at -24.9 dBm
+       has an IIP3 of -15.26 dBm.
+     - low
+     - The row's limit is -24.6 dBm, 9.64 dB under -15 dBm.
+     - compression at every corner in CI.

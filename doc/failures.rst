@@ -131,6 +131,30 @@ Small gate-contact pads (DRC M1.d)
    The pull-downs' gate pads were 0.29 by 0.30 um, under the 0.09 um² Metal1
    area. They are now 0.30 by 0.32 um.
 
+Middle metals of one-cut via stacks (DRC M2.d, M3.d, M4.d, 8 hits in the bias cell)
+   A one-cut stack from Metal1 to Metal3, and the Metal2 to TopMetal1 stack
+   at the sense capacitor, left its middle metals as 0.29 by 0.20 um pads
+   (0.058 um²) against the 0.144 um² minimum area. The bias cell's script
+   adds a 0.8 by 0.2 um pad on each middle metal of such a stack.
+
+pSD notch between the clamp halves (DRC pSD.b, IF load)
+   The clamp PMOS is drawn as two stacked six-finger PCells, each with its
+   own pSD, and 0.6 um between their active areas left a 0.24 um notch
+   against 0.31 um. A pSD box now fills the gap.
+
+Metal5 notch at the IF taps (DRC M5.b, 4 hits in the IF load)
+   The Metal5 stub from each IF via stack to its MIM plate was 5 nm shorter
+   than the stack's own Metal5 pad, which left slivers at both ends. The stub
+   is now taller than the pad.
+
+Bias start-up slower once drawn
+   The extracted bias cell starts in 64.1 ns at ss_cold against 51.2 ns for
+   its schematic and the 60 ns that the start-up budget allows. About 350 fF
+   of wiring on pgate and pgate_loop, mostly coupling to vcc over the mirror
+   rows, replaced the 20 fF estimate. The row's limit of 100 ns still holds,
+   so the cell stays as drawn. Shorter or wider-spaced gate tracks over the
+   mirror rows would win some of it back.
+
 Benches
 -------
 
@@ -166,8 +190,11 @@ Power-down operating point at -40 C
    (ngspice's temperature limiter receives NaN in the bias cell), while each
    macro alone does. No locked row runs powerdown there, so the case is
    listed in signoff/pending with the split deck's figures. With the routed
-   sequencer netlist the same happened at tt. The second copy's supply ramp
-   now starts at 0.1 V, which mends tt (0.62 uA asleep) but not -40 C.
+   sequencer netlist the same happened at tt. A start of the second copy's
+   supply ramp at 0.1 V mended tt but not -40 C. The bench is now two decks
+   of one macro each (powerdown and powerdown_novdd), whose operating points
+   converge at every corner and crossing, -40 C included
+   (:doc:`crossings`).
 
 Model windows a rounding short of the record
    The LNA's large-signal record ended at 3 ns plus four RF periods, and
@@ -197,3 +224,31 @@ Shorter transistor conversion in the model bench
    but 18.15 dB at ss_cold against 18.53 dB, because the macro had not
    settled by then. The model bench runs the conversion bench's own deck
    again.
+
+Power-down decks paced by an LO that was off
+   With the LO source at 0 V swing, its 2 GHz pulse still put 30 ps edges
+   into the time step every 0.25 ns, so a power-down run took 130 to 200 s
+   at ff_hot whatever the step limit. The power-down decks now leave the LO
+   pins on the source's 50 ohm alone, and a run takes 10 s.
+
+LO leakage figures printed under wrong names
+   ngspice's echo kept the quotes of ``"harmonic$harmonic""_dbm"``, so the
+   first deck printed names that no row could read. The name is now built in
+   a variable and written as ``{$name}_dbm``.
+
+Planted LNA fault's layout build failed beside another
+   The kit's PCell library writes each preprocessed PCell module to a fixed
+   name in TMPDIR and deletes it after loading. Two fault builds that drew
+   cells at once (the LNA's two entries) removed each other's files, and one
+   build stopped with a missing ``/tmp/pnpMPA_code_pre.py``. Every KLayout
+   draw in the Makefile now gets a TMPDIR of its own.
+
+CI over its time budget with every block drawn
+   The first whole run with all five cells extracted took 28 minutes on
+   8 cores. The model bench ran its five block decks one after another
+   (lna_large at a 0.5 ps step alone took 140 s a corner), the dsb_nf fault
+   ran that bench again at four corners, and enable_pulse, the longest run,
+   was dispatched last because its rows came last. The block decks now run
+   side by side, the large-signal sweeps take three levels at a 2 ps step
+   (IIP3 at tt moved from -8.19 to -8.18 dBm), compression takes five
+   levels 3 dB apart, and the enable-pulse rows come first.
