@@ -17,7 +17,8 @@ xlo lo_p lo_n 0 lo_drive freq=2e9 vpp=0.5
 xnext if_p if_n if_next
 xclk ref_clk 0 ref_clock vlogic={vlogic}
 
-ven en 0 pulse(0 {vlogic} 21.985n 30p 30p 1 2)
+* awake from the operating point with enable high; the clamp is released near 120.5 ns
+ven en 0 dc {vlogic}
 ren en enable 50
 vrst rst_n 0 {vlogic}
 vc0 count0 0 {vlogic}
@@ -29,12 +30,12 @@ xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3
 
 .control
 save i(vsupply) i(vlogic) v(vcc) v(vdd)
-tran 5p 300n 0 500p
+tran 5p 240n 0 500p
 let p_total = -(v(vcc)*i(vsupply) + v(vdd)*i(vlogic))
 * two whole IF cycles after the clamp release
-meas tran p_avg avg p_total from=200n to=300n
-meas tran i_analog avg i(vsupply) from=200n to=300n
-meas tran i_logic avg i(vlogic) from=200n to=300n
+meas tran p_avg avg p_total from=140n to=240n
+meas tran i_analog avg i(vsupply) from=140n to=240n
+meas tran i_logic avg i(vlogic) from=140n to=240n
 let power = p_avg*1e3
 let analog_ma = -i_analog*1e3
 let logic_ua = -i_logic*1e6

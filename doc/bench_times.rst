@@ -1,130 +1,148 @@
 Bench times
 ===========
 
-CI runs the three configurations side by side on 8 cores: ophmix (the whole
-macro), lna and quad. The last whole run of ``.ci/run`` on a clean clone with
-an empty HOME took 52 minutes (245 CPU minutes). Of that, the build (venv,
-the sequencer's flow, the layout) and the tests took about 2 minutes, the
-ophmix spec check 2042 s, its four planted faults 978 s, the quad
-configuration 918 s beside it and lna 21 s. The run before it, of the same
-code apart from four tests, took 43 minutes (197 CPU minutes, spec 1609 s,
-faults 909 s) with the same figures, so the machine's speed varied by about a
-fifth between the two. Both are over the 30 minutes that CI aims at. The CPU
-time alone would fill 8 cores for 25 to 31 minutes, and the runs that start
-last (enable_pulse at ss_cold, then the dsb_nf fault's model runs, two
-corners at a time) set the tail.
+CI runs the six configurations side by side on 8 cores: ophmix (the whole
+macro, every analog block extracted) and the five drawn cells alone (lna,
+quad, ptat_bias, if_load and level_shifter). ``.ci/run`` prints each
+configuration's wall time and its CPU time, the user and system time of
+signoff and every process under it, and the same for the whole script.
+
+CI_TIMES
+
+Most of the CPU goes to the runs that hold the sequencer at transistor level
+(wakeup at four corners, enable_pulse, power), to the model bench and its
+planted dsb_nf fault, which runs the model again at four corners, and to the
+compression steps. Run times on this machine vary by a factor of two or more
+with what else is running, so a figure below is one run's, not a constant.
+
+Steady-state benches started awake
+----------------------------------
+
+The steady-state benches (conversion at the four corners and the two LO
+swings, the quad's and the IF load's conversion, the model's own
+conversion, compression, two_tone, lo_leakage and if_offset) instantiate
+``benches/awake_core.sp``: the blocks wired as ophmix_core wires them, with
+the two level shifters' inputs held at the logic supply through 1 kohm and
+no sequencer. The operating point is then the awake state, and the readers
+take whole IF periods from 20 ns. The decks before them woke the macro
+through the transistor-level sequencer and read from 180 ns.
+
+Both decks were run on the same blocks (the LNA and the quad extracted,
+every other block a schematic), the waking deck from the previous commit by
+``signoff sim`` in a separate worktree and the awake deck by ``signoff sim``
+here. The waking deck's figures at the four corners are those of the last
+CI run before this change. The reader reports the lower of two successive
+IF windows, and both are given where the waking deck had not settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Waking deck (dB), first and second window
+     - Awake deck (dB), first and second window
+   * - conversion
+     - tt
+     - 19.10
+     - 19.100, 19.102
+   * - conversion
+     - ss_cold
+     - 18.53
+     - 18.592, 18.594
+   * - conversion
+     - ss_hot
+     - 18.46
+     - 18.469, 18.470
+   * - conversion
+     - ff_hot
+     - 19.54
+     - 19.535, 19.536
+   * - conversion, LO 0.3 V
+     - ss_cold
+     - 18.468, 18.528
+     - 18.534, 18.535
+   * - conversion, LO 0.8 V
+     - ss_cold
+     - 18.516, 18.577
+     - 18.581, 18.583
+   * - conversion, LO 0.3 V
+     - ss_hot
+     - 18.012, 18.025
+     - 18.027, 18.027
+   * - conversion, LO 0.8 V
+     - ss_hot
+     - 18.502, 18.515
+     - 18.515, 18.516
+   * - conversion, quad alone extracted
+     - ss_cold
+     - 18.693, 18.747
+     - QUAD_SS_COLD
+   * - conversion, quad alone extracted
+     - ff_hot
+     - 19.680, 19.681
+     - QUAD_FF_HOT
+
+Where the waking deck had settled, the two decks agree within 0.01 dB. At
+ss_cold its first window is still rising, and its second window lies within
+0.01 dB of the awake deck's. The model's transistor conversion runs the same
+deck, and at tt it read 19.098 dB against 19.10 dB before. The quad's
+figures at tt and ss_hot before the change (19.24 and 18.61 dB) came from
+the last CI run before it. A window of the awake deck from 10 ns reads within
+0.005 dB of one from 170 ns at every corner and swing, so the read from
+20 ns leaves margin.
+
+Records and time steps of the benches that keep the sequencer
+---------------------------------------------------------------
+
+wakeup ended at 475 ns. Its record was read again cut short at every 5 ns
+from 200 to 475 ns at the four corners: from 235 ns on, every cut gave the
+same wake-up time (160, 162, 160 and 159 ns at tt, ss_cold, ss_hot and
+ff_hot). The record now ends at 272 ns, 250 ns after enable, so the reader
+can still place a wake-up at the 200 ns limit and confirm it over one more
+IF period. Its final gain moves by at most 0.01 dB (18.867 against
+18.877 dB at ss_cold), because the IF still creeps up after the wake.
+
+power and powerdown were run with the largest time step raised from 20 ps.
+The figures are within 1 % at every step tried, so each deck takes the
+largest one tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Step
+     - Figure
+   * - power, tt
+     - 20, 50, 100, 200, 500 ps
+     - 2.7505, 2.7510, 2.7512, 2.7512, 2.7512 mW
+   * - powerdown, ff_hot
+     - 20 ps, 500 ps, 5 ns
+     - 0.8880, 0.8926, 0.8927 uA
+   * - powerdown_novdd, ff_hot
+     - 20 ps, 500 ps, 5 ns
+     - 0.03465, 0.03459, 0.03432 uA
+
+The power-down decks leave the LO pins on the source's 50 ohm alone, so no
+2 GHz edge paces the step, and a run takes about 10 s where the two-macro
+deck took 670 s. power keeps the LO running, because its figure includes the
+LO's effect on the quad's current. power takes 500 ps and the power-down
+decks 5 ns.
+
+power now starts awake from the operating point with enable held high, so
+the clamp is released near 120.5 ns and the power is read over two IF
+periods from 140 ns, in a record of 240 ns in place of 300 ns. It read
+2.7523 mW at tt against 2.7512 mW waking from sleep at 22 ns. The same start
+was tried on enable_pulse, with the pulse at 134 ns, but the recovery read
+165 ns at ss_cold against 159 ns, because the IF had not settled when the
+pulse came, so enable_pulse keeps its wake at 22 ns and its 452 ns record.
+
+Times of the last CI run
+------------------------
 
 The tables give each run's wall time in the last CI run, from its command
 file to the end of its log, as ``scripts/bench_times.py`` reads them from
 that run's output folders. Runs shared the cores, so a time here is longer
-than the same run alone. The LNA and the quad are extracted in every run,
-and the other blocks are schematics. The whole-macro transients (conversion,
-model, power, powerdown, wakeup, enable_pulse) dominate, because the 31
-routed sequencer cells at transistor level cost most of each time step. No
-transient was shortened for time. A shorter transistor conversion in the
-model bench was tried and dropped, because it read 0.38 dB low at ss_cold
-(doc/failures.rst).
+than the same run alone. The model bench runs its block decks side by side,
+so its wall time is that of its longest deck.
 
-ophmix
-------
-
-============  ==================  ====  ===========  =========
-Bench         Corner              Runs  Longest (s)  Total (s)
-============  ==================  ====  ===========  =========
-bias_loop     ff_hot              1     0            0
-bias_loop     ss_cold             1     0            0
-bias_loop     ss_hot              1     0            0
-bias_loop     tt                  1     0            0
-cancellation  tt                  1     8            8
-conversion    ff_hot              1     642          642
-conversion    ss_cold             1     891          891
-conversion    ss_cold_lo_vpp_0.3  1     536          536
-conversion    ss_cold_lo_vpp_0.8  1     637          637
-conversion    ss_hot              1     577          577
-conversion    ss_hot_lo_vpp_0.3   1     371          371
-conversion    ss_hot_lo_vpp_0.8   1     361          361
-conversion    tt                  1     587          587
-enable_pulse  ss_cold             1     782          782
-flow          tt                  1     49           49
-if_offset     tt (samples)        10    11           103
-lna_noise     ff_hot              1     20           20
-lna_noise     ss_cold             1     19           19
-lna_noise     ss_hot              1     22           22
-lna_noise     tt                  1     12           12
-lna_noise     tt (samples)        10    22           145
-logic         tt                  1     1            1
-match         ff_hot              1     11           11
-match         ss_cold             1     11           11
-match         ss_hot              1     10           10
-match         tt                  1     7            7
-model         ff_hot              1     613          613
-model         ss_cold             1     876          876
-model         ss_hot              1     631          631
-model         tt                  1     600          600
-power         tt                  1     362          362
-powerdown     ff_hot              1     672          672
-startup       ff_hot              1     3            3
-startup       ss_cold             1     2            2
-startup       ss_hot              1     3            3
-startup       tt                  1     3            3
-wakeup        ff_hot              1     525          525
-wakeup        ss_cold             1     884          884
-wakeup        ss_hot              1     505          505
-wakeup        tt                  1     543          543
-============  ==================  ====  ===========  =========
-
-quad
-----
-
-==========  =======  ====  ===========  =========
-Bench       Corner   Runs  Longest (s)  Total (s)
-==========  =======  ====  ===========  =========
-conversion  ff_hot   1     644          644
-conversion  ss_cold  1     908          908
-conversion  ss_hot   1     677          677
-conversion  tt       1     669          669
-==========  =======  ====  ===========  =========
-
-lna
----
-
-=====  =======  ====  ===========  =========
-Bench  Corner   Runs  Longest (s)  Total (s)
-=====  =======  ====  ===========  =========
-match  ff_hot   1     10           10
-match  ss_cold  1     13           13
-match  ss_hot   1     12           12
-match  tt       1     9            9
-=====  =======  ====  ===========  =========
-
-Planted faults
---------------
-
-Each fault reruns its row at every corner in a patched copy. The dsb_nf
-fault reruns the model bench, whole.
-
-ce_feed_dsb_nf:
-
-=====  =======  ====  ===========  =========
-Bench  Corner   Runs  Longest (s)  Total (s)
-=====  =======  ====  ===========  =========
-model  ff_hot   1     329          329
-model  ss_cold  1     640          640
-model  ss_hot   1     339          339
-model  tt       1     385          385
-=====  =======  ====  ===========  =========
-
-ce_feed_lna_nf:
-
-=========  =======  ====  ===========  =========
-Bench      Corner   Runs  Longest (s)  Total (s)
-=========  =======  ====  ===========  =========
-lna_noise  ff_hot   1     17           17
-lna_noise  ss_cold  1     14           14
-lna_noise  ss_hot   1     11           11
-lna_noise  tt       1     10           10
-=========  =======  ====  ===========  =========
-
-The startup_kick_length fault reruns startup (2 s a corner) and
-release_one_early reruns the logic bench (under 1 s) after the flow (about
-40 s).
+RUN_TABLES

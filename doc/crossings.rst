@@ -54,7 +54,8 @@ Running
 
 ``make crossings`` runs::
 
-    signoff sim benches/crossings/crossings.toml startup bias_loop match lna_noise conversion if_offset powerdown --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs --samples 0 -j 2 --out build/crossings
+    signoff sim benches/crossings/crossings.toml startup bias_loop match lna_noise conversion if_offset powerdown powerdown_novdd --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs --samples 0 -j 2 --out build/crossings
+    signoff sim signoff/ophmix.toml powerdown powerdown_novdd --corner ss_cold -j 2 --out build/powerdown_cold
 
 Every row is then judged at the four crossings in place of its own corners,
 so ``conversion`` also runs at the LO swings of 0.3 and 0.8 V. The whole run
@@ -176,32 +177,41 @@ since the gain only appears once the clamp is released.
 Power-down at -40 C
 -------------------
 
-``powerdown`` gives no figure at ``ss_cold_bcs``, and none at the sign-off
-corner ss_cold either. Its operating point fails ("The temperature limiting
-function received NaN", then gmin and source stepping fail, and the transient
-operating point stops with "timestep too small" at ``xcore.xbias.xq1``). The
-deck holds two macros, one asleep with both supplies up and one with the logic
-supply at 0 V. Each of them alone reaches its operating point at -40 C. A copy
-of the deck split in two gave these figures at ``ss_cold_bcs``:
+The power-down bench was first one deck of two macros, one asleep with both
+supplies up and one with the logic supply at 0 V, and its operating point
+failed at -40 C. It is now two decks of one macro each, ``powerdown`` and
+``powerdown_novdd``, and both converge at every corner and crossing. The
+figures below are from ``make crossings`` (its two commands for these
+benches alone), with all five analog blocks extracted and the sequencer as
+its routed netlist. The table above, from the older deck, ran on the
+schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
+     - ss_cold
+     - ff_hot_low
      - ss_cold_bcs
+     - ff_hot_wcs
+     - ss_hot_bcs
    * - power-down current (uA)
      - at most 2
-     - 0.610
+     - 0.609
+     - 0.892
+     - 0.609
+     - 0.893
+     - 0.616
    * - vcc current, logic supply at 0 V (uA)
      - at most 2
-     - 0.016
-   * - ``en``, ``clamp_off`` with the logic supply at 0 V
-     - asleep
-     - 29 pV, 63 pV
+     - 0.0096
+     - 0.0270
+     - 0.0095
+     - 0.0275
+     - 0.0254
 
-So the level shifter works at the cold crossing, and only the combined
-operating point fails. The locked power-down rows are judged at ff_hot, where
-the deck runs, so CI does not see this. Splitting the deck into two
-testbenches, one for each macro, lets it run at both ends of the temperature
-range.
+With the logic supply at 0 V both shifters read asleep everywhere (``en``
+and ``clamp_off`` within 2 uV of ground). The power-down current is almost
+all the sequencer's clock gate on the logic supply, so it follows the logic
+process and temperature and not the passives.

@@ -128,13 +128,14 @@ Electrical characteristics
 Over the four sign-off corners: tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C),
 ss_hot (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), LO 0.5 V, RF 2.02 GHz and
 LO 2 GHz unless stated. Min and max are over the corners that the row runs
-at. The source column says whether a figure comes from the model, from
-transistors with the LNA and quad extracted (the other blocks as
-schematics), or from the schematic alone. The figures marked ophmix, lna or
-quad are from the last whole CI run of the three sign-off configurations
-(``signoff run signoff/ophmix.toml``, ``signoff/lna.toml`` and
-``signoff/quad.toml``), on a clean clone. Those marked records come from ``make records`` at
-tt, outside CI, and are described in the model's notes (doc/model.rst).
+at. The source column says whether a figure comes from the model or from
+transistors with all five analog blocks extracted (the sequencer as its
+routed netlist). The figures marked ophmix are from the last whole CI run
+(``signoff run signoff/ophmix.toml``) on a clean clone. Those marked records
+come from ``make records`` at tt, outside CI, run before the bias cell, the
+IF load and the level shifter were drawn, and are described in the model's
+notes (doc/model.rst). The LO levels at the RF port are power into the
+50 ohm source.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +155,8 @@ tt, outside CI, and are described in the model's notes (doc/model.rst).
      - extracted, ophmix
    * - Conversion gain at 0.3 and 0.8 V of LO, ss_cold and ss_hot
      - 18.0
-     -
-     - 18.5
+     - 
+     - 18.6
      - dB
      - extracted, ophmix
    * - Conversion gain, model
@@ -165,69 +166,93 @@ tt, outside CI, and are described in the model's notes (doc/model.rst).
      - dB
      - model, ophmix
    * - Model against transistors, conversion gain
-     - 0.04
-     -
-     - 0.08
+     - 0.03
+     - 
+     - 0.10
      - dB
      - model and extracted, ophmix
    * - Conversion gain over 0.7 to 3 GHz, tt
      - 18.6
-     -
+     - 
      - 19.4
      - dB
      - model, records
    * - S11, worst over 0.7 to 3 GHz
      - -19.5
-     - -17.5
+     - -17.6
      - -15.1
      - dB
      - extracted, ophmix
    * - LNA noise figure at 2 GHz, from .noise
-     - 2.52
-     - 3.00
-     - 3.58
+     - 2.51
+     - 2.99
+     - 3.57
      - dB
      - extracted, ophmix
    * - DSB noise figure at 20 MHz IF, estimate from .noise
      - 3.81
-     - 4.45
-     - 5.20
+     - 4.44
+     - 5.19
      - dB
      - model, ophmix
-   * - IIP3, tt
-     -
-     - -8.2
-     -
+   * - Input 1 dB compression point, available power
+     - -23.2
+     - -20.3
+     - -18.0
+     - dBm
+     - extracted, ophmix
+   * - IIP3, two tones at 2.02 and 2.025 GHz, -35 dBm a tone
+     - -13.2
+     - -9.7
+     - -6.9
+     - dBm
+     - extracted, ophmix
+   * - IIP3, model
+     - MODEL_IIP3_MIN
+     - MODEL_IIP3
+     - MODEL_IIP3_MAX
      - dBm
      - model, ophmix
-   * - IIP3, tt, two tones at 2.02 and 2.025 GHz, -35 dBm a tone
-     -
-     - -9.5
-     -
+   * - LO at the RF port, 2 GHz, LO 0.5 / 0.8 V
+     - -102 / -97
+     - -99.6 / -95.2
+     - -97.2 / -92.9
      - dBm
-     - extracted, records
+     - extracted, ophmix
+   * - LO second harmonic at the RF port, 4 GHz, LO 0.5 / 0.8 V
+     - -60.4 / -57.1
+     - -59.4 / -55.9
+     - -58.7 / -55.1
+     - dBm
+     - extracted, ophmix
+   * - LO third harmonic at the RF port, 6 GHz, LO 0.5 / 0.8 V
+     - -93.7 / -89.4
+     - -91.7 / -87.5
+     - -90.1 / -85.9
+     - dBm
+     - extracted, ophmix
    * - Flicker corner of the DSB noise figure, tt
-     -
+     - 
      - 3 to 6
-     -
+     - 
      - kHz
      - model, records
    * - Power, both supplies, LO drive excluded, tt
-     -
-     - 2.75
-     -
+     - 
+     - POWER
+     - 
      - mW
      - extracted, ophmix
    * - Power-down current, both supplies, ff_hot
-     -
-     -
+     - 
+     - 
      - 0.89
      - uA
      - extracted, ophmix
    * - vcc current with vdd at 0 V, ff_hot
-     -
-     -
-     - 0.034
+     - 
+     - 
+     - 0.028
      - uA
      - extracted, ophmix
    * - Wake-up, enable to gain within 1 dB, count 5
@@ -237,35 +262,42 @@ tt, outside CI, and are described in the model's notes (doc/model.rst).
      - ns
      - extracted, ophmix
    * - Wake-up after an 8 ns enable pulse, ss_cold
-     -
-     -
-     - 159
+     - 
+     - 
+     - PULSE_WAKE
      - ns
      - extracted, ophmix
    * - Bias start-up, from enable or a supply ramp
-     - 36
-     - 36
-     - 54
+     - 38
+     - 38
+     - 64
      - ns
-     - schematic, ophmix
+     - extracted, ophmix
    * - IF DC offset, untrimmed, sigma of 10 samples, tt
-     -
-     - 2.8
-     -
+     - 
+     - 3.7
+     - 
      - mV
      - extracted, ophmix
    * - LO at the IF pins, untrimmed, sigma of 10 samples, tt
-     -
-     - 0.10
-     -
+     - 
+     - 0.058
+     - 
      - mV
      - extracted, ophmix
 
-The IF offset and the LO feedthrough are untrimmed. With a sigma of 2.8 mV,
-three sigma (8.5 mV) is under 3 % of the 0.32 V peak differential IF range.
-The LO residue's three sigma (0.3 mV) lies about 60 dB under it. The drawn
-cells alone give an S11 of -17.3 dB at tt and -14.8 dB at ss_hot (lna) and a
-conversion gain of 19.2 dB at tt and 18.6 dB at ss_hot (quad).
+The IF offset and the LO feedthrough are untrimmed. With a sigma of 3.7 mV,
+three sigma (11 mV) is under 4 % of the 0.32 V peak differential IF range.
+The LO residue's three sigma (0.17 mV) lies about 65 dB under it. The drawn
+cells alone give an S11 of -17.3 dB at tt and -14.8 dB at ss_hot (lna), a
+conversion gain of 19.2 dB at tt and 18.6 dB at ss_hot (quad) and of 19.4
+and 18.8 dB (if_load), a bias start-up of 64 ns at ss_cold (ptat_bias) and a
+power-down current of 1.00 uA at ff_hot (level_shifter), each with the other
+blocks as schematics.
+
+The model's IIP3 lies 4.4 dB above the transistor two-tone at ss_cold, where
+the compression point is lowest too, so the model leaves out a term that
+matters most at -40 C. The transistor figures are the ones to design with.
 
 The sequencer meets its timing at the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5 % derate: setup slack 18.66 and
@@ -281,7 +313,7 @@ the output of the whole ophmix run and of ``make records``.
 
 .. figure:: figures/s11.png
 
-   S11 at tt, LNA and quad extracted, from the match bench's Touchstone file.
+   S11 at tt, every block extracted, from the match bench's Touchstone file.
 
 .. figure:: figures/conversion_band.png
 
@@ -289,12 +321,18 @@ the output of the whole ophmix run and of ``make records``.
 
 .. figure:: figures/lna_nf.png
 
-   LNA noise figure over the band at tt, from .noise, LNA and quad extracted.
+   LNA noise figure over the band at tt, from .noise, every block extracted.
+
+.. figure:: figures/compression.png
+
+   Conversion gain over RF input power at the four corners, transistors with
+   every block extracted.
 
 .. figure:: figures/two_tone.png
 
    IF output over RF input power, two tones at tt on transistors, with the
-   IIP3 extrapolation from the -35 dBm level.
+   IIP3 extrapolation from the -35 dBm level (records, before the bias cell,
+   the IF load and the level shifter were drawn).
 
 .. figure:: figures/wakeup.png
 
@@ -311,12 +349,33 @@ Layout
    * - lna
      - 10,172 um² (127 x 80 um)
    * - quad
-     - 12,507 um² (199 x 62 um)
+     - 12,507 um² (199 x 63 um)
+   * - ptat_bias
+     - 8,127 um² (150 x 54 um)
+   * - if_load
+     - 3,055 um² (86 x 36 um)
+   * - level_shifter
+     - 927 um² (41 x 23 um), placed twice
+
+Each cell is drawn by scripts/draw_core.py from the kit's PCells. The
+assembled macro is not drawn yet.
 
 .. figure:: figures/lna_layout.png
 
-   LNA, drawn by scripts/draw_core.py from the kit's PCells.
+   LNA.
 
 .. figure:: figures/quad_layout.png
 
    Quad, with the switches as a cross-quad and interleaved tails.
+
+.. figure:: figures/ptat_bias_layout.png
+
+   PTAT bias cell, the mirror diode and loop device interdigitated.
+
+.. figure:: figures/if_load_layout.png
+
+   IF load and clamp, mirrored about the IF axis.
+
+.. figure:: figures/level_shifter_layout.png
+
+   Level shifter.

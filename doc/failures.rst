@@ -252,3 +252,10 @@ CI over its time budget with every block drawn
    side by side, the large-signal sweeps take three levels at a 2 ps step
    (IIP3 at tt moved from -8.19 to -8.18 dBm), compression takes five
    levels 3 dB apart, and the enable-pulse rows come first.
+
+Shorter enable-pulse and model runs, dropped
+   Two further cuts were tried for the CI budget. enable_pulse started awake
+   with the pulse at 134 ns read its recovery 6 ns later at ss_cold (165 ns
+   against 159 ns), since the pulse then falls before the IF has settled
+   from the first release. The model's large-signal sweeps at two levels
+   moved its IIP3 by 0.2 dB at tt and 0.4 dB at ss_cold. Both were dropped.

@@ -88,9 +88,12 @@ bench in doc/mismatch.rst.
 Results at the sign-off corners
 -------------------------------
 
-From ``signoff sim signoff/ophmix.toml model --corner C``, one corner a run,
-LNA and quad extracted, every other block a schematic. The same figures come
-out of the whole ``signoff run``.
+From the last whole CI run (``signoff run signoff/ophmix.toml``), with all
+five analog blocks extracted. The transistor gain is the model bench's own
+conversion, started awake, and the two-tone IIP3 is the two_tone bench at
+-35 dBm a tone in the same run. The large-signal sweeps take three levels
+each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
+-8.18 dBm against five levels at 0.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -100,31 +103,42 @@ out of the whole ``signoff run``.
      - Transistor gain (dB)
      - Difference (dB)
      - DSB NF (dB, estimate)
-     - IIP3 (dBm)
+     - Model IIP3 (dBm)
+     - Two-tone IIP3 (dBm)
    * - tt
      - 19.06
      - 19.10
      - 0.04
-     - 4.45
+     - 4.44
      - -8.2
+     - -9.7
    * - ss_cold
      - 18.56
-     - 18.53
-     - 0.04
+     - 18.59
+     - 0.03
      - 3.81
-     - -8.9
+     - -8.8
+     - -13.2
    * - ss_hot
      - 18.37
-     - 18.46
-     - 0.08
-     - 5.20
+     - 18.47
+     - 0.10
+     - 5.19
      - -6.4
+     - -7.9
    * - ff_hot
      - 19.47
      - 19.54
      - 0.07
-     - 4.95
+     - 4.94
+     - -7.0
      - -6.9
+
+The model's IIP3 is 1.5 dB optimistic at tt and 4.4 dB at ss_cold, where the
+transistors' compression point is lowest too (-23.2 dBm against -20.3 dBm at
+tt). The model cascades the LNA's and the quad's cubics, each swept alone,
+so a term that neither block shows alone, or one that grows at -40 C, is
+missing. It is named and brought in by the next piece of work.
 
 The noise terms at ss_hot, the worst corner, relative to the source at the
 fundamental: LNA 1.11, IF load 0.57, quad tails and bias 0.39, switches
@@ -143,7 +157,10 @@ Records outside CI
 with the LNA and quad extracted. The figures below are from those runs
 (``signoff sim benches/records/records.toml band``, ``if_noise``,
 ``lo_mismatch --samples 100 --seed 1`` and ``two_tone --at
-pin_dbm=-40,-35,-30``).
+pin_dbm=-40,-35,-30``). They were run before the bias cell, the IF load and
+the level shifter were drawn, and the two-tone before its deck started
+awake, and were not run again since. The two-tone bench in CI now gives the
+transistor IIP3 at every corner (the table above).
 
 **Over the band.** The model at six RF frequencies, the LO 20 MHz below
 each:

@@ -34,13 +34,13 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-(8 cores, 52 minutes, over the 30 minutes that CI aims at; see
+(8 cores, CI_WALL minutes and CI_CPU CPU minutes; see
 [doc/bench_times.rst](doc/bench_times.rst)). The whole-macro rows are from
-`signoff run signoff/ophmix.toml`, which simulates the LNA and the quad from
-their extracted layouts (capacitance only) and every other block from its
-schematic, with the sequencer as the routed netlist of the stock OpenROAD
-flow. The cell rows are from `signoff run signoff/lna.toml` and `signoff run
-signoff/quad.toml`, which simulate that cell alone extracted. The
+`signoff run signoff/ophmix.toml`, which simulates all five analog blocks
+from their extracted layouts (capacitance only), with the sequencer as the
+routed netlist of the stock OpenROAD flow. The cell rows are from the
+configurations of the drawn cells, each of which simulates its own cell
+extracted and the other blocks as schematics. The
 [datasheet](doc/datasheet.rst) gives the same figures with min, typ and max.
 
 | Row | Limit | tt | Worst (corner) | Source, run |
@@ -48,23 +48,28 @@ signoff/quad.toml`, which simulate that cell alone extracted. The
 | Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | extracted, ophmix |
 | Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | extracted, ophmix |
 | Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | extracted, quad |
-| S11, 0.7 to 3 GHz | at most -8 dB | -17.5 dB | -15.1 dB (ss_hot) | extracted, ophmix |
+| Conversion gain, IF load alone extracted | at least 14 dB | 19.4 dB | 18.8 dB (ss_hot) | extracted, if_load |
+| S11, 0.7 to 3 GHz | at most -8 dB | -17.6 dB | -15.1 dB (ss_hot) | extracted, ophmix |
 | S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | extracted, lna |
-| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.00 dB | 3.58 dB (ss_hot) | extracted, ophmix |
+| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 2.99 dB | 3.57 dB (ss_hot) | extracted, ophmix |
 | LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.15 dB (tt) | extracted, ophmix |
-| DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.45 dB | 5.20 dB (ss_hot) | model, ophmix |
-| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.08 dB (ss_hot) | model and extracted, ophmix |
-| IIP3 (stretch) | at least -15 dBm | -8.2 dBm | | model, ophmix |
-| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.7 dB | | extracted, ophmix |
-| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | extracted, ophmix |
+| DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.44 dB | 5.19 dB (ss_hot) | model, ophmix |
+| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and extracted, ophmix |
+| IIP3 (stretch) | at least -15 dBm | MODEL_IIP3 dBm | | model, ophmix |
+| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.2 dBm (ss_cold) | extracted, ophmix |
+| Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | extracted, ophmix |
+| LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | extracted, ophmix |
+| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.6 dB | | extracted, ophmix |
+| Power, both supplies, LO drive excluded | at most 10 mW | POWER mW | | extracted, ophmix |
 | Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | extracted, ophmix |
-| vcc current with the logic supply at 0 V | at most 2 uA | | 0.034 uA (ff_hot) | extracted, ophmix |
+| Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | extracted, level_shifter |
+| vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.028 uA (ff_hot) | extracted, ophmix |
 | Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | extracted, ophmix |
-| Wake-up after an 8 ns enable pulse (ready and clamp fall) | at most 200 ns | | 159 ns (ss_cold) | extracted, ophmix |
-| Bias start-up | at most 100 ns | 36 ns | 54 ns (ss_hot) | schematic, ophmix |
-| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | schematic, ophmix |
-| IF offset, sigma of 10 samples, untrimmed (stretch) | at most 10 mV | 2.8 mV | | extracted, ophmix |
-| LO at the IF, sigma of 10 samples, untrimmed (stretch) | at most 0.3 mV | 0.10 mV | | extracted, ophmix |
+| Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | PULSE_WAKE ns (ss_cold) | extracted, ophmix |
+| Bias start-up | at most 100 ns | 38 ns | 64 ns (ss_cold) | extracted, ophmix and ptat_bias |
+| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | extracted, ophmix |
+| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.7 mV | | extracted, ophmix |
+| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.058 mV | | extracted, ophmix |
 | Sequencer testbench failures, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Unknown outputs after reset, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD, ophmix |
@@ -81,45 +86,69 @@ the model gives ([doc/model.rst](doc/model.rst)). The model characterises the
 blocks at each corner and runs one transistor conversion beside them, and
 the two gains agree within 0.1 dB at every corner.
 
-Wake-up reads the gain over one IF period slid along the record in 1 ns steps,
-and gives the end of the earliest window from which every later one is within
-1 dB of the final gain. The clamp is released about 118.5 ns after enable,
-and the gain has settled 159 to 162 ns after enable, so the row has 38 ns of
-margin. The power-down current is almost all the sequencer's clock gate with
-ref_clk running (0.88 uA of logic supply at ff_hot), above the 0.7 uA share
-that the power-down budget gives the logic, but within the limit.
+The steady-state benches (conversion, compression, two-tone, LO leakage, IF
+offset and the model's own conversion) start awake: they instantiate the
+blocks as ophmix_core does, with the level shifters' inputs held at the logic
+supply and no sequencer, and read whole IF periods from 20 ns. Wake-up,
+enable pulse, power and power-down keep the routed sequencer at transistor
+level, because it makes their figures. Wake-up reads the gain over one IF
+period slid along the record in 1 ns steps, and gives the end of the earliest
+window from which every later one is within 1 dB of the final gain. The clamp
+is released about 118.5 ns after enable, and the gain has settled 159 to
+162 ns after enable, so the row has 38 ns of margin. The power-down current
+is almost all the sequencer's clock gate with ref_clk running (0.89 uA of
+logic supply at ff_hot), above the 0.7 uA share that the power-down budget
+gives the logic, but within the limit.
+
+The compression point is lowest at ss_cold, where the transistor two-tone
+also reads lowest (-13.2 dBm), and the two agree with a cubic (9.6 dB
+apart). The model's IIP3 reads -8.8 dBm there, 4.4 dB above the
+transistors, so the model leaves out a term that matters most at -40 C; the
+next piece of work brings it within 1 dB. The LO reaching the RF port is
+almost all its second harmonic, which is common mode at the quad emitters
+and does not cancel. The bias cell starts in 64 ns at ss_cold once drawn,
+over the 60 ns that its budget allows but well inside the 100 ns limit
+([doc/failures.rst](doc/failures.rst)).
 
 Outside CI, each block's shortest benches were run at four crossings of the
-specification's ranges, and every figure met its limit
-([doc/crossings.rst](doc/crossings.rst)). The powerdown bench gives no
-figure at -40 C, because the operating point of its two macros together does
-not converge; each alone gives 0.61 uA asleep and 0.016 uA with the logic
-supply at 0 V. One hundred mismatch samples at tt gave every LNA noise figure
-under 4 dB (worst 3.32 dB), an IF offset sigma of 3.6 mV and an LO feedthrough
-sigma of 0.05 mV ([doc/mismatch.rst](doc/mismatch.rst)). Both were run on the
-schematic with estimated wire loads, before the layout key was set. The
-extracted quad's small asymmetries raise the LO feedthrough sigma to 0.10 mV
-in CI's 10 samples. The model's records over the band, over the IF (flicker
-corner between 3.2 and 5.6 kHz) and over 100 mismatch samples, and a
-transistor two-tone run (IIP3 -9.5 dBm against the model's -8.2 dBm at tt),
-are in [doc/model.rst](doc/model.rst). Each bench's time per corner is in
+specification's ranges, and both power-down decks at ss_cold
+([doc/crossings.rst](doc/crossings.rst)). One hundred mismatch samples at tt
+gave every LNA noise figure under 4 dB (worst 3.32 dB), an IF offset sigma of
+3.6 mV and an LO feedthrough sigma of 0.05 mV, on the schematic before the
+LNA and quad were drawn, and 20 samples of the compression point at ss_hot
+are given with them ([doc/mismatch.rst](doc/mismatch.rst)). The model's
+records over the band, over the IF and over 100 mismatch samples are in
+[doc/model.rst](doc/model.rst). Each bench's time per corner is in
 [doc/bench_times.rst](doc/bench_times.rst).
 
 ## Layout
 
-The LNA and the quad are drawn by scripts/draw_core.py from the kit's SG13_dev
-PCells (`make layout`, into build/gds, never committed), and both pass the
-kit's DRC with zero errors and match their schematics in LVS (signoff's lna
-and quad configurations). The pictures are made by `make pictures`.
+Every analog block is drawn by scripts/draw_core.py from the kit's SG13_dev
+PCells (`make layout`, into build/gds, never committed), placed and wired by
+explicit coordinates. Each cell passes the kit's DRC with zero errors and
+matches its schematic in LVS in its own sign-off configuration (lna, quad,
+ptat_bias, if_load and level_shifter), and the whole-macro rows in
+signoff/ophmix.toml simulate all five extracted netlists (capacitance only).
+The areas and wiring capacitances below are signoff's figures from the last
+CI run. The pictures are made by `make pictures`.
 
 | Cell | Drawn area | Wiring capacitance | Arrangement |
 |---|---|---|---|
 | lna | 10,172 um² (127 x 80 um) | 169 fF | one npn13G2 row: dummy, CE replica, three CE devices, CB device, CB replica, dummy; identical loads side by side with rppd dummies; the coupling and decoupling MIMs below |
-| quad | 12,507 um² (199 x 62 um) | 211 fF | switches as a cross-quad with each emitter pair on a diagonal and dummies at the row ends; tails interleaved finger by finger with the mirror diode at the centre; coupling MIMs mirrored about the axis |
+| quad | 12,507 um² (199 x 63 um) | 211 fF | switches as a cross-quad with each emitter pair on a diagonal and dummies at the row ends; tails interleaved finger by finger with the mirror diode at the centre; coupling MIMs mirrored about the axis |
+| ptat_bias | 8,127 um² (150 x 54 um) | 623 fF | PMOS mirror in two rows of single 8 um fingers, the diode and the loop device alternating about a common centre with the four output mirrors either side and a dummy finger at each row end; below them xq1 beside the eight-emitter xq8 with a dummy at each end, and the start-up devices, in one substrate ring |
+| if_load | 3,055 um² (86 x 36 um) | 83 fF (29.1 and 29.3 fF on if_p and if_n) | the two 1.5 pF MIMs mirrored either side of the IF axis; the two loads between rppd dummies, and the clamp PMOS on the axis as two six-finger halves, if_p tapping its strips on one side and if_n on the other |
+| level_shifter | 927 um² (41 x 23 um) | 58 fF | NMOS and PMOS rows facing a channel of Metal2 tracks; the latch pairs and the out and out_b stages mirrored about one axis; the vdd inverters in their own n-well 2 um from the vcc well; one cell serves both channels |
 
 ![LNA layout](doc/figures/lna_layout.png)
 
 ![Quad layout](doc/figures/quad_layout.png)
+
+![Bias cell layout](doc/figures/ptat_bias_layout.png)
+
+![IF load layout](doc/figures/if_load_layout.png)
+
+![Level shifter layout](doc/figures/level_shifter_layout.png)
 
 ## Planted faults
 
@@ -128,7 +157,7 @@ project, and each must make its check fail.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| startup_kick_length | the bias start-up's kick device at L = 45 um for 0.45 um | bias_startup |
+| startup_kick_length | the bias start-up's kick device at L = 45 um for 0.45 um, in the schematic and the layout script | bias_startup on the extracted bias cell (signoff/ptat_bias.toml) |
 | tail_interleave_unflipped | the quad's tail interleave does not flip at the mirror diode | LVS of the quad |
 | ce_base_feed_grounded | the LNA's CE base feed resistor returned to gnd for ib_ce, in schematic and layout | lna_nf, and the model's dsb_nf |
 | release_one_early | the sequencer compares the counter's next value, so the clamp is released one cycle early | logic_bench |
@@ -169,19 +198,19 @@ needs first (the venv in build/venv, the routed sequencer netlist and the
 layout):
 
     make typical     # the whole macro at the typical corner, every bench and the model, figures printed
-    make test        # the tests of the gain extractor, the model, the two-tone reader and the bench scripts (pytest)
+    make test        # the tests of the gain extractor, the model, the two-tone and compression readers and the bench scripts (pytest)
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, and build/gds/lna.gds and quad.gds from scripts/draw_core.py |
+| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, and the five drawn cells in build/gds from scripts/draw_core.py |
 | `make signoff` | `signoff run signoff/ophmix.toml`, every bench at every corner |
 | `make flow` | the sequencer's flow again, with its violations and slack printed |
 | `make pictures` | the layout PNGs in doc/figures from the GDS (scripts/plot_layout.py); the PNGs are committed |
-| `make crossings` | each block's shortest benches at four crossings of the specification's ranges, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
-| `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt, seed 1, outside CI ([doc/mismatch.rst](doc/mismatch.rst)) |
-| `make records` | the model over the band and the IF, its LO feedthrough over 100 mismatch samples, and the transistor two-tone run at tt, outside CI ([doc/model.rst](doc/model.rst)) |
+| `make crossings` | each block's shortest benches at four crossings of the specification's ranges, and both power-down decks at ss_cold, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
+| `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt, and 20 of compression at ss_hot, seed 1, outside CI ([doc/mismatch.rst](doc/mismatch.rst)) |
+| `make records` | the model over the band and the IF, its LO feedthrough over 100 mismatch samples, and the transistor two-tone at three levels at tt, outside CI ([doc/model.rst](doc/model.rst)) |
 | `make figures` | the datasheet's curves in doc/figures (scripts/plot_datasheet.py), from the last `signoff run signoff/ophmix.toml` and `make records`; the PNGs are committed |
 
 The project needs these tools: ngspice, yosys (with read_slang), Icarus
@@ -194,8 +223,10 @@ figure against the specification's limits. Its last line is the verdict, and
 only a last line of SIGNOFF PASS is signed off. Items not met yet are listed
 in signoff/pending and are still run and printed. CI (`.ci/run`) builds from
 source, runs `make test` and runs `signoff run` on every configuration in
-signoff/: ophmix (the whole macro, kind models), lna and quad (the drawn
-cells, kind analog, with DRC, LVS and the extracted netlist).
+signoff/: ophmix (the whole macro, kind models), and lna, quad, ptat_bias,
+if_load and level_shifter (the drawn cells, kind analog, each with DRC, LVS
+and its extracted netlist). It prints each configuration's wall and CPU time
+at the end.
 
 ## Layout of the project
 
@@ -203,9 +234,9 @@ cells, kind analog, with DRC, LVS and the extracted netlist).
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ptat_bias, lna, quad, if_load, level_shifter, and the analog top ophmix_core |
 | rtl/ | the wake-up sequencer in SystemVerilog, and in rtl/tb its self-checking testbench and reset test |
-| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout script (draw_core.py with draw_lna.py and draw_quad.py), the two-tone reader, the pictures and the bench time table |
-| benches/ | ngspice decks, one a figure group, the board parts they share, the model's block decks (benches/model), and the crossings and records configurations |
-| ophmix/ | the gain extractor, which reads ngspice waveform files, and the model with its bench and records |
+| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout script (draw_core.py with one draw_CELL.py a drawn cell), the two-tone reader, the pictures and the bench time table |
+| benches/ | ngspice decks, one a figure group, the board parts they share, awake_core (the blocks wired as ophmix_core wires them, started awake without the sequencer), the model's block decks (benches/model), and the crossings and records configurations |
+| ophmix/ | the gain extractor and the compression reader, which read ngspice waveform files, and the model with its bench and records |
 | tests/ | the tests, tests/cases with the case generator, tests/faults with the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, model, design review, design failures, DSB noise estimate, crossings, mismatch, bench times, figures |
