@@ -142,3 +142,53 @@ The IF common-mode drop follows the quad's tail current. Its spread is
 it is common to both sides. It comes from the shared tail mirror and the bias
 cell, not from the loads. It moves the IF DC level by up to 36 mV, well inside
 the quad's headroom, but the datasheet should state it beside the offset.
+
+Compression point over mismatch at ss_hot
+-----------------------------------------
+
+The IF common mode spreads with the tail current, and at 85 C and 1.425 V it
+sits only about 30 mV over the 1.2 V that the quad's headroom asks for, so
+the compression point was drawn over mismatch there too. ``make mismatch``
+runs::
+
+    signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
+
+with all five analog blocks extracted. The row p1db_mismatch in the records
+configuration holds every sample to the -24.6 dBm of the compression row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Lowest
+     - Highest
+     - Mean
+     - Sigma
+   * - input 1 dB compression point (dBm)
+     - -18.74
+     - -20.29
+     - -17.61
+     - -19.03
+     - 0.82
+   * - IF common mode, small signal (V)
+     - 1.228
+     - 1.204
+     - 1.264
+     - 1.228
+     - 0.018
+   * - small-signal gain (dB)
+     - 18.47
+     - 17.31
+     - 19.97
+     -
+     -
+
+The lowest compression point leaves 4.3 dB to the -24.6 dBm of the row, and
+the lowest IF common mode (1.204 V) stays just over 1.2 V. The compression
+point is lowest at ss_cold without mismatch (-23.2 dBm), not at ss_hot, so
+the headroom at 85 C is not what sets it. Mismatch at ss_cold was not run.
+The small-signal gain spreads by 2.7 dB over the 20 samples, far more than
+the corners move it. Its source was not traced to devices here. Every sample
+still lies more than 3 dB over the 14 dB of the conversion-gain row, but the
+spread deserves a look before the gain's margin is spent elsewhere.
