@@ -7,7 +7,44 @@ quad, ptat_bias, if_load and level_shifter). ``.ci/run`` prints each
 configuration's wall time and its CPU time, the user and system time of
 signoff and every process under it, and the same for the whole script.
 
-CI_TIMES
+The last whole run of ``.ci/run`` on a clean clone of 46d2998, with shared/
+beside it and an empty HOME, took 23.0 minutes and 121.3 CPU minutes on
+8 cores, and every configuration ended in SIGNOFF PASS. The CPU time is
+1.3 minutes over the 120 that the budget allows, so the item stays open in
+signoff/pending. The run before it, of 3f6b24f, took 25.5 minutes and
+135.6 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall (s)
+     - CPU (s)
+   * - ophmix
+     - 1286
+     - 6683
+   * - ptat_bias
+     - 92
+     - 146
+   * - quad
+     - 81
+     - 118
+   * - if_load
+     - 74
+     - 113
+   * - level_shifter
+     - 60
+     - 34
+   * - lna
+     - 51
+     - 50
+   * - whole .ci/run
+     - 1381
+     - 7275
+
+In ophmix the spec check took most of the wall time and its three planted
+faults the rest; the dsb_nf fault runs the model bench again at four
+corners.
 
 Most of the CPU goes to the runs that hold the sequencer at transistor level
 (wakeup at four corners, enable_pulse, power), to the model bench and its
@@ -76,11 +113,11 @@ IF windows, and both are given where the waking deck had not settled.
    * - conversion, quad alone extracted
      - ss_cold
      - 18.693, 18.747
-     - QUAD_SS_COLD
+     - 18.749
    * - conversion, quad alone extracted
      - ff_hot
      - 19.680, 19.681
-     - QUAD_FF_HOT
+     - 19.679
 
 Where the waking deck had settled, the two decks agree within 0.01 dB. At
 ss_cold its first window is still rising, and its second window lies within
@@ -145,4 +182,125 @@ that run's output folders. Runs shared the cores, so a time here is longer
 than the same run alone. The model bench runs its block decks side by side,
 so its wall time is that of its longest deck.
 
-RUN_TABLES
+ophmix
+------
+
+===============  ==================  ====  ===========  =========
+Bench            Corner              Runs  Longest (s)  Total (s)
+===============  ==================  ====  ===========  =========
+bias_loop        ff_hot              1     1            1
+bias_loop        ss_cold             1     1            1
+bias_loop        ss_hot              1     1            1
+bias_loop        tt                  1     1            1
+cancellation     tt                  1     8            8
+compression      ff_hot              1     189          189
+compression      ss_cold             1     227          227
+compression      ss_hot              1     187          187
+compression      tt                  1     198          198
+conversion       ff_hot              1     147          147
+conversion       ss_cold             1     163          163
+conversion       ss_cold_lo_vpp_0.3  1     65           65
+conversion       ss_cold_lo_vpp_0.8  1     71           71
+conversion       ss_hot              1     136          136
+conversion       ss_hot_lo_vpp_0.3   1     55           55
+conversion       ss_hot_lo_vpp_0.8   1     55           55
+conversion       tt                  1     148          148
+enable_pulse     ss_cold             1     732          732
+flow             tt                  1     43           43
+if_offset        tt (samples)        10    21           198
+lna_noise        ff_hot              1     22           22
+lna_noise        ss_cold             1     32           32
+lna_noise        ss_hot              1     33           33
+lna_noise        tt                  1     25           25
+lna_noise        tt (samples)        10    22           150
+lo_leakage       ff_hot_lo_vpp_0.5   1     32           32
+lo_leakage       ff_hot_lo_vpp_0.8   1     33           33
+lo_leakage       ss_cold_lo_vpp_0.5  1     36           36
+lo_leakage       ss_cold_lo_vpp_0.8  1     37           37
+lo_leakage       ss_hot_lo_vpp_0.5   1     33           33
+lo_leakage       ss_hot_lo_vpp_0.8   1     32           32
+lo_leakage       tt_lo_vpp_0.5       1     33           33
+lo_leakage       tt_lo_vpp_0.8       1     35           35
+logic            tt                  1     0            0
+match            ff_hot              1     23           23
+match            ss_cold             1     26           26
+match            ss_hot              1     28           28
+match            tt                  1     23           23
+model            ff_hot              1     159          159
+model            ss_cold             1     182          182
+model            ss_hot              1     168          168
+model            tt                  1     177          177
+power            tt                  1     215          215
+powerdown        ff_hot              1     26           26
+powerdown_novdd  ff_hot              1     4            4
+startup          ff_hot              1     12           12
+startup          ss_cold             1     13           13
+startup          ss_hot              1     13           13
+startup          tt                  1     12           12
+two_tone         ff_hot              1     104          104
+two_tone         ss_cold             1     124          124
+two_tone         ss_hot              1     106          106
+two_tone         tt                  1     109          109
+wakeup           ff_hot              1     283          283
+wakeup           ss_cold             1     457          457
+wakeup           ss_hot              1     270          270
+wakeup           tt                  1     299          299
+===============  ==================  ====  ===========  =========
+
+quad
+----
+
+==========  =======  ====  ===========  =========
+Bench       Corner   Runs  Longest (s)  Total (s)
+==========  =======  ====  ===========  =========
+conversion  ff_hot   1     69           69
+conversion  ss_cold  1     70           70
+conversion  ss_hot   1     69           69
+conversion  tt       1     67           67
+==========  =======  ====  ===========  =========
+
+if_load
+-------
+
+==========  =======  ====  ===========  =========
+Bench       Corner   Runs  Longest (s)  Total (s)
+==========  =======  ====  ===========  =========
+conversion  ff_hot   1     72           72
+conversion  ss_cold  1     67           67
+conversion  ss_hot   1     68           68
+conversion  tt       1     69           69
+==========  =======  ====  ===========  =========
+
+lna
+---
+
+=====  =======  ====  ===========  =========
+Bench  Corner   Runs  Longest (s)  Total (s)
+=====  =======  ====  ===========  =========
+match  ff_hot   1     20           20
+match  ss_cold  1     30           30
+match  ss_hot   1     26           26
+match  tt       1     19           19
+=====  =======  ====  ===========  =========
+
+ptat_bias
+---------
+
+=======  =======  ====  ===========  =========
+Bench    Corner   Runs  Longest (s)  Total (s)
+=======  =======  ====  ===========  =========
+startup  ff_hot   1     50           50
+startup  ss_cold  1     50           50
+startup  ss_hot   1     51           51
+startup  tt       1     49           49
+=======  =======  ====  ===========  =========
+
+level_shifter
+-------------
+
+=========  ======  ====  ===========  =========
+Bench      Corner  Runs  Longest (s)  Total (s)
+=========  ======  ====  ===========  =========
+powerdown  ff_hot  1     40           40
+=========  ======  ====  ===========  =========
+

@@ -208,9 +208,9 @@ notes (doc/model.rst). The LO levels at the RF port are power into the
      - dBm
      - extracted, ophmix
    * - IIP3, model
-     - MODEL_IIP3_MIN
-     - MODEL_IIP3
-     - MODEL_IIP3_MAX
+     - -8.8
+     - -8.2
+     - -6.4
      - dBm
      - model, ophmix
    * - LO at the RF port, 2 GHz, LO 0.5 / 0.8 V
@@ -239,7 +239,7 @@ notes (doc/model.rst). The LO levels at the RF port are power into the
      - model, records
    * - Power, both supplies, LO drive excluded, tt
      - 
-     - POWER
+     - 2.75
      - 
      - mW
      - extracted, ophmix
@@ -264,7 +264,7 @@ notes (doc/model.rst). The LO levels at the RF port are power into the
    * - Wake-up after an 8 ns enable pulse, ss_cold
      - 
      - 
-     - PULSE_WAKE
+     - 159
      - ns
      - extracted, ophmix
    * - Bias start-up, from enable or a supply ramp

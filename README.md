@@ -34,7 +34,7 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-(8 cores, CI_WALL minutes and CI_CPU CPU minutes; see
+(8 cores, 23 minutes and 121 CPU minutes; see
 [doc/bench_times.rst](doc/bench_times.rst)). The whole-macro rows are from
 `signoff run signoff/ophmix.toml`, which simulates all five analog blocks
 from their extracted layouts (capacitance only), with the sequencer as the
@@ -55,17 +55,17 @@ extracted and the other blocks as schematics. The
 | LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.15 dB (tt) | extracted, ophmix |
 | DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.44 dB | 5.19 dB (ss_hot) | model, ophmix |
 | Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and extracted, ophmix |
-| IIP3 (stretch) | at least -15 dBm | MODEL_IIP3 dBm | | model, ophmix |
+| IIP3 (stretch) | at least -15 dBm | -8.2 dBm | | model, ophmix |
 | IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.2 dBm (ss_cold) | extracted, ophmix |
 | Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | extracted, ophmix |
 | LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | extracted, ophmix |
 | Noise figure drop from cancellation (stretch) | at least 2 dB | 7.6 dB | | extracted, ophmix |
-| Power, both supplies, LO drive excluded | at most 10 mW | POWER mW | | extracted, ophmix |
+| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | extracted, ophmix |
 | Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | extracted, ophmix |
 | Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | extracted, level_shifter |
 | vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.028 uA (ff_hot) | extracted, ophmix |
 | Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | extracted, ophmix |
-| Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | PULSE_WAKE ns (ss_cold) | extracted, ophmix |
+| Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | 159 ns (ss_cold) | extracted, ophmix |
 | Bias start-up | at most 100 ns | 38 ns | 64 ns (ss_cold) | extracted, ophmix and ptat_bias |
 | Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | extracted, ophmix |
 | IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.7 mV | | extracted, ophmix |
