@@ -309,7 +309,10 @@ Main curves
 -----------
 
 The curves are drawn by ``make figures`` (scripts/plot_datasheet.py) from
-the output of the whole ophmix run and of ``make records``.
+the output of the whole ophmix run and of ``make records``. The S11, noise,
+wake-up and compression curves were last drawn by that script's functions
+from the CI run of 46d2998; the band and two-tone curves are still those of
+the earlier records.
 
 .. figure:: figures/s11.png
 
