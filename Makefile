@@ -49,12 +49,20 @@ flow:
 
 # drawn cells from the kit's PCells; KLayout takes its PCell library from KLAYOUT_PATH
 DRAWN := lna quad ptat_bias if_load level_shifter
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/merged/%.spice)
 
 # The kit's PCell library writes fixed names into TMPDIR, so every run gets its own.
 build/gds/%.gds: scripts/draw_core.py scripts/draw_%.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 		klayout -zz -r scripts/draw_core.py -rd cells=$* && rm -rf $$scratch
+
+# The netlist that every row simulates: Magic's extraction (signoff extract, told by
+# -D merged= to give Magic's own netlist), with alike parallel MOS fingers merged into
+# one instance each. Each cell's logs go to a folder of their own.
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/%.toml circuits/%.sp
+	@mkdir -p $(@D) build/extracted
+	signoff extract -D merged= signoff/$*.toml $* --to build/extracted --out build/extract/$*
+	$(HOST_PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # layout pictures for the README and the datasheet, committed
 pictures: $(DRAWN:%=doc/figures/%_layout.png)

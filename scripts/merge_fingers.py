@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Merge a drawn cell's parallel MOS fingers into one instance each, with m set to their count.
+
+Magic writes every gate finger of a drawn cell as its own instance: the bias cell's mirrors,
+drawn finger by finger with dummies at the row ends, come out as 152 devices where the
+schematic has 22. Fingers that share all four nets, the model and every size are in parallel
+and alike, so one instance with m equal to their count carries the same current and charge.
+The kit's MOS subcircuits pass m to the model as its multiplier and scale the mismatch sigma
+by 1/sqrt(m w l), so the merged device also has the spread of the fingers' sum. Wiring
+capacitors, resistors, HBTs and every other line pass through unchanged.
+
+Only exact copies merge: a finger with other drain and source areas (the row's end fingers)
+or its drain and source exchanged stays apart. The input is Magic's netlist of one cell,
+written by `signoff extract -D merged= signoff/CELL.toml CELL`; the output is generated,
+lives in build/merged and is not committed.
+"""
+
+import argparse
+import sys
+
+# The kit's MOS subcircuits, each with an m parameter that multiplies the device
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS_TERMINALS = 4
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """The netlist's lines with '+' continuations joined onto the line they continue."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.strip()
+        if stripped.startswith("+"):
+            if not lines or lines[-1][1].startswith("*") or not lines[-1][1]:
+                raise NetlistError(f"line {number}: a continuation with no line to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+        else:
+            lines.append((number, stripped))
+    return lines
+
+
+def split_instance(number, line):
+    """An X line as (name, nets, model, sizes), where sizes are the key=value words but m."""
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    sizes = [word for word in words[1:] if "=" in word]
+    if len(positional) < 2:
+        raise NetlistError(f"line {number}: an instance with no nets or no subcircuit: {line}")
+    if any("=" not in word for word in words[1 + len(positional):]):
+        raise NetlistError(f"line {number}: a net after a parameter: {line}")
+    nets, model = positional[:-1], positional[-1]
+    multiplier = 1.0
+    kept = []
+    for word in sizes:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise NetlistError(f"line {number}: a parameter without a name or a value: {word}")
+        if key.lower() == "m":
+            try:
+                multiplier = float(value)
+            except ValueError:
+                raise NetlistError(f"line {number}: m is not a number: {word}") from None
+        else:
+            kept.append(word)
+    return words[0], nets, model, kept, multiplier
+
+
+def merge(text):
+    """The netlist with each set of alike parallel MOS fingers merged; returns (text, before, after)."""
+    out = []
+    groups = {}
+    inside = False
+    seen_subckt = False
+    before = after = 0
+    for number, line in logical_lines(text):
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            if inside:
+                raise NetlistError(f"line {number}: .subckt inside .subckt")
+            inside, seen_subckt, groups = True, True, {}
+            out.append(line)
+            continue
+        if lowered.startswith(".ends"):
+            if not inside:
+                raise NetlistError(f"line {number}: .ends with no .subckt")
+            inside = False
+            out.append(line)
+            continue
+        if inside and lowered.startswith("x"):
+            name, nets, model, sizes, multiplier = split_instance(number, line)
+            if model.lower() in MOS_MODELS:
+                if len(nets) != MOS_TERMINALS:
+                    raise NetlistError(f"line {number}: a MOS with {len(nets)} nets, not 4: {line}")
+                before += 1
+                key = (tuple(nets), model.lower(), tuple(sorted(sizes)))
+                if key in groups:
+                    groups[key]["m"] += multiplier
+                    continue
+                after += 1
+                groups[key] = {"m": multiplier, "name": name, "nets": nets, "model": model, "sizes": sizes}
+                out.append(groups[key])
+                continue
+        out.append(line)
+    if not seen_subckt:
+        raise NetlistError("no .subckt in the netlist")
+    if inside:
+        raise NetlistError("the last .subckt has no .ends")
+    lines = []
+    for item in out:
+        if isinstance(item, dict):
+            words = [item["name"], *item["nets"], item["model"], *item["sizes"]]
+            if item["m"] != 1:
+                words.append(f"m={item['m']:g}")
+            lines.append(" ".join(words))
+        else:
+            lines.append(item)
+    return "\n".join(lines) + "\n", before, after
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("extracted", help="Magic's netlist of one drawn cell")
+    parser.add_argument("merged", help="where to write the netlist with merged fingers")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.extracted) as handle:
+            text = handle.read()
+        merged, before, after = merge(text)
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {args.extracted}: {error}", file=sys.stderr)
+        return 1
+    header = (
+        f"* Generated by scripts/merge_fingers.py from {args.extracted}: alike parallel MOS fingers\n"
+        f"* merged, {before} MOS instances into {after}; rebuilt by make, not committed\n"
+    )
+    with open(args.merged, "w") as handle:
+        handle.write(header + merged)
+    print(f"{args.merged}: {before} MOS instances merged into {after}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
