@@ -35,7 +35,9 @@ save v(if_p) v(if_n) v(rf_in) v(ready) v(xcore.clamp_off)
 
 * The record runs 250 ns past the return, so the gain reader can place a wake-up at the
 * 200 ns limit and still confirm it over one more IF period. Anything later fails the read.
-tran 2p 452n 0 10p
+* The LO is at 1 GHz, so a 20 ps step limit still gives 50 points a period: against 10 ps
+* it read the same recovery (159 ns at ss_cold) and a final gain within 0.01 dB.
+tran 2p 452n 0 20p
 
 * ready high when the pulse starts, below half the logic supply within it
 let ready_half = @vlogic[dc]/2

@@ -34,7 +34,9 @@ save v(if_p) v(if_n) v(rf_in) v(ready)
 * The record ends 250 ns after enable, so the gain reader can place a wake-up at the
 * 200 ns limit and still confirm it over one more IF period. From 235 ns on, every end
 * read the same wake-up time at the four corners as the 475 ns record did.
-tran 2p 272n 0 10p
+* The LO is at 1 GHz here, so a 20 ps step limit still gives 50 points a period: against
+* 10 ps it read the same wake-up time at every corner and a final gain within 0.01 dB.
+tran 2p 272n 0 20p
 meas tran ready_ns when v(ready)=0.6 rise=1
 let ready_after_enable = (ready_ns - 22e-9)*1e9
 echo "ready_after_enable_ns = $&ready_after_enable"
