@@ -7,12 +7,36 @@ quad, ptat_bias, if_load and level_shifter). ``.ci/run`` prints each
 configuration's wall time and its CPU time, the user and system time of
 signoff and every process under it, and the same for the whole script.
 
-The last whole run of ``.ci/run`` on a clean clone of 46d2998, with shared/
-beside it and an empty HOME, took 23.0 minutes and 121.3 CPU minutes on
-8 cores, and every configuration ended in SIGNOFF PASS. The CPU time is
-1.3 minutes over the 120 that the budget allows, so the item stays open in
-signoff/pending. The run before it, of 3f6b24f, took 25.5 minutes and
-135.6 CPU minutes.
+The last whole run of ``.ci/run`` on a clean clone of 0596454, with shared/
+beside it and an empty HOME, took 19.3 minutes and 92.7 CPU minutes on
+8 cores, and every configuration ended in SIGNOFF PASS. That is within the
+budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
+47 minutes of the two hours that CI allows. The runs before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall (min)
+     - CPU (min)
+     - What changed
+   * - 3f6b24f
+     - 25.5
+     - 135.6
+     - every block drawn, model block decks side by side
+   * - 46d2998
+     - 23.0
+     - 121.3
+     - power read awake from the operating point
+   * - 3b98d88
+     - 24.4
+     - 104.7
+     - parallel fingers merged in every extracted netlist (the quad's
+       planted fault failed in its build, see doc/failures.rst)
+   * - 0596454
+     - 19.3
+     - 92.7
+     - wakeup and enable_pulse at a 20 ps step limit
 
 .. list-table::
    :header-rows: 1
@@ -21,36 +45,128 @@ signoff/pending. The run before it, of 3f6b24f, took 25.5 minutes and
      - Wall (s)
      - CPU (s)
    * - ophmix
-     - 1286
-     - 6683
-   * - ptat_bias
-     - 92
-     - 146
+     - 1029
+     - 4976
    * - quad
      - 81
-     - 118
+     - 128
    * - if_load
-     - 74
-     - 113
+     - 76
+     - 125
    * - level_shifter
-     - 60
-     - 34
+     - 69
+     - 42
+   * - ptat_bias
+     - 59
+     - 54
    * - lna
-     - 51
-     - 50
+     - 54
+     - 60
    * - whole .ci/run
-     - 1381
-     - 7275
+     - 1160
+     - 5563
 
-In ophmix the spec check took most of the wall time and its three planted
-faults the rest; the dsb_nf fault runs the model bench again at four
-corners.
+In ophmix the spec check took 885 s of the 1029 s and its three planted
+faults 143 s; the dsb_nf fault runs the model bench again at four corners.
+The longest single run, enable_pulse at ss_cold (692 s), sets the wall time:
+it starts once the locked rows' runs are under way and ends alone.
 
 Most of the CPU goes to the runs that hold the sequencer at transistor level
-(wakeup at four corners, enable_pulse, power), to the model bench and its
-planted dsb_nf fault, which runs the model again at four corners, and to the
-compression steps. Run times on this machine vary by a factor of two or more
-with what else is running, so a figure below is one run's, not a constant.
+(wakeup at four corners, enable_pulse, power): the sequencer's 31 standard
+cells hold 376 MOS devices, against 105 in the analog blocks (the level
+shifter twice) once their fingers are merged. Then come compression, the
+model bench with its planted fault, two_tone and conversion. Run times on this machine vary by a factor of two or more with
+what else is running, so a figure below is one run's, not a constant.
+
+Merged fingers
+--------------
+
+Magic writes each gate finger of a drawn cell as its own instance, so the
+extracted bias cell held 146 MOS instances (its mirrors are drawn as single
+8 um fingers, with dummies) where the schematic has 18. Every row now
+simulates Magic's netlist, written by ``signoff extract``, with alike
+parallel MOS fingers merged into one instance with m set to their count by
+``scripts/merge_fingers.py`` under ``make layout``. Only exact copies merge:
+the same four nets in the same order, the same model and every size the
+same; the row-end fingers with other drain and source areas, resistors,
+capacitors and HBTs stay as Magic wrote them. The kit's MOS subcircuits pass
+m to the model as its multiplier and scale the threshold and mobility
+mismatch by 1/sqrt(m w l), the spread of the fingers' sum. Their 3 nm width
+and length mismatch is drawn once an instance and not scaled, so a merged
+device carries it at full size where the fingers would average it: the
+merge overstates that term (0.3 % of a 1 um length, against about 1 % of
+current from the threshold term of a 20-finger mirror device in weak
+inversion). tests/test_merge_fingers.py simulates a mirror with the kit's
+models finger by finger and merged, and reads the same DC current and 1 GHz
+admittance to eleven digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MOS instances from Magic
+     - After the merge
+   * - ptat_bias
+     - 146
+     - 20
+   * - quad
+     - 19
+     - 7
+   * - if_load
+     - 12
+     - 6
+   * - lna
+     - 2
+     - 2
+   * - level_shifter
+     - 35
+     - 35
+
+Runs of one bench at one corner, each alone on the otherwise idle machine
+(``signoff sim ... --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Fingers as drawn
+     - Bias cell as its schematic
+     - Fingers merged
+   * - conversion, tt, 0.5 V of LO
+     - 66 s, 19.1016 dB
+     - 37 s, 19.0942 dB
+     - 34 s, 19.1018 dB
+   * - wakeup, tt
+     - 341 s, 160 ns
+     -
+     - 250 s, 160 ns
+
+The figures of the CI run of 46d2998 (fingers as drawn) and of 0596454
+(fingers merged) agree to 0.003 dB in every conversion, compression and
+model row, and are equal in the S11, noise, power-down, bias, LO leakage,
+wake-up and enable-pulse rows. Two kinds of figure move more:
+
+- The transistor two-tone IIP3 (a stretch row) moved by 0.18 dB at ff_hot
+  (-6.93 to -7.10 dBm) and by at most 0.03 dB elsewhere. It reads third-order
+  products some 50 dB under the tones, where the step's round-off tells.
+- The mismatch rows draw new samples, since the random draws follow the
+  devices and there are fewer devices: the worst of the 10 LNA noise figure
+  samples went from 3.15 to 3.06 dB, the IF offset sigma from 3.73 to
+  3.78 mV and the LO at the IF sigma from 0.058 to 0.039 mV.
+
+Step limit of the 1 GHz benches
+-------------------------------
+
+wakeup and enable_pulse run the LO at 1 GHz, so a 20 ps step limit still
+gives 50 points an LO period. ``signoff sim`` of both benches at 20 ps,
+against the CI run of 3b98d88 at 10 ps, both on the merged netlists, read the
+wake-up time the same at every corner (160, 162, 160 and 159 ns at tt,
+ss_cold, ss_hot and ff_hot), the enable-pulse recovery the same (159 ns at
+ss_cold), and the final gain within 0.01 dB (18.864 against 18.870 dB at
+ss_cold). enable_pulse at ss_cold took 31,292 time points in place of
+51,319. The decks at 2 GHz keep 10 ps: conversion at 20 ps, tried on the
+netlists with the fingers as drawn, read 0.021 dB lower at tt for 13 % less
+time.
 
 Steady-state benches started awake
 ----------------------------------
@@ -173,11 +289,11 @@ was tried on enable_pulse, with the pulse at 134 ns, but the recovery read
 165 ns at ss_cold against 159 ns, because the IF had not settled when the
 pulse came, so enable_pulse keeps its wake at 22 ns and its 452 ns record.
 
-Times of the last CI run
-------------------------
+Times of the CI run of 0596454
+------------------------------
 
-The tables give each run's wall time in the last CI run, from its command
-file to the end of its log, as ``scripts/bench_times.py`` reads them from
+The tables give each run's wall time in the CI run of 0596454, from its
+command file to the end of its log, as ``scripts/bench_times.py`` reads them from
 that run's output folders. Runs shared the cores, so a time here is longer
 than the same run alone. The model bench runs its block decks side by side,
 so its wall time is that of its longest deck.
@@ -188,63 +304,63 @@ ophmix
 ===============  ==================  ====  ===========  =========
 Bench            Corner              Runs  Longest (s)  Total (s)
 ===============  ==================  ====  ===========  =========
-bias_loop        ff_hot              1     1            1
-bias_loop        ss_cold             1     1            1
+bias_loop        ff_hot              1     0            0
+bias_loop        ss_cold             1     0            0
 bias_loop        ss_hot              1     1            1
-bias_loop        tt                  1     1            1
-cancellation     tt                  1     8            8
-compression      ff_hot              1     189          189
-compression      ss_cold             1     227          227
-compression      ss_hot              1     187          187
-compression      tt                  1     198          198
-conversion       ff_hot              1     147          147
-conversion       ss_cold             1     163          163
-conversion       ss_cold_lo_vpp_0.3  1     65           65
-conversion       ss_cold_lo_vpp_0.8  1     71           71
-conversion       ss_hot              1     136          136
-conversion       ss_hot_lo_vpp_0.3   1     55           55
-conversion       ss_hot_lo_vpp_0.8   1     55           55
-conversion       tt                  1     148          148
-enable_pulse     ss_cold             1     732          732
-flow             tt                  1     43           43
-if_offset        tt (samples)        10    21           198
-lna_noise        ff_hot              1     22           22
-lna_noise        ss_cold             1     32           32
-lna_noise        ss_hot              1     33           33
-lna_noise        tt                  1     25           25
-lna_noise        tt (samples)        10    22           150
-lo_leakage       ff_hot_lo_vpp_0.5   1     32           32
-lo_leakage       ff_hot_lo_vpp_0.8   1     33           33
-lo_leakage       ss_cold_lo_vpp_0.5  1     36           36
-lo_leakage       ss_cold_lo_vpp_0.8  1     37           37
-lo_leakage       ss_hot_lo_vpp_0.5   1     33           33
-lo_leakage       ss_hot_lo_vpp_0.8   1     32           32
-lo_leakage       tt_lo_vpp_0.5       1     33           33
-lo_leakage       tt_lo_vpp_0.8       1     35           35
+bias_loop        tt                  1     0            0
+cancellation     tt                  1     9            9
+compression      ff_hot              1     124          124
+compression      ss_cold             1     161          161
+compression      ss_hot              1     127          127
+compression      tt                  1     128          128
+conversion       ff_hot              1     71           71
+conversion       ss_cold             1     81           81
+conversion       ss_cold_lo_vpp_0.3  1     46           46
+conversion       ss_cold_lo_vpp_0.8  1     53           53
+conversion       ss_hot              1     72           72
+conversion       ss_hot_lo_vpp_0.3   1     40           40
+conversion       ss_hot_lo_vpp_0.8   1     43           43
+conversion       tt                  1     72           72
+enable_pulse     ss_cold             1     692          692
+flow             tt                  1     61           61
+if_offset        tt (samples)        10    15           131
+lna_noise        ff_hot              1     32           32
+lna_noise        ss_cold             1     33           33
+lna_noise        ss_hot              1     28           28
+lna_noise        tt                  1     24           24
+lna_noise        tt (samples)        10    29           171
+lo_leakage       ff_hot_lo_vpp_0.5   1     23           23
+lo_leakage       ff_hot_lo_vpp_0.8   1     24           24
+lo_leakage       ss_cold_lo_vpp_0.5  1     27           27
+lo_leakage       ss_cold_lo_vpp_0.8  1     29           29
+lo_leakage       ss_hot_lo_vpp_0.5   1     26           26
+lo_leakage       ss_hot_lo_vpp_0.8   1     23           23
+lo_leakage       tt_lo_vpp_0.5       1     22           22
+lo_leakage       tt_lo_vpp_0.8       1     21           21
 logic            tt                  1     0            0
-match            ff_hot              1     23           23
-match            ss_cold             1     26           26
-match            ss_hot              1     28           28
-match            tt                  1     23           23
-model            ff_hot              1     159          159
-model            ss_cold             1     182          182
-model            ss_hot              1     168          168
-model            tt                  1     177          177
-power            tt                  1     215          215
-powerdown        ff_hot              1     26           26
+match            ff_hot              1     29           29
+match            ss_cold             1     28           28
+match            ss_hot              1     22           22
+match            tt                  1     20           20
+model            ff_hot              1     92           92
+model            ss_cold             1     97           97
+model            ss_hot              1     89           89
+model            tt                  1     94           94
+power            tt                  1     255          255
+powerdown        ff_hot              1     29           29
 powerdown_novdd  ff_hot              1     4            4
-startup          ff_hot              1     12           12
-startup          ss_cold             1     13           13
-startup          ss_hot              1     13           13
-startup          tt                  1     12           12
-two_tone         ff_hot              1     104          104
-two_tone         ss_cold             1     124          124
-two_tone         ss_hot              1     106          106
-two_tone         tt                  1     109          109
-wakeup           ff_hot              1     283          283
-wakeup           ss_cold             1     457          457
-wakeup           ss_hot              1     270          270
-wakeup           tt                  1     299          299
+startup          ff_hot              1     3            3
+startup          ss_cold             1     3            3
+startup          ss_hot              1     3            3
+startup          tt                  1     3            3
+two_tone         ff_hot              1     73           73
+two_tone         ss_cold             1     88           88
+two_tone         ss_hot              1     69           69
+two_tone         tt                  1     69           69
+wakeup           ff_hot              1     255          255
+wakeup           ss_cold             1     429          429
+wakeup           ss_hot              1     238          238
+wakeup           tt                  1     245          245
 ===============  ==================  ====  ===========  =========
 
 quad
@@ -253,10 +369,10 @@ quad
 ==========  =======  ====  ===========  =========
 Bench       Corner   Runs  Longest (s)  Total (s)
 ==========  =======  ====  ===========  =========
-conversion  ff_hot   1     69           69
-conversion  ss_cold  1     70           70
-conversion  ss_hot   1     69           69
-conversion  tt       1     67           67
+conversion  ff_hot   1     72           72
+conversion  ss_cold  1     68           68
+conversion  ss_hot   1     66           66
+conversion  tt       1     64           64
 ==========  =======  ====  ===========  =========
 
 if_load
@@ -265,10 +381,10 @@ if_load
 ==========  =======  ====  ===========  =========
 Bench       Corner   Runs  Longest (s)  Total (s)
 ==========  =======  ====  ===========  =========
-conversion  ff_hot   1     72           72
-conversion  ss_cold  1     67           67
-conversion  ss_hot   1     68           68
-conversion  tt       1     69           69
+conversion  ff_hot   1     71           71
+conversion  ss_cold  1     69           69
+conversion  ss_hot   1     70           70
+conversion  tt       1     73           73
 ==========  =======  ====  ===========  =========
 
 lna
@@ -277,9 +393,9 @@ lna
 =====  =======  ====  ===========  =========
 Bench  Corner   Runs  Longest (s)  Total (s)
 =====  =======  ====  ===========  =========
-match  ff_hot   1     20           20
-match  ss_cold  1     30           30
-match  ss_hot   1     26           26
+match  ff_hot   1     22           22
+match  ss_cold  1     31           31
+match  ss_hot   1     24           24
 match  tt       1     19           19
 =====  =======  ====  ===========  =========
 
@@ -289,10 +405,10 @@ ptat_bias
 =======  =======  ====  ===========  =========
 Bench    Corner   Runs  Longest (s)  Total (s)
 =======  =======  ====  ===========  =========
-startup  ff_hot   1     50           50
-startup  ss_cold  1     50           50
-startup  ss_hot   1     51           51
-startup  tt       1     49           49
+startup  ff_hot   1     11           11
+startup  ss_cold  1     12           12
+startup  ss_hot   1     10           10
+startup  tt       1     11           11
 =======  =======  ====  ===========  =========
 
 level_shifter
@@ -301,6 +417,5 @@ level_shifter
 =========  ======  ====  ===========  =========
 Bench      Corner  Runs  Longest (s)  Total (s)
 =========  ======  ====  ===========  =========
-powerdown  ff_hot  1     40           40
+powerdown  ff_hot  1     47           47
 =========  ======  ====  ===========  =========
-

@@ -182,8 +182,9 @@ supplies up and one with the logic supply at 0 V, and its operating point
 failed at -40 C. It is now two decks of one macro each, ``powerdown`` and
 ``powerdown_novdd``, and both converge at every corner and crossing. The
 figures below are from ``make crossings`` (its two commands for these
-benches alone), with all five analog blocks extracted and the sequencer as
-its routed netlist. The table above, from the older deck, ran on the
+benches alone), with all five analog blocks extracted finger by finger
+(before their parallel fingers were merged) and the sequencer as its routed
+netlist. The table above, from the older deck, ran on the
 schematic.
 
 .. list-table::

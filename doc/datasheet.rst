@@ -130,8 +130,8 @@ ss_hot (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), LO 0.5 V, RF 2.02 GHz and
 LO 2 GHz unless stated. Min and max are over the corners that the row runs
 at. The source column says whether a figure comes from the model or from
 transistors with all five analog blocks extracted (the sequencer as its
-routed netlist). The figures marked ophmix are from the last whole CI run
-(``signoff run signoff/ophmix.toml``) on a clean clone. Those marked records
+routed netlist). The figures marked ophmix are from the last whole CI run, of
+0596454 (``signoff run signoff/ophmix.toml``), on a clean clone. Those marked records
 come from ``make records`` at tt, outside CI, run before the bias cell, the
 IF load and the level shifter were drawn, and are described in the model's
 notes (doc/model.rst). The LO levels at the RF port are power into the
@@ -202,15 +202,15 @@ notes (doc/model.rst). The LO levels at the RF port are power into the
      - dBm
      - extracted, ophmix
    * - IIP3, two tones at 2.02 and 2.025 GHz, -35 dBm a tone
-     - -13.2
+     - -13.3
      - -9.7
-     - -6.9
+     - -7.1
      - dBm
      - extracted, ophmix
    * - IIP3, model
-     - -8.8
+     - -8.9
      - -8.2
-     - -6.4
+     - -6.5
      - dBm
      - model, ophmix
    * - LO at the RF port, 2 GHz, LO 0.5 / 0.8 V
@@ -252,7 +252,7 @@ notes (doc/model.rst). The LO levels at the RF port are power into the
    * - vcc current with vdd at 0 V, ff_hot
      - 
      - 
-     - 0.028
+     - 0.027
      - uA
      - extracted, ophmix
    * - Wake-up, enable to gain within 1 dB, count 5
@@ -275,20 +275,20 @@ notes (doc/model.rst). The LO levels at the RF port are power into the
      - extracted, ophmix
    * - IF DC offset, untrimmed, sigma of 10 samples, tt
      - 
-     - 3.7
+     - 3.8
      - 
      - mV
      - extracted, ophmix
    * - LO at the IF pins, untrimmed, sigma of 10 samples, tt
      - 
-     - 0.058
+     - 0.039
      - 
      - mV
      - extracted, ophmix
 
-The IF offset and the LO feedthrough are untrimmed. With a sigma of 3.7 mV,
+The IF offset and the LO feedthrough are untrimmed. With a sigma of 3.8 mV,
 three sigma (11 mV) is under 4 % of the 0.32 V peak differential IF range.
-The LO residue's three sigma (0.17 mV) lies about 65 dB under it. The drawn
+The LO residue's three sigma (0.12 mV) lies about 69 dB under it. The drawn
 cells alone give an S11 of -17.3 dB at tt and -14.8 dB at ss_hot (lna), a
 conversion gain of 19.2 dB at tt and 18.6 dB at ss_hot (quad) and of 19.4
 and 18.8 dB (if_load), a bias start-up of 64 ns at ss_cold (ptat_bias) and a

@@ -251,7 +251,11 @@ CI over its time budget with every block drawn
    was dispatched last because its rows came last. The block decks now run
    side by side, the large-signal sweeps take three levels at a 2 ps step
    (IIP3 at tt moved from -8.19 to -8.18 dBm), compression takes five
-   levels 3 dB apart, and the enable-pulse rows come first.
+   levels 3 dB apart, and the enable-pulse rows come first. The CI run of
+   46d2998 still took 121.3 CPU minutes, 1.3 over the budget. With the
+   parallel fingers merged (below) and a 20 ps step limit for the two
+   benches that run the LO at 1 GHz, the CI run of 0596454 took 19.3 minutes
+   and 92.7 CPU minutes (doc/bench_times.rst).
 
 Shorter enable-pulse and model runs, dropped
    Two further cuts were tried for the CI budget. enable_pulse started awake
@@ -259,3 +263,28 @@ Shorter enable-pulse and model runs, dropped
    against 159 ns), since the pulse then falls before the IF has settled
    from the first release. The model's large-signal sweeps at two levels
    moved its IIP3 by 0.2 dB at tt and 0.4 dB at ss_cold. Both were dropped.
+
+Every row paid for Magic's fingers
+   Magic writes each gate finger of a drawn cell as its own instance. The
+   bias cell's mirrors, drawn finger by finger between dummies, came out as
+   152 devices (146 of them MOS) where the schematic has 22, and every
+   transient of the macro evaluated each of them. Against the bias cell as a
+   schematic, the extracted cell doubled a conversion run at tt (66 s
+   against 37 s) for the same gain. The rows now simulate Magic's netlist
+   with alike parallel fingers merged into one instance with m set to their
+   count (scripts/merge_fingers.py, under ``make layout``). The kit's MOS
+   models multiply current and charge by m and scale the threshold and
+   mobility mismatch by 1/sqrt(m w l), the spread of the fingers' sum; their
+   3 nm width and length mismatch is drawn once an instance, so the merge
+   overstates that small term (0.3 % of a 1 um length). A mismatch sample
+   is a new draw. The
+   bias cell's 146 MOS instances become 20, the quad's 19 become 7 and the
+   IF load's 12 become 6; the conversion run at tt takes 34 s and reads
+   19.1018 dB against 19.1016 dB.
+
+Planted quad fault stopped by its own build
+   With the merge in ``make layout``, the quad's planted interleave fault
+   (tail_interleave_unflipped) failed in its build, not in lvs: ``signoff
+   extract`` refuses a layout that does not match its schematic, so no
+   merged netlist could be written, and signoff counts a failed build as no
+   catch. The fault's build now makes only the GDS, and lvs judges it.

@@ -8,8 +8,10 @@ there. Mismatch of the loads, the tail sinks and the switches breaks that
 balance. The result is a DC offset between ``if_p`` and ``if_n`` and a 2 GHz
 residue. Both are untrimmed. The LNA's noise figure depends on matching too,
 because cancellation needs equal CB and CE output currents. We check all
-three with the PDK's mismatch models, drawn at the typical corner. Every
-figure below is from the schematic, with estimated wire loads.
+three with the PDK's mismatch models, drawn at the typical corner. The
+figures of 100 and 20 samples below are from all five analog blocks
+extracted, with their alike parallel fingers merged; the figures of 10
+samples before them are from the schematic, with estimated wire loads.
 
 Offset testbench
 ----------------
@@ -91,8 +93,15 @@ Results of 100 samples
 
 It takes about 10 minutes on two cores. The per-sample figures are in each
 sample's ``run.log`` under ``build/mismatch/spec``. The figures below were
-made with the circuits of commit c4b6390, whose LNA and quad schematics still
-carried their estimated wire loads.
+made with the circuits of commit 0596454, all five analog blocks extracted
+with their parallel fingers merged, by the same command at ``-j 6``. The
+kit's MOS models scale the threshold and mobility mismatch of a merged
+device by 1/sqrt(m w l), the spread of its fingers' sum, but draw its 3 nm
+width and length mismatch once for the whole device, so these figures
+overstate that small term a little (doc/bench_times.rst, Merged fingers).
+The run of c4b6390 before them, on the schematics with estimated wire
+loads, gave a noise figure of 3.07 dB mean and 3.32 dB worst, an offset
+sigma of 3.60 mV and an LO sigma of 0.051 mV.
 
 .. list-table::
    :header-rows: 1
@@ -106,41 +115,41 @@ carried their estimated wire loads.
      - Within the limit
    * - LNA noise figure (dB)
      - at most 4
-     - 3.07
-     - 0.099
-     - 2.87
-     - 3.32
+     - 2.99
+     - 0.092
+     - 2.82
+     - 3.27
      - 100 of 100
    * - IF offset (mV)
      - sigma at most 10
-     - -0.89
-     - 3.60
-     - -9.13
-     - 6.83
+     - -1.35
+     - 4.77
+     - -10.39
+     - 10.27
      - 100 of 100 within 30 mV
    * - LO at the IF (mV)
      - sigma at most 0.3
      - 0.28
-     - 0.051
-     - 0.20
-     - 0.49
+     - 0.055
+     - 0.19
+     - 0.46
      - 100 of 100 under 0.9 mV
    * - IF common-mode drop (mV)
      - none
-     - 161.3
-     - 13.8
-     - 131.1
-     - 197.3
+     - 162.4
+     - 11.4
+     - 127.8
+     - 188.4
      -
 
-The worst noise figure (3.32 dB) leaves 0.7 dB to the limit, and the mean
-plus three sigma is 3.36 dB. The worst LO sample is -66.2 dBV. The sigmas are
+The worst noise figure (3.27 dB) leaves 0.7 dB to the limit, and the mean
+plus three sigma is 3.26 dB. The worst LO sample is -66.7 dBV. The sigmas are
 taken with n - 1 in the denominator, as signoff takes them.
 
 The IF common-mode drop follows the quad's tail current. Its spread is
-8.6 % (sigma), four times the offset's 2.2 % of the same 161 mV, so most of
-it is common to both sides. It comes from the shared tail mirror and the bias
-cell, not from the loads. It moves the IF DC level by up to 36 mV, well inside
+7.0 % (sigma), more than twice the offset's 2.9 % of the same 162 mV, so
+most of it is common to both sides. It comes from the shared tail mirror and the bias
+cell, not from the loads. It moves the IF DC level by up to 35 mV, well inside
 the quad's headroom, but the datasheet should state it beside the offset.
 
 Compression point over mismatch at ss_hot
@@ -153,7 +162,8 @@ runs::
 
     signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
 
-with all five analog blocks extracted. The row p1db_mismatch in the records
+with all five analog blocks extracted and their parallel fingers merged
+(commit 0596454, run at ``-j 6``). The row p1db_mismatch in the records
 configuration holds every sample to the -24.6 dBm of the compression row.
 
 .. list-table::
@@ -167,28 +177,35 @@ configuration holds every sample to the -24.6 dBm of the compression row.
      - Sigma
    * - input 1 dB compression point (dBm)
      - -18.74
-     - -20.29
-     - -17.61
-     - -19.03
-     - 0.82
+     - -20.01
+     - -17.94
+     - -18.81
+     - 0.57
    * - IF common mode, small signal (V)
      - 1.228
-     - 1.204
-     - 1.264
-     - 1.228
-     - 0.018
+     - 1.202
+     - 1.267
+     - 1.230
+     - 0.019
    * - small-signal gain (dB)
      - 18.47
-     - 17.31
-     - 19.97
-     -
-     -
+     - 16.43
+     - 21.07
+     - 18.39
+     - 1.08
 
-The lowest compression point leaves 4.3 dB to the -24.6 dBm of the row, and
-the lowest IF common mode (1.204 V) stays just over 1.2 V. The compression
+The lowest compression point leaves 4.6 dB to the -24.6 dBm of the row, and
+the lowest IF common mode (1.202 V) stays just over 1.2 V. The compression
 point is lowest at ss_cold without mismatch (-23.2 dBm), not at ss_hot, so
 the headroom at 85 C is not what sets it. Mismatch at ss_cold was not run.
-The small-signal gain spreads by 2.7 dB over the 20 samples, far more than
-the corners move it. Its source was not traced to devices here. Every sample
-still lies more than 3 dB over the 14 dB of the conversion-gain row, but the
-spread deserves a look before the gain's margin is spent elsewhere.
+
+The small-signal gain spreads from 16.43 to 21.07 dB over the 20 samples
+(sigma 1.08 dB), far more than the corners move it. The same command and
+seed on the netlists with the fingers as drawn (commit cb9a148) gave a
+spread from 17.31 to 19.97 dB. The samples differ between the two, since
+there are fewer devices to draw for, and the one term that the merge enlarges (width and length, at
+most 0.3 % of a device's current) is far too small for a 4.6 dB spread, so
+the two are taken as two small samples of one wide spread. Its source was
+not traced to devices here. Every sample still lies more than 2.4 dB over
+the 14 dB of the conversion-gain row, but the spread deserves a look before
+the gain's margin is spent elsewhere.

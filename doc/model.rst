@@ -88,8 +88,8 @@ bench in doc/mismatch.rst.
 Results at the sign-off corners
 -------------------------------
 
-From the last whole CI run (``signoff run signoff/ophmix.toml``), with all
-five analog blocks extracted. The transistor gain is the model bench's own
+From the CI run of 0596454 (``signoff run signoff/ophmix.toml``), with all
+five analog blocks extracted and their parallel fingers merged. The transistor gain is the model bench's own
 conversion, started awake, and the two-tone IIP3 is the two_tone bench at
 -35 dBm a tone in the same run. The large-signal sweeps take three levels
 each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
@@ -117,14 +117,14 @@ each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
      - 18.59
      - 0.03
      - 3.81
-     - -8.8
-     - -13.2
+     - -8.9
+     - -13.3
    * - ss_hot
      - 18.37
      - 18.47
      - 0.10
      - 5.19
-     - -6.4
+     - -6.5
      - -7.9
    * - ff_hot
      - 19.47
@@ -132,7 +132,7 @@ each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
      - 0.07
      - 4.94
      - -7.0
-     - -6.9
+     - -7.1
 
 The model's IIP3 is 1.5 dB optimistic at tt and 4.4 dB at ss_cold, where the
 transistors' compression point is lowest too (-23.2 dBm against -20.3 dBm at

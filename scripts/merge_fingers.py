@@ -5,9 +5,12 @@ Magic writes every gate finger of a drawn cell as its own instance: the bias cel
 drawn finger by finger with dummies at the row ends, come out as 152 devices where the
 schematic has 22. Fingers that share all four nets, the model and every size are in parallel
 and alike, so one instance with m equal to their count carries the same current and charge.
-The kit's MOS subcircuits pass m to the model as its multiplier and scale the mismatch sigma
-by 1/sqrt(m w l), so the merged device also has the spread of the fingers' sum. Wiring
-capacitors, resistors, HBTs and every other line pass through unchanged.
+The kit's MOS subcircuits pass m to the model as its multiplier and scale the threshold and
+mobility mismatch by 1/sqrt(m w l), the spread of the fingers' sum. Their 3 nm width and
+length mismatch is drawn once an instance and not scaled, so a merged device carries it at
+full size where separate fingers would average it: the merge overstates that small term.
+Parallel fingers' mismatch against each other changes nothing, since only their sum reaches
+the circuit. Wiring capacitors, resistors, HBTs and every other line pass through unchanged.
 
 Only exact copies merge: a finger with other drain and source areas (the row's end fingers)
 or its drain and source exchanged stays apart. The input is Magic's netlist of one cell,

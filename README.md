@@ -34,7 +34,7 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-(8 cores, 23 minutes and 121 CPU minutes; see
+of 0596454 (8 cores, 19.3 minutes and 92.7 CPU minutes; see
 [doc/bench_times.rst](doc/bench_times.rst)). The whole-macro rows are from
 `signoff run signoff/ophmix.toml`, which simulates all five analog blocks
 from their extracted layouts (capacitance only), with the sequencer as the
@@ -52,24 +52,24 @@ extracted and the other blocks as schematics. The
 | S11, 0.7 to 3 GHz | at most -8 dB | -17.6 dB | -15.1 dB (ss_hot) | extracted, ophmix |
 | S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | extracted, lna |
 | LNA noise figure at 2 GHz (.noise) | at most 4 dB | 2.99 dB | 3.57 dB (ss_hot) | extracted, ophmix |
-| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.15 dB (tt) | extracted, ophmix |
+| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.06 dB (tt) | extracted, ophmix |
 | DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.44 dB | 5.19 dB (ss_hot) | model, ophmix |
 | Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and extracted, ophmix |
 | IIP3 (stretch) | at least -15 dBm | -8.2 dBm | | model, ophmix |
-| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.2 dBm (ss_cold) | extracted, ophmix |
+| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.3 dBm (ss_cold) | extracted, ophmix |
 | Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | extracted, ophmix |
 | LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | extracted, ophmix |
 | Noise figure drop from cancellation (stretch) | at least 2 dB | 7.6 dB | | extracted, ophmix |
 | Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | extracted, ophmix |
 | Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | extracted, ophmix |
 | Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | extracted, level_shifter |
-| vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.028 uA (ff_hot) | extracted, ophmix |
+| vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.027 uA (ff_hot) | extracted, ophmix |
 | Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | extracted, ophmix |
 | Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | 159 ns (ss_cold) | extracted, ophmix |
 | Bias start-up | at most 100 ns | 38 ns | 64 ns (ss_cold) | extracted, ophmix and ptat_bias |
 | Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | extracted, ophmix |
-| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.7 mV | | extracted, ophmix |
-| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.058 mV | | extracted, ophmix |
+| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.8 mV | | extracted, ophmix |
+| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.039 mV | | extracted, ophmix |
 | Sequencer testbench failures, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Unknown outputs after reset, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD, ophmix |
@@ -101,8 +101,8 @@ logic supply at ff_hot), above the 0.7 uA share that the power-down budget
 gives the logic, but within the limit.
 
 The compression point is lowest at ss_cold, where the transistor two-tone
-also reads lowest (-13.2 dBm), and the two agree with a cubic (9.6 dB
-apart). The model's IIP3 reads -8.8 dBm there, 4.4 dB above the
+also reads lowest (-13.3 dBm), and the two lie 10.0 dB apart, near the
+9.6 dB of a cubic. The model's IIP3 reads -8.9 dBm there, 4.4 dB above the
 transistors, so the model leaves out a term that matters most at -40 C; the
 next piece of work brings it within 1 dB. The LO reaching the RF port is
 almost all its second harmonic, which is common mode at the quad emitters
@@ -112,11 +112,13 @@ over the 60 ns that its budget allows but well inside the 100 ns limit
 
 Outside CI, each block's shortest benches were run at four crossings of the
 specification's ranges, and both power-down decks at ss_cold
-([doc/crossings.rst](doc/crossings.rst)). One hundred mismatch samples at tt
-gave every LNA noise figure under 4 dB (worst 3.32 dB), an IF offset sigma of
-3.6 mV and an LO feedthrough sigma of 0.05 mV, on the schematic before the
-LNA and quad were drawn, and 20 samples of the compression point at ss_hot
-are given with them ([doc/mismatch.rst](doc/mismatch.rst)). The model's
+([doc/crossings.rst](doc/crossings.rst)). One hundred mismatch samples at tt,
+with all five blocks extracted and their fingers merged (`make mismatch` on
+0596454), gave every LNA noise figure under 4 dB (worst 3.27 dB), an IF
+offset sigma of 4.8 mV and an LO feedthrough sigma of 0.055 mV. Twenty
+samples at ss_hot put the compression point at -20.0 dBm at worst, and
+spread the small-signal gain from 16.4 to 21.1 dB, a spread not yet traced
+to its devices ([doc/mismatch.rst](doc/mismatch.rst)). The model's
 records over the band, over the IF and over 100 mismatch samples are in
 [doc/model.rst](doc/model.rst). Each bench's time per corner is in
 [doc/bench_times.rst](doc/bench_times.rst).
@@ -129,6 +131,12 @@ explicit coordinates. Each cell passes the kit's DRC with zero errors and
 matches its schematic in LVS in its own sign-off configuration (lna, quad,
 ptat_bias, if_load and level_shifter), and the whole-macro rows in
 signoff/ophmix.toml simulate all five extracted netlists (capacitance only).
+Every row simulates Magic's extraction (written by `signoff extract`) with
+alike parallel MOS fingers merged into one instance with m set to their count
+(scripts/merge_fingers.py, into build/merged under `make layout`): the bias
+cell's 146 MOS fingers become 20 instances. A steady-state transient of the
+macro then takes about half the CPU and one with the sequencer about three
+quarters, for the same figures (doc/failures.rst, doc/bench_times.rst).
 The areas and wiring capacitances below are signoff's figures from the last
 CI run. The pictures are made by `make pictures`.
 
@@ -198,13 +206,13 @@ needs first (the venv in build/venv, the routed sequencer netlist and the
 layout):
 
     make typical     # the whole macro at the typical corner, every bench and the model, figures printed
-    make test        # the tests of the gain extractor, the model, the two-tone and compression readers and the bench scripts (pytest)
+    make test        # the tests of the gain extractor, the model, the two-tone and compression readers, the finger merge and the bench scripts (pytest)
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, and the five drawn cells in build/gds from scripts/draw_core.py |
+| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, the five drawn cells in build/gds from scripts/draw_core.py, and their extracted netlists with parallel fingers merged in build/merged |
 | `make signoff` | `signoff run signoff/ophmix.toml`, every bench at every corner |
 | `make flow` | the sequencer's flow again, with its violations and slack printed |
 | `make pictures` | the layout PNGs in doc/figures from the GDS (scripts/plot_layout.py); the PNGs are committed |
@@ -234,7 +242,7 @@ at the end.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ptat_bias, lna, quad, if_load, level_shifter, and the analog top ophmix_core |
 | rtl/ | the wake-up sequencer in SystemVerilog, and in rtl/tb its self-checking testbench and reset test |
-| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout script (draw_core.py with one draw_CELL.py a drawn cell), the two-tone reader, the pictures and the bench time table |
+| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout script (draw_core.py with one draw_CELL.py a drawn cell), the finger merge for the extracted netlists, the two-tone reader, the pictures and the bench time table |
 | benches/ | ngspice decks, one a figure group, the board parts they share, awake_core (the blocks wired as ophmix_core wires them, started awake without the sequencer), the model's block decks (benches/model), and the crossings and records configurations |
 | ophmix/ | the gain extractor and the compression reader, which read ngspice waveform files, and the model with its bench and records |
 | tests/ | the tests, tests/cases with the case generator, tests/faults with the planted faults |
