@@ -47,11 +47,11 @@ def logical_lines(text):
 def split_instance(number, line):
     """An X line as (name, nets, model, sizes), where sizes are the key=value words but m."""
     words = line.split()
-    positional = [word for word in words[1:] if "=" not in word]
-    sizes = [word for word in words[1:] if "=" in word]
+    first_size = next((i for i, word in enumerate(words) if "=" in word), len(words))
+    positional, sizes = words[1:first_size], words[first_size:]
     if len(positional) < 2:
         raise NetlistError(f"line {number}: an instance with no nets or no subcircuit: {line}")
-    if any("=" not in word for word in words[1 + len(positional):]):
+    if any("=" not in word for word in sizes):
         raise NetlistError(f"line {number}: a net after a parameter: {line}")
     nets, model = positional[:-1], positional[-1]
     multiplier = 1.0

@@ -68,6 +68,7 @@ def test_multipliers_add_and_continuations_join():
         ("no_ends.spice", "has no .ends"),
         ("three_nets.spice", "3 nets, not 4"),
         ("bad_m.spice", "m is not a number"),
+        ("net_after_parameter.spice", "a net after a parameter"),
     ],
 )
 def test_broken_netlists_fail_and_write_nothing(tmp_path, capsys, case, message):
