@@ -75,8 +75,9 @@ Most of the CPU goes to the runs that hold the sequencer at transistor level
 (wakeup at four corners, enable_pulse, power): the sequencer's 31 standard
 cells hold 376 MOS devices, against 105 in the analog blocks (the level
 shifter twice) once their fingers are merged. Then come compression, the
-model bench with its planted fault, two_tone and conversion. Run times on this machine vary by a factor of two or more with
-what else is running, so a figure below is one run's, not a constant.
+model bench with its planted fault, two_tone and conversion. Run times on
+this machine vary by a factor of two or more with what else is running, so a
+figure below is one run's, not a constant.
 
 Merged fingers
 --------------
@@ -143,12 +144,15 @@ Runs of one bench at one corner, each alone on the otherwise idle machine
 
 The figures of the CI run of 46d2998 (fingers as drawn) and of 0596454
 (fingers merged) agree to 0.003 dB in every conversion, compression and
-model row, and are equal in the S11, noise, power-down, bias, LO leakage,
-wake-up and enable-pulse rows. Two kinds of figure move more:
+model row, to 0.003 % in power and 0.0001 % in the power-down current, and
+are equal in the S11, noise, bias, LO leakage, wake-up and enable-pulse rows.
+The vcc current with the logic supply at 0 V moved from 0.0275 to
+0.0272 uA. Two kinds of figure move more:
 
 - The transistor two-tone IIP3 (a stretch row) moved by 0.18 dB at ff_hot
-  (-6.93 to -7.10 dBm) and by at most 0.03 dB elsewhere. It reads third-order
-  products some 50 dB under the tones, where the step's round-off tells.
+  (-6.93 to -7.10 dBm) and by at most 0.03 dB elsewhere. It is read from
+  third-order products some 56 dB under the tones; why they moved more than
+  the fundamental was not traced.
 - The mismatch rows draw new samples, since the random draws follow the
   devices and there are fewer devices: the worst of the 10 LNA noise figure
   samples went from 3.15 to 3.06 dB, the IF offset sigma from 3.73 to
@@ -293,8 +297,8 @@ Times of the CI run of 0596454
 ------------------------------
 
 The tables give each run's wall time in the CI run of 0596454, from its
-command file to the end of its log, as ``scripts/bench_times.py`` reads them from
-that run's output folders. Runs shared the cores, so a time here is longer
+command file to the end of its log, as ``scripts/bench_times.py`` reads them
+from that run's output folders. Runs shared the cores, so a time here is longer
 than the same run alone. The model bench runs its block decks side by side,
 so its wall time is that of its longest deck.
 

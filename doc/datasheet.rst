@@ -131,10 +131,10 @@ LO 2 GHz unless stated. Min and max are over the corners that the row runs
 at. The source column says whether a figure comes from the model or from
 transistors with all five analog blocks extracted (the sequencer as its
 routed netlist). The figures marked ophmix are from the last whole CI run, of
-0596454 (``signoff run signoff/ophmix.toml``), on a clean clone. Those marked records
-come from ``make records`` at tt, outside CI, run before the bias cell, the
-IF load and the level shifter were drawn, and are described in the model's
-notes (doc/model.rst). The LO levels at the RF port are power into the
+0596454 (``signoff run signoff/ophmix.toml``), on a clean clone. Those marked
+records come from ``make records`` at tt, outside CI, run before the bias
+cell, the IF load and the level shifter were drawn, and are described in the
+model's notes (doc/model.rst). The LO levels at the RF port are power into the
 50 ohm source.
 
 .. list-table::

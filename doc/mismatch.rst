@@ -148,9 +148,9 @@ taken with n - 1 in the denominator, as signoff takes them.
 
 The IF common-mode drop follows the quad's tail current. Its spread is
 7.0 % (sigma), more than twice the offset's 2.9 % of the same 162 mV, so
-most of it is common to both sides. It comes from the shared tail mirror and the bias
-cell, not from the loads. It moves the IF DC level by up to 35 mV, well inside
-the quad's headroom, but the datasheet should state it beside the offset.
+most of it is common to both sides. It comes from the shared tail mirror and
+the bias cell, not from the loads. It moves the IF DC level by up to 35 mV,
+well inside the quad's headroom, but the datasheet should state it beside the offset.
 
 Compression point over mismatch at ss_hot
 -----------------------------------------
@@ -203,8 +203,9 @@ The small-signal gain spreads from 16.43 to 21.07 dB over the 20 samples
 (sigma 1.08 dB), far more than the corners move it. The same command and
 seed on the netlists with the fingers as drawn (commit cb9a148) gave a
 spread from 17.31 to 19.97 dB. The samples differ between the two, since
-there are fewer devices to draw for, and the one term that the merge enlarges (width and length, at
-most 0.3 % of a device's current) is far too small for a 4.6 dB spread, so
+there are fewer devices to draw for, and the one term that the merge
+enlarges (width and length, at most 0.3 % of a device's current) is far too
+small for a 4.6 dB spread, so
 the two are taken as two small samples of one wide spread. Its source was
 not traced to devices here. Every sample still lies more than 2.4 dB over
 the 14 dB of the conversion-gain row, but the spread deserves a look before

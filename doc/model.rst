@@ -89,8 +89,8 @@ Results at the sign-off corners
 -------------------------------
 
 From the CI run of 0596454 (``signoff run signoff/ophmix.toml``), with all
-five analog blocks extracted and their parallel fingers merged. The transistor gain is the model bench's own
-conversion, started awake, and the two-tone IIP3 is the two_tone bench at
+five analog blocks extracted and their parallel fingers merged. The
+transistor gain is the model bench's own conversion, started awake, and the two-tone IIP3 is the two_tone bench at
 -35 dBm a tone in the same run. The large-signal sweeps take three levels
 each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
 -8.18 dBm against five levels at 0.5 ps.

@@ -137,8 +137,9 @@ alike parallel MOS fingers merged into one instance with m set to their count
 cell's 146 MOS fingers become 20 instances. A steady-state transient of the
 macro then takes about half the CPU and one with the sequencer about three
 quarters, for the same figures (doc/failures.rst, doc/bench_times.rst).
-The areas and wiring capacitances below are signoff's figures from the last
-CI run. The pictures are made by `make pictures`.
+The areas and wiring capacitances below are signoff's figures from the CI
+run of 0596454 (the wiring capacitance is the same before and after the
+merge, which keeps every capacitor). The pictures are made by `make pictures`.
 
 | Cell | Drawn area | Wiring capacitance | Arrangement |
 |---|---|---|---|
