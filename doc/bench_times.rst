@@ -37,6 +37,15 @@ budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
      - 19.3
      - 92.7
      - wakeup and enable_pulse at a 20 ps step limit
+   * - 248b7fa
+     - 20.7
+     - 99.7
+     - the merge script's line splitting tidied, documents; every row's
+       figure equal to the run of 0596454
+
+The figures and times in this document are from the run of 0596454. The run
+of 248b7fa, on the same circuits and benches, gave every row the same
+figure, and took 7 % more CPU on the same machine.
 
 .. list-table::
    :header-rows: 1
