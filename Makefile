@@ -49,12 +49,27 @@ flow:
 
 # drawn cells from the kit's PCells; KLayout takes its PCell library from KLAYOUT_PATH
 DRAWN := lna quad ptat_bias if_load level_shifter
-layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/merged/%.spice)
+MACRO := ophmix_core
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/merged/%.spice) \
+	build/gds/$(MACRO).gds build/merged/$(MACRO).spice build/lef/$(MACRO).lef
 
 # The kit's PCell library writes fixed names into TMPDIR, so every run gets its own.
 build/gds/%.gds: scripts/draw_core.py scripts/draw_%.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 		klayout -zz -r scripts/draw_core.py -rd cells=$* && rm -rf $$scratch
+
+# The hard macro: the drawn cells and the sequencer's routed GDS from the flow, placed and
+# wired by scripts/draw_macro.py
+build/gds/$(MACRO).gds: scripts/draw_core.py scripts/draw_macro.py $(DRAWN:%=build/gds/%.gds) build/rtl/wake_sequencer.sp
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r scripts/draw_macro.py && rm -rf $$scratch
+
+# its abstract, written by Magic with the inside hidden
+build/lef/$(MACRO).lef: build/gds/$(MACRO).gds scripts/macro_lef.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		scripts/macro_lef.tcl > build/lef/$(MACRO).log 2>&1
+	test -s $@
 
 # The netlist that every row simulates: Magic's extraction (signoff extract, told by
 # -D merged= to give Magic's own netlist), with alike parallel MOS fingers merged into
@@ -65,7 +80,7 @@ build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/%.toml ci
 	$(HOST_PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # layout pictures for the README and the datasheet, committed
-pictures: $(DRAWN:%=doc/figures/%_layout.png)
+pictures: $(DRAWN:%=doc/figures/%_layout.png) doc/figures/$(MACRO)_layout.png
 
 doc/figures/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@

@@ -117,4 +117,5 @@ def main(names):
 
 
 # klayout -zz -r scripts/draw_core.py -rd cells=lna draws one cell alone
-main(globals().get("cells", "lna,quad,ptat_bias,if_load,level_shifter").split(","))
+if __name__ == "__main__":
+    main(globals().get("cells", "lna,quad,ptat_bias,if_load,level_shifter").split(","))

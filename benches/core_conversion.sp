@@ -1,0 +1,53 @@
+* Ophmix conversion gain of the assembled macro, RF 2.02 GHz, LO 2 GHz, enable held high
+.include circuits/ptat_bias.sp
+.include circuits/lna.sp
+.include circuits/quad.sp
+.include circuits/if_load.sp
+.include circuits/level_shifter.sp
+.include build/rtl/wake_sequencer.sp
+.include circuits/ophmix_core.sp
+.include benches/board.sp
+
+* next stage alone: the macro's own IF route to its edge is in the extraction
+.subckt if_stage if_p if_n
+rnext if_p if_n 10k
+cnext if_p if_n 1p
+.ends if_stage
+
+vsupply vcc 0 {vdd}
+vlogic vdd 0 {vlogic}
+
+* -40 dBm available at 2.02 GHz
+vrf src 0 sin(0 6.32m 2.02G)
+xrf src port rf_in 0 rf_board
+xlo lo_p lo_n 0 lo_drive freq=2e9 vpp=0.5
+xnext if_p if_n if_stage
+xclk ref_clk 0 ref_clock vlogic={vlogic}
+
+* Enable is high from the operating point, so the bias is awake at once and only the
+* clamp waits for the sequencer. The operating point leaves ready low and the counter
+* at its start, and with a count of 2 the clamp is released about 60 ns into the run.
+ven enable 0 {vlogic}
+vrst rst_n 0 {vlogic}
+vc0 count0 0 0
+vc1 count1 0 {vlogic}
+vc2 count2 0 0
+vc3 count3 0 0
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+
+.control
+save v(if_p) v(if_n) v(rf_in) v(ready)
+
+* The reader takes the two whole IF periods from 80 ns and prints both, so a clamp
+* released late or a gain still settling would show.
+tran 2p 180n 0 10p
+meas tran ready_ns when v(ready)=0.6 rise=1
+meas tran ready_end find v(ready) at=179n
+let release_ns = ready_ns*1e9
+let ready_high_at_end = ready_end > 0.6
+print release_ns
+print ready_high_at_end
+write conversion.raw v(if_p) v(if_n) v(rf_in)
+.endc
+.end
