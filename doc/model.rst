@@ -34,17 +34,18 @@ from the logic level through 1 kohm, in place of the sequencer.
        steering; .ac and .noise with the pair fully steered; IF noise at the
        crossover; IF impedance
      - ``alpha``, ``z_in``, RF noise at the collectors, IF noise,
-       ``Z_IF``, the pair's 2 Vt
+       ``Z_IF``, the pair's 2 Vt, the pairs' standing current
    * - ``quad_lo``
      - the LO path to the switch bases, four LO periods after twelve
      - the differential base voltage
    * - ``lna_large``
-     - LNA transient at five source amplitudes (4 to 20 mV)
-     - cubic fit of the output current
+     - LNA transient at three source amplitudes (4, 12 and 20 mV), outputs
+       into an RF short
+     - cubic fit of the output current's phasor
    * - ``quad_large``
-     - quad transient with the LO running at five RF current amplitudes
-       (30 to 150 uA a side)
-     - cubic fit of the IF amplitude
+     - quad transient with the LO running, driven at three Norton current
+       amplitudes (30, 90 and 150 uA a side) behind 780 ohm
+     - cubic fit of the IF phasor against the Norton current
 
 Equations
 ---------
@@ -73,10 +74,40 @@ through ``Z_IF``. The result is an estimate from .noise, because ngspice has
 no periodic noise analysis, and it leaves out correlation between the
 sidebands and any noise of the switching transients beyond that weighting.
 
-**Distortion.** The LNA's and the quad's fundamentals over amplitude are fitted
-with ``a1 A + (3/4) a3 A^3``. The two cubics are cascaded through the signal's
-division (``c1 = b1 a1``, ``c3 = b1 a3 + b3 a1^3``) and IIP3 is the source
-amplitude ``sqrt(4/3 |c1/c3|)``, given as available power from 50 ohm.
+**Distortion.** Each block's fundamental over amplitude is fitted as a phasor
+with ``a1 A + (3/4) a3 A^3``, where ``a1`` and ``a3`` are complex. The real
+part of ``a3 / a1`` is the block's expansion or compression, and its
+imaginary part is the phase that the block turns through with level (AM-PM).
+The LNA (``a``) is fitted against the source EMF. The quad (``b``) is fitted
+against the Norton current that drives it, which stands for the LNA's
+short-circuit current, so its cubic also holds the pairs' pull on the LNA's
+output load. The cascade is
+
+    c1 = b1 a1,   c3 = b1 a3 + b3 a1 |a1|^2
+
+and IIP3 is the source amplitude ``sqrt(4/3 |c1/c3|)``, given as available
+power from 50 ohm. The ``|a1|^2`` comes from the conjugated tone in a
+third-order product, so the LNA's phase does not rotate the quad's cubic.
+
+**Compression.** At the compression point each pair runs out of tail current
+on its negative half, far beyond the range of a cubic. When a pair's RF
+current moves by ``i``, its emitter moves by ``V_T ln(1 + i / I_T)``, and the
+LNA's output impedance ``z_out`` takes that voltage back from the LNA's
+short-circuit current ``i_sc``:
+
+    i_sc / I_T = i / I_T + (z_in / z_out) ln(1 + i / I_T)
+
+where ``z_in`` stands for ``V_T / I_T`` (``model.pair_current``). The ratio
+is taken as ``|z_in / z_cb|`` or ``|z_in / z_ce|`` from the small-signal
+parameters at the RF, and ``I_T`` is a fully steered pair's collector current
+from ``quad_block``. Each LNA side drives its own pair with its share of the
+LNA's gain, in antiphase, and the model's compression point is the available
+source power at which the fundamental of the two pairs' difference falls
+1 dB (``model.compression_point_dbm``). The LNA is taken as linear here,
+because its cubic is fitted only up to -24 dBm and cannot be carried to the
+compression point. The model bench prints ``iip3_dbm``, ``p1db_dbm`` and
+``quad_turn_deg``, the phase that the quad's fitted transfer turns through
+from 60 to 300 uA of differential drive.
 
 **Mismatch.** The LO at the IF pins is the tails' difference commutated with
 ``c1`` into ``Z_IF`` at the LO frequency. The IF offset adds the tails'
@@ -88,12 +119,10 @@ bench in doc/mismatch.rst.
 Results at the sign-off corners
 -------------------------------
 
-From the CI run of 0596454 (``signoff run signoff/ophmix.toml``), with all
-five analog blocks extracted and their parallel fingers merged. The
-transistor gain is the model bench's own conversion, started awake, and the two-tone IIP3 is the two_tone bench at
--35 dBm a tone in the same run. The large-signal sweeps take three levels
-each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
--8.18 dBm against five levels at 0.5 ps.
+The gain and noise figures are from the CI run of 0596454 (``signoff run
+signoff/ophmix.toml``), with all five analog blocks extracted and their
+parallel fingers merged. The transistor gain is the model bench's own
+conversion, started awake.
 
 .. list-table::
    :header-rows: 1
@@ -103,42 +132,162 @@ each at a 2 ps step limit, which moved the IIP3 at tt from -8.19 to
      - Transistor gain (dB)
      - Difference (dB)
      - DSB NF (dB, estimate)
-     - Model IIP3 (dBm)
-     - Two-tone IIP3 (dBm)
    * - tt
      - 19.06
      - 19.10
      - 0.04
      - 4.44
-     - -8.2
-     - -9.7
    * - ss_cold
      - 18.56
      - 18.59
      - 0.03
      - 3.81
-     - -8.9
-     - -13.3
    * - ss_hot
      - 18.37
      - 18.47
      - 0.10
      - 5.19
-     - -6.5
-     - -7.9
    * - ff_hot
      - 19.47
      - 19.54
      - 0.07
      - 4.94
-     - -7.0
-     - -7.1
 
-The model's IIP3 is 1.5 dB optimistic at tt and 4.4 dB at ss_cold, where the
-transistors' compression point is lowest too (-23.2 dBm against -20.3 dBm at
-tt). The model cascades the LNA's and the quad's cubics, each swept alone,
-so a term that neither block shows alone, or one that grows at -40 C, is
-missing. It is named and brought in by the next piece of work.
+Linearity
+---------
+
+The table sets the model's IIP3 and compression point against the transistor
+two-tone at -35 dBm a tone and the compression bench. The figures come from
+these runs, on the working tree of da3019f plus the change that brought in
+the phasor fits and the pair limit:
+
+- ``signoff sim signoff/ophmix.toml model --corner CORNER``, once for each
+  corner
+- ``signoff sim signoff/ophmix.toml two_tone --corner tt,ss_cold -j 2``, and
+  the same with ``--corner ss_hot,ff_hot``
+- ``signoff sim signoff/ophmix.toml compression --corner
+  tt,ss_cold,ss_hot,ff_hot -j 2``
+
+All five blocks were extracted with their fingers merged, so the model's
+parameters come from extracted blocks and the two-tone and compression
+figures are extracted transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model IIP3 (dBm)
+     - Two-tone IIP3 (dBm)
+     - Model under transistors (dB)
+     - Model P1dB (dBm)
+     - Compression P1dB (dBm)
+     - Model under transistors (dB)
+   * - tt
+     - -10.04
+     - -9.67
+     - 0.37
+     - -20.81
+     - -20.28
+     - 0.53
+   * - ss_cold
+     - -13.71
+     - -13.26
+     - 0.45
+     - -23.61
+     - -23.23
+     - 0.38
+   * - ss_hot
+     - -7.95
+     - -7.89
+     - 0.06
+     - -19.15
+     - -18.74
+     - 0.41
+   * - ff_hot
+     - -7.99
+     - -7.10
+     - 0.88
+     - -18.74
+     - -18.02
+     - 0.72
+
+The model's IIP3 lies 0.1 to 0.9 dB under the transistors' at every corner,
+where the magnitude-only cascade that it replaces read -8.2 dBm at tt and
+-8.9 dBm at ss_cold, 1.5 and 4.4 dB optimistic. The term that the old
+cascade left out is the quad's AM-PM. The LNA expands, because its CE devices
+are driven by voltage, and the pairs compress as the RF swings their current
+toward zero. Their in-phase parts nearly cancel, and what is left is the
+quadrature part of the quad's cubic, which a fit of magnitudes throws away.
+The table gives the cubic terms referred to the source EMF, ``a3 / a1`` for
+the LNA and ``(b3 / b1) |a1|^2`` for the quad, in 1/V², worked out with the
+model's own fits from the sweeps of the model runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LNA
+     - Quad
+     - Sum
+     - IIP3, whole (dBm)
+     - IIP3, real parts only (dBm)
+     - Quad's turn, 60 to 300 uA (degrees)
+   * - tt
+     - 36.6 - 1.1j
+     - -40.9 - 32.3j
+     - -4.3 - 33.4j
+     - -10.04
+     - -1.1
+     - -0.35
+   * - ss_cold
+     - 67.0 - 1.4j
+     - -96.7 - 71.0j
+     - -29.7 - 72.4j
+     - -13.71
+     - -9.5
+     - -0.87
+   * - ss_hot
+     - 25.5 - 0.7j
+     - -28.3 - 19.9j
+     - -2.7 - 20.6j
+     - -7.95
+     - 0.9
+     - -0.25
+   * - ff_hot
+     - 23.2 - 0.9j
+     - -21.5 - 20.0j
+     - 1.8 - 20.9j
+     - -7.99
+     - 2.8
+     - -0.19
+
+Most of the turn is in the pairs themselves, not in the switching. We held
+the tt quad's pairs fully steered with no LO (a copy of ``quad_large`` with
+the base steering of ``quad_block``, run by hand at tt only and not kept).
+Their RF collector current over the Norton drive turned by -0.25 degrees
+from 30 to 150 uA a side, against -0.32 degrees for the switched quad's IF
+over the same levels. A pair's emitter charges through ``V_T / I``, and that
+resistance rises as the RF swings the pair's current down, so the pair's
+delay grows with level. At rest the same delay shows as the 12 degree lag of
+the quad's ``alpha`` at 2.02 GHz.
+
+A second check, run by hand at tt and ss_cold and not kept, put 0 V probes
+between the LNA and the quad in a copy of ``benches/two_tone.sp``. At -35 dBm a tone the differential
+current into the quad carried its third-order product 68 dB under the tone at
+tt and 62 dB at ss_cold, while the LNA's cubic alone gives 49 and 44 dB and
+the IF 51 and 43 dB. The pairs' pull on the LNA's load cancels the LNA's
+expansion at the quad's inputs, and the products at the IF come from inside
+the quad. The old fit against the measured input current missed this too,
+because the sweep's current already carried the pull.
+
+The sweeps are short enough for CI. Five levels at a 0.5 ps step limit in
+place of three at 2 ps moved the IIP3 at tt from -10.04 to -10.05 dBm and the
+quad's turn from -0.350 to -0.351 degrees. The compression point needs no
+simulation of its own, because it takes ``z_in``, ``z_cb``, ``z_ce``, the LNA's
+gain and the pairs' standing current from the decks above. It lies 0.4 to
+0.7 dB under the compression bench at every corner. The LNA's expansion,
+which it leaves out, would raise it, and the gap has not been broken down
+further.
 
 The noise terms at ss_hot, the worst corner, relative to the source at the
 fundamental: LNA 1.11, IF load 0.57, quad tails and bias 0.39, switches
@@ -154,13 +303,16 @@ Records outside CI
 ------------------
 
 ``make records`` runs these at tt through ``benches/records/records.toml``,
-with the LNA and quad extracted. The figures below are from those runs
-(``signoff sim benches/records/records.toml band``, ``if_noise``,
-``lo_mismatch --samples 100 --seed 1`` and ``two_tone --at
-pin_dbm=-40,-35,-30``). They were run before the bias cell, the IF load and
-the level shifter were drawn, and the two-tone before its deck started
-awake, and were not run again since. The two-tone bench in CI now gives the
-transistor IIP3 at every corner (the table above).
+with the LNA and quad extracted. The noise over the IF, the LO feedthrough
+and the two-tone levels below are from ``signoff sim
+benches/records/records.toml if_noise``, ``lo_mismatch --samples 100 --seed
+1`` and ``two_tone --at pin_dbm=-40,-35,-30``. Those were run before the bias
+cell, the IF load and the level shifter were drawn, and the two-tone before
+its deck started awake, and were not run again since. The two-tone bench in
+CI now gives the transistor IIP3 at every corner (Linearity, above). The
+band record was run again with the phasor fits (``signoff sim
+benches/records/records.toml band --corner tt`` on the working tree of
+da3019f plus that change), with all five blocks extracted.
 
 **Over the band.** The model at six RF frequencies, the LO 20 MHz below
 each:
@@ -173,33 +325,35 @@ each:
      - DSB NF (dB, estimate)
      - IIP3 (dBm)
    * - 0.70
-     - 19.37
-     - 4.76
-     - -9.5
+     - 19.36
+     - 4.70
+     - -9.6
    * - 1.02
      - 19.34
-     - 4.55
-     - -9.3
+     - 4.53
+     - -9.5
    * - 1.52
-     - 19.22
-     - 4.46
-     - -8.1
+     - 19.23
+     - 4.45
+     - -9.8
    * - 2.02
      - 19.06
-     - 4.45
-     - -8.2
+     - 4.44
+     - -10.0
    * - 2.52
      - 18.86
      - 4.48
-     - -6.7
+     - -10.1
    * - 3.00
      - 18.64
-     - 4.55
-     - -6.5
+     - 4.54
+     - -10.3
 
 The gain falls by 0.7 dB from 0.7 to 3 GHz, and the noise figure is
-lowest near 2 GHz. Which block parameter moves each figure was not broken
-down.
+lowest near 2 GHz. The IIP3 stays within 0.8 dB over the band, where the
+magnitude-only cascade read -9.5 to -6.5 dBm. Which block parameter moves
+each figure was not broken down, and the two-tone was run at 2.02 GHz
+only.
 
 **Over the IF.** The DSB noise figure at 2 GHz with the IF-side noise and
 ``Z_IF`` taken at each IF frequency from 1 kHz to 178 MHz. Its floor is
@@ -243,8 +397,6 @@ and 2.025 GHz (``benches/two_tone.sp``, read by ``scripts/two_tone.py``):
 
 The -35 dBm level is the one to read: at -40 dBm the products lie within
 about 20 dB of the simulator's floor, and at -30 dBm the products are off
-the 1:3 slope (3.5 dB/dB). Against its -9.5 dBm, the model's -8.2 dBm is
-1.3 dB optimistic. The model fits each block's fundamental over amplitude
-at one frequency, so it leaves out the blocks' memory, which may account for
-part of the difference; the cause was not studied. Both meet the stretch
-row's -15 dBm.
+the 1:3 slope (3.5 dB/dB). The two-tone bench in CI reads -9.67 dBm at
+-35 dBm a tone on today's drawn blocks, and the model -10.04 dBm
+(Linearity, above). Both meet the stretch row's -15 dBm.

@@ -10,7 +10,7 @@ import numpy as np
 
 from .gain import F_OUT, GainError, tone_amplitude, window_gain
 from .model import available_power_dbm
-from .rawfile import RawFileError, parse_raw
+from .rawfile import RawFileError, read_plots
 
 F_IN = 2.02e9
 START = 20e-9
@@ -105,8 +105,7 @@ def read_level(time, if_p, if_n, rf_in, source, start=START, periods=PERIODS, f_
 
 
 def _load(path):
-    with open(path, "rb") as raw:
-        plots = parse_raw(raw.read(), path)
+    plots = read_plots(path)
     names = ("time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(src)")
     return [[plot[name] for name in names] for plot in plots]
 

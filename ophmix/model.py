@@ -1,4 +1,4 @@
-"""Ophmix behavioural model: conversion gain, DSB noise, IIP3, offset and LO feedthrough."""
+"""Ophmix behavioural model: conversion gain, DSB noise, IIP3, compression, offset and LO feedthrough."""
 
 import math
 from dataclasses import dataclass
@@ -164,21 +164,34 @@ def noise_figure_db(factor):
 
 
 def fit_cubic(amplitudes, fundamentals):
-    """Fit fundamental = a1 A + (3/4) a3 A^3 by least squares; returns (a1, a3)."""
+    """Fit fundamental = a1 A + (3/4) a3 A^3 by least squares; returns (a1, a3).
+
+    Fundamentals given as phasors give complex coefficients, whose a3 also holds the
+    phase that the block's transfer turns through with level (AM-PM).
+    """
     amplitudes = np.asarray(amplitudes, dtype=float)
-    fundamentals = np.asarray(fundamentals, dtype=float)
+    fundamentals = np.asarray(fundamentals)
     if amplitudes.shape != fundamentals.shape or len(amplitudes) < 2:
         raise ModelError("the cubic fit needs at least two amplitudes and their fundamentals")
+    if not np.all(np.isfinite(fundamentals)):
+        raise ModelError("a fundamental of the cubic fit is not a finite number")
     basis = np.column_stack([amplitudes, 0.75 * amplitudes**3])
-    (a1, a3), *_ = np.linalg.lstsq(basis, fundamentals, rcond=None)
+    if np.iscomplexobj(fundamentals):
+        (a1, a3), *_ = np.linalg.lstsq(basis.astype(complex), fundamentals, rcond=None)
+        return complex(a1), complex(a3)
+    (a1, a3), *_ = np.linalg.lstsq(basis, fundamentals.astype(float), rcond=None)
     return float(a1), float(a3)
 
 
 def cascade_cubic(first, second):
-    """Third-order cascade of y = a1 x + a3 x^3 into z = b1 y + b3 y^3."""
+    """Third-order cascade of y = a1 x + a3 x^3 into z = b1 y + b3 y^3.
+
+    With complex coefficients the second stage's cubic acts on a1 |a1|^2, because a
+    third-order product of two tones holds one of them conjugated.
+    """
     a1, a3 = first
     b1, b3 = second
-    return b1 * a1, b1 * a3 + b3 * a1**3
+    return b1 * a1, b1 * a3 + b3 * a1 * abs(a1) ** 2
 
 
 def iip3_amplitude(a1, a3):
@@ -191,6 +204,68 @@ def iip3_amplitude(a1, a3):
 def available_power_dbm(amplitude, resistance=SOURCE_RESISTANCE):
     """Available power of a source of peak EMF amplitude and the given resistance."""
     return 10 * math.log10(amplitude**2 / (8 * resistance) / 1e-3)
+
+
+def source_amplitude(power_dbm, resistance=SOURCE_RESISTANCE):
+    """Peak EMF of a source with this available power."""
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (power_dbm / 10))
+
+
+# Compression
+
+
+def pair_current(drive, ratio):
+    """RF current of a quad pair for an LNA drive current, both over the pair's tail current.
+
+    The pair's emitter moves by V_T ln(1 + i) as its current moves by i, and the LNA's
+    output impedance takes that voltage back from the drive, so drive = i + ratio ln(1 + i)
+    with ratio = z_in / z_out = V_T / (I_tail z_out). On the negative half the pair runs out
+    of tail current and i never reaches -1.
+    """
+    drive = np.asarray(drive, dtype=float)
+    if not ratio > 0:
+        raise ModelError(f"the pair's impedance ratio is {ratio}, not positive")
+    if not np.all(np.isfinite(drive)):
+        raise ModelError("a drive current is not a finite number")
+
+    # Newton on the emitter swing x = ln(1 + i), from a start where the residual is not
+    # negative, so that the convex residual converges from above without overshoot.
+    swing = np.log1p(np.maximum(drive, 0))
+    for _ in range(200):
+        step = (np.expm1(swing) + ratio * swing - drive) / (np.exp(swing) + ratio)
+        swing = swing - step
+        if np.max(np.abs(step)) < 1e-12 * max(1.0, float(np.max(np.abs(swing)))):
+            return np.expm1(swing)
+    raise ModelError("the pair current did not converge")
+
+
+def compression_point_dbm(gm_cb, gm_ce, tail, ratio_cb, ratio_ce, drop_db=1.0):
+    """Available source power at which the pairs' tail limit takes drop_db off the fundamental.
+
+    gm_cb and gm_ce are each LNA side's RF current per volt of source EMF, in antiphase, each
+    into its own pair through pair_current. The LNA is linear here.
+    """
+    for name, value in (("gm_cb", gm_cb), ("gm_ce", gm_ce), ("tail", tail)):
+        if not value > 0:
+            raise ModelError(f"{name} is {value}, not positive")
+    phase = 2 * np.pi * (np.arange(256) + 0.5) / 256
+    carrier = np.cos(phase)
+
+    def transfer(power_dbm):
+        amplitude = source_amplitude(power_dbm)
+        into_cb = pair_current(gm_cb * amplitude * carrier / tail, ratio_cb)
+        into_ce = pair_current(-gm_ce * amplitude * carrier / tail, ratio_ce)
+        fundamental = 2 * abs(np.mean((into_cb - into_ce) * np.exp(-1j * phase))) * tail
+        return fundamental / amplitude
+
+    target = 10 ** (-drop_db / 20) * transfer(-80.0)
+    low, high = -80.0, 20.0
+    if transfer(high) > target:
+        raise ModelError(f"the pairs lose less than {drop_db:g} dB up to {high:g} dBm")
+    while high - low > 1e-4:
+        middle = (low + high) / 2
+        low, high = (middle, high) if transfer(middle) > target else (low, middle)
+    return (low + high) / 2
 
 
 # Mismatch

@@ -10,10 +10,11 @@ from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import model
-from .gain import GainError, conversion, tone_amplitude
-from .rawfile import RawFileError, parse_raw, read_raw
+from .gain import GainError, conversion
+from .rawfile import RawFileError, read_plots, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("ptat_bias", "lna", "quad", "if_load", "level_shifter")
@@ -173,31 +174,62 @@ def lo_waveform(path):
 
 
 def sweep_plots(path, count):
-    plots = parse_raw(Path(path).read_bytes(), str(path))
+    plots = read_plots(path)
     if len(plots) != count:
         raise model.ModelError(f"{path}: {len(plots)} runs where {count} were expected")
     return plots
 
 
+def tone_phasor(time, signal, frequency, start, periods, highest=None):
+    """Complex amplitude of the tone at frequency over whole periods from start, phase from t = 0."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 4:
+        raise model.ModelError("time and signal must be vectors of one length, four samples or more")
+    if not np.all(np.isfinite(signal)):
+        raise model.ModelError("the signal holds a value that is not a finite number")
+    span = periods / frequency
+    if start < time[0] - 1e-6 * span or start + span > time[-1] + 1e-6 * span:
+        raise model.ModelError(
+            f"window {start * 1e9:.6g} to {(start + span) * 1e9:.6g} ns lies outside the record "
+            f"({time[0] * 1e9:.6g} to {time[-1] * 1e9:.6g} ns)"
+        )
+    keep = np.append(np.diff(time) > 0, True)
+    inside = np.count_nonzero((time >= start) & (time < start + span))
+    count = max(math.ceil(64 * max(frequency, highest or frequency) * span), inside, 64 * periods)
+    grid = start + np.arange(count) * (span / count)
+    values = CubicSpline(time[keep], signal[keep])(grid)
+    return complex(np.mean(values * np.exp(-2j * np.pi * frequency * grid)) * 2)
+
+
 def lna_cubic(path, f_rf=F_RF):
-    """LNA differential short-circuit current over source EMF, four RF periods after 3 ns."""
+    """LNA differential short-circuit current over source EMF, phasors, four RF periods after 3 ns."""
     fundamentals = []
     for plot in sweep_plots(path, len(LNA_LEVELS)):
         difference = np.asarray(plot["i(vshort_cb)"]) - np.asarray(plot["i(vshort_ce)"])
-        fundamentals.append(tone_amplitude(plot["time"], difference, f_rf, 3e-9, 4))
+        fundamentals.append(tone_phasor(plot["time"], difference, f_rf, 3e-9, 4))
     return model.fit_cubic(LNA_LEVELS, fundamentals)
 
 
 def quad_cubic(path, f_rf=F_RF):
-    """Quad IF amplitude over the RF current into its inputs, one IF period after 25 ns."""
-    currents, outputs = [], []
-    for plot in sweep_plots(path, len(QUAD_LEVELS)):
-        time = plot["time"]
-        current = np.asarray(plot["i(vin_p)"]) - np.asarray(plot["i(vin_n)"])
+    """Quad IF phasor over the differential Norton current that drives it, one IF period after 25 ns.
+
+    The Norton current stands for the LNA's short-circuit current, so the fit holds the pairs'
+    pull on the LNA's load as well as the quad's own curve. The drive's phase is the same at
+    every level, so the IF phasor's turn with level is the quad's AM-PM.
+    """
+    drives, outputs = [], []
+    for level, plot in zip(QUAD_LEVELS, sweep_plots(path, len(QUAD_LEVELS))):
         voltage = np.asarray(plot["v(if_p)"]) - np.asarray(plot["v(if_n)"])
-        currents.append(tone_amplitude(time, current, f_rf, 25e-9, round(f_rf / F_IF)))
-        outputs.append(tone_amplitude(time, voltage, F_IF, 25e-9, 1))
-    return model.fit_cubic(currents, outputs)
+        drives.append(2 * level)
+        outputs.append(tone_phasor(plot["time"], voltage, F_IF, 25e-9, 1, f_rf))
+    return model.fit_cubic(drives, outputs)
+
+
+def transfer_turn_deg(cubic, low, high):
+    """Phase that a fitted transfer turns through from amplitude low to high."""
+    b1, b3 = cubic
+    return math.degrees(np.angle((b1 + 0.75 * b3 * high**2) / (b1 + 0.75 * b3 * low**2)))
 
 
 # Bench
@@ -229,6 +261,7 @@ def characterise(folder, header, netlist, f_lo=F_LO, distortion=True, extra=None
     blocks = {"f_lo": f_lo}
     blocks["lna"] = lna_parameters(outputs["lna_block"])
     blocks["quad"] = quad_parameters(outputs["quad_block"])
+    blocks["tail"] = float(np.mean(rows(outputs["quad_block"], "quad_tails", 2, "quad_block")[-1]))
     blocks["lo"] = lo_waveform(folder / "quad_lo.raw")
     if distortion:
         blocks["lna_cubic"] = lna_cubic(folder / "lna_large.raw", f_rf)
@@ -262,13 +295,31 @@ def evaluate(blocks):
         "terms": terms,
     }
 
-    # LNA into the quad's inputs through the signal's own division
+    # The quad's cubic is fitted against the LNA's short-circuit current, so the LNA's
+    # cubic goes straight into it.
     if "lna_cubic" in blocks:
-        division = abs(model.quad_current(lna, quad)[0] / (lna.y_cb[0] - lna.y_ce[0]))
-        a1, a3 = blocks["lna_cubic"]
-        cascade = model.cascade_cubic((a1 * division, a3 * division), blocks["quad_cubic"])
+        lna_cubic, quad_cubic = blocks["lna_cubic"], blocks["quad_cubic"]
+        cascade = model.cascade_cubic(lna_cubic, quad_cubic)
         figures["iip3_dbm"] = model.available_power_dbm(model.iip3_amplitude(*cascade))
-        figures["lna_iip3_dbm"] = model.available_power_dbm(model.iip3_amplitude(a1, a3))
+        figures["lna_iip3_dbm"] = model.available_power_dbm(model.iip3_amplitude(*lna_cubic))
+        drives = 2 * np.asarray(QUAD_LEVELS)
+        figures["quad_turn_deg"] = transfer_turn_deg(quad_cubic, drives[0], drives[-1])
+
+        # each side's share of the LNA's current, into its own pair
+        share_cb = abs(lna.y_cb[0]) / (abs(lna.y_cb[0]) + abs(lna.y_ce[0]))
+        gm = abs(lna_cubic[0])
+        # No row judges the model's compression point, so a circuit that never compresses
+        # (a planted fault can make one) leaves the figure out and says why.
+        try:
+            figures["p1db_dbm"] = model.compression_point_dbm(
+                gm * share_cb,
+                gm * (1 - share_cb),
+                blocks["tail"],
+                abs(quad.z_in[0] / lna.z_cb[0]),
+                abs(quad.z_in[0] / lna.z_ce[0]),
+            )
+        except model.ModelError as error:
+            figures["p1db_missing"] = str(error)
     return figures
 
 
@@ -305,6 +356,11 @@ def main(argv=None):
         print(f"nf_term_{name} = {value:.4f}")
     print(f"lna_iip3_dbm = {figures['lna_iip3_dbm']:.3f}")
     print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    print(f"quad_turn_deg = {figures['quad_turn_deg']:.3f}")
+    if "p1db_dbm" in figures:
+        print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
+    else:
+        print(f"model_bench: no compression point: {figures['p1db_missing']}", file=sys.stderr)
     return 0
 
 

@@ -1,10 +1,12 @@
-"""Reader for ngspice raw files, binary or ASCII, real data only."""
+"""ngspice raw files read through spicelib, real data only, binary or ASCII."""
 
-import re
 from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
+
+FLAGS = {"real", "padded", "unpadded"}
 
 
 class RawFileError(ValueError):
@@ -20,10 +22,10 @@ class MissingVectorError(RawFileError, KeyError):
 class RawPlot(Mapping):
     """One plot of a raw file: vectors by name, looked up case-insensitively."""
 
-    def __init__(self, source, header, names, vectors):
+    def __init__(self, source, title, plotname, names, vectors):
         self.source = source
-        self.title = header.get("title", "")
-        self.plotname = header.get("plotname", "")
+        self.title = title
+        self.plotname = plotname
         self.names = tuple(names)
         self._vectors = {name.lower(): vector for name, vector in zip(names, vectors)}
 
@@ -49,177 +51,97 @@ class RawPlot(Mapping):
 
 def read_raw(path):
     """Read an ngspice raw file and return its last plot."""
+    return read_plots(path)[-1]
+
+
+def read_plots(path):
+    """Read every plot of an ngspice raw file, appended plots included."""
     path = Path(path)
     data = path.read_bytes()
-    return parse_raw(data, str(path))[-1]
-
-
-def parse_raw(data, source="raw data"):
-    """Parse every plot in the bytes of a raw file."""
     if not data.strip():
-        raise RawFileError(f"{source}: the file is empty")
+        raise RawFileError(f"{path}: the file is empty")
+
+    # headers, and the ASCII values, which spicelib reads at once
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+    except KeyError as error:
+        raise RawFileError(f"{path}: malformed header, no '{error.args[0]}:' line") from None
+    except SpiceReadException as error:
+        # spicelib tells a cut ASCII block from other damage only in its message
+        if "end of file encountered too early" in str(error):
+            raise RawFileError(f"{path}: truncated, the values end before the header's points ({error})") from None
+        raise RawFileError(f"{path}: {error}") from None
+    except (ValueError, IndexError) as error:
+        raise RawFileError(f"{path}: malformed header or values ({error})") from None
+
+    # spicelib passes over a plot whose header was cut and a tail of under 20 bytes,
+    # so we account for every byte before the binary blocks are read
+    position = 0
+    for number, plot in enumerate(raw.plots, 1):
+        where = f"{path}: plot {number}"
+        _check_header(plot, where)
+        position = _plot_end(data, position, plot, where)
+    rest = data[position:]
+    if rest.strip():
+        if not raw.plots:
+            raise RawFileError(
+                f"{path}: the header ends without a 'Binary:' or 'Values:' line (truncated or not a raw file)"
+            )
+        raise RawFileError(f"{path}: {len(rest)} bytes after plot {len(raw.plots)} are not a whole plot")
 
     plots = []
-    position = 0
-    while True:
-        plot, position = _parse_plot(data, position, source, len(plots) + 1)
-        plots.append(plot)
-
-        # appended plots follow directly, anything else is damage
-        rest = data[position:]
-        if not rest.strip():
-            return plots
-        if not re.match(rb"\s*(title|plotname):", rest, re.IGNORECASE):
-            raise RawFileError(
-                f"{source}: {len(rest)} bytes after the data of plot {len(plots)} "
-                "do not start a new plot"
-            )
-        position += len(rest) - len(rest.lstrip())
+    for plot in raw.plots:
+        names = plot.get_trace_names()
+        plot.read_trace_data(names)
+        # the trace's own data, since get_wave takes the absolute value of time
+        vectors = [np.array(plot.get_trace(name).data, dtype=np.float64) for name in names]
+        title = plot.get_raw_properties().get("Title", "")
+        plots.append(RawPlot(str(path), title, plot.get_plot_name(), names, vectors))
+    return plots
 
 
-def _parse_plot(data, position, source, number):
-    where = f"{source}: plot {number}"
-    header = {}
-    names = []
-    variables_expected = None
-    mode = None
-
-    # header lines
-    while mode is None:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise RawFileError(
-                f"{where}: the header ends without a 'Binary:' or 'Values:' line "
-                "(truncated or not a raw file)"
-            )
-        line = data[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-
-        if variables_expected is not None and len(names) < variables_expected:
-            names.append(_parse_variable(line, len(names), where))
-            continue
-
-        key, colon, value = line.partition(":")
-        key = key.strip().lower()
-        value = value.strip()
-        if not colon:
-            raise RawFileError(f"{where}: malformed header line '{line}'")
-
-        if key in ("binary", "values"):
-            mode = key
-        elif key == "variables":
-            if "no. variables" not in header:
-                raise RawFileError(f"{where}: malformed header, 'Variables:' before 'No. Variables:'")
-            variables_expected = _parse_count(header["no. variables"], "No. Variables", where)
-            if value:
-                names.append(_parse_variable(value, 0, where))
-        else:
-            header[key] = value
-
-    # header checks
-    for key in ("plotname", "flags", "no. variables", "no. points"):
-        if key not in header:
-            raise RawFileError(f"{where}: malformed header, no '{key.title()}:' line")
-    if variables_expected is None:
-        raise RawFileError(f"{where}: malformed header, no 'Variables:' section")
-    if len(names) < variables_expected:
-        raise RawFileError(
-            f"{where}: malformed header, {len(names)} of {variables_expected} variables listed"
-        )
-    if variables_expected < 1:
-        raise RawFileError(f"{where}: malformed header, the plot has no variables")
-
-    flags = header["flags"].lower().split()
+def _check_header(plot, where):
+    flags = {flag.lower() for flag in plot.flags}
     if "complex" in flags:
-        raise RawFileError(
-            f"{where}: holds complex data ({header['plotname']}), "
-            "but a real transient record is expected"
-        )
-    unknown = [flag for flag in flags if flag not in ("real", "padded", "unpadded")]
-    if "real" not in flags or unknown:
-        raise RawFileError(f"{where}: malformed header, flags '{header['flags']}'")
+        raise RawFileError(f"{where}: holds complex data ({plot.get_plot_name()}), but a real record is expected")
+    if "real" not in flags or flags - FLAGS:
+        raise RawFileError(f"{where}: malformed header, flags '{' '.join(plot.flags)}'")
 
-    lowered = [name.lower() for name in names]
-    if len(set(lowered)) != len(lowered):
+    names = plot.get_trace_names()
+    if len(names) != plot.nVariables:
+        raise RawFileError(f"{where}: malformed header, {len(names)} of {plot.nVariables} variables listed")
+    if len({name.lower() for name in names}) != len(names):
         raise RawFileError(f"{where}: malformed header, a vector name appears twice")
-
-    points = _parse_count(header["no. points"], "No. Points", where)
-    if points < 1:
-        raise RawFileError(f"{where}: the header says the plot holds no points")
-
-    if mode == "binary":
-        table, position = _binary_block(data, position, points, len(names), where)
-    else:
-        table, position = _ascii_block(data, position, points, len(names), where)
-
-    vectors = [np.array(table[:, column]) for column in range(len(names))]
-    return RawPlot(source, header, names, vectors), position
+    listed = plot.header[plot.header.index("Variables:") + 1 : -1]
+    for index, line in enumerate(listed):
+        if line.split()[0] != str(index):
+            raise RawFileError(f"{where}: malformed variable line '{line.strip()}' (expected index {index})")
 
 
-def _parse_count(text, label, where):
-    try:
-        return int(text)
-    except ValueError:
-        raise RawFileError(f"{where}: malformed header, '{label}: {text}'") from None
+def _plot_end(data, position, plot, where):
+    position += len(data[position:]) - len(data[position:].lstrip())
+    for _ in plot.header:
+        position = data.index(b"\n", position) + 1
 
+    if plot.raw_type == "binary:":
+        size = plot.nPoints * plot.nVariables * 8
+        available = len(data) - position
+        if available < size:
+            whole = available // (plot.nVariables * 8)
+            raise RawFileError(
+                f"{where}: truncated, the binary block holds {available} of {size} bytes "
+                f"({whole} of {plot.nPoints} points)"
+            )
+        return position + size
 
-def _parse_variable(line, index, where):
-    fields = line.split()
-    if len(fields) < 3 or fields[0] != str(index):
-        raise RawFileError(f"{where}: malformed variable line '{line.strip()}' (expected index {index})")
-    return fields[1]
-
-
-def _binary_block(data, position, points, variables, where):
-    size = points * variables * 8
-    available = len(data) - position
-    if available < size:
-        whole = available // (variables * 8)
-        raise RawFileError(
-            f"{where}: truncated, the binary block holds {available} of {size} bytes "
-            f"({whole} of {points} points)"
-        )
-    table = np.frombuffer(data, dtype="<f8", count=points * variables, offset=position)
-    return table.reshape(points, variables), position + size
-
-
-def _ascii_block(data, position, points, variables, where):
-    # the block runs to the next plot's title or to the end of the file
-    following = re.compile(rb"^\s*(title|plotname):", re.IGNORECASE | re.MULTILINE)
-    match = following.search(data, position)
-    end = match.start() if match else len(data)
-    tokens = data[position:end].split()
-
-    width = variables + 1
-    if len(tokens) < points * width:
-        raise RawFileError(
-            f"{where}: truncated, the values hold {len(tokens) // width} of {points} points"
-        )
-    if len(tokens) > points * width:
-        raise RawFileError(
-            f"{where}: malformed values, {len(tokens) - points * width} numbers "
-            f"beyond the {points} points of the header"
-        )
-
-    grid = np.array(tokens).reshape(points, width)
-    try:
-        indices = grid[:, 0].astype(np.int64)
-    except ValueError:
-        indices = None
-    if indices is None or not np.array_equal(indices, np.arange(points)):
-        raise RawFileError(f"{where}: malformed values, the points are not numbered 0 to {points - 1}")
-
-    try:
-        table = grid[:, 1:].astype(np.float64)
-    except ValueError:
-        bad = next(text for text in grid[:, 1:].ravel() if not _is_number(text))
-        raise RawFileError(f"{where}: malformed value '{bad.decode('latin-1')}'") from None
-    return table, end
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    # ASCII values, one a line, with a blank line after each point
+    values = plot.nPoints * plot.nVariables
+    while values:
+        if position >= len(data):
+            raise RawFileError(f"{where}: truncated, {values} values missing")
+        end = data.find(b"\n", position)
+        end = len(data) if end < 0 else end + 1
+        if data[position:end].strip():
+            values -= 1
+        position = end
+    return position

@@ -102,6 +102,91 @@ def test_no_third_order_term_fails():
         model.iip3_amplitude(1.0, 0.0)
 
 
+def test_phase_turning_with_level_gives_the_same_intercept_as_plain_compression():
+    # AM-PM alone: the fundamental turns with level and keeps its size to first order
+    amplitudes = [0.05, 0.1, 0.2]
+    fundamentals = [10.0 * amplitude + 0.75 * (-2.0j) * amplitude**3 for amplitude in amplitudes]
+    a1, a3 = model.fit_cubic(amplitudes, fundamentals)
+    assert (a1, a3) == pytest.approx((10.0, -2.0j), rel=1e-9)
+    assert model.iip3_amplitude(a1, a3) == pytest.approx(math.sqrt(4 / 3 * 5.0), rel=1e-9)
+
+
+def test_quadrature_second_stage_does_not_cancel_an_expanding_first():
+    # in phase the two cubics cancel; turned by 90 degrees they add in quadrature
+    assert model.cascade_cubic((2.0, 0.1), (3.0, -0.0375))[1] == pytest.approx(0.0, abs=1e-12)
+    c1, c3 = model.cascade_cubic((2.0, 0.1), (3.0, -0.0375j))
+    assert c3 == pytest.approx(0.3 - 0.3j)
+    # a first stage turned in phase leaves the second's cubic on |a1|^2
+    assert model.cascade_cubic((2.0j, 0.0), (1.0, 1.0))[1] == pytest.approx(8.0j)
+
+
+def test_garbled_cubic_input_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_cubic([0.1, 0.2, 0.3], [1.0, float("nan"), 3.0])
+    with pytest.raises(model.ModelError):
+        model.fit_cubic([0.1, 0.2, 0.3], [1.0, 2.0])
+
+
+# Compression
+
+
+def test_pair_current_is_linear_when_small_and_never_below_its_tail():
+    assert model.pair_current(1e-6, 0.2) == pytest.approx(1e-6 / 1.2, rel=1e-5)
+    drive = np.linspace(-20, 5, 101)
+    current = model.pair_current(drive, 0.2)
+    assert np.all(current >= -1)
+    assert np.all(np.diff(current) >= 0)
+    solved = drive > -4
+    assert current[solved] + 0.2 * np.log1p(current[solved]) == pytest.approx(drive[solved], abs=1e-9)
+    # deep in cut-off the LNA's load takes the whole drive
+    assert model.pair_current(-5.0, 0.2) == pytest.approx(-1, abs=1e-8)
+
+
+def test_compression_of_hard_clipping_pairs_matches_the_limiter_describing_function():
+    # With a tiny ratio each pair clips at its tail on one half, so the difference of the two
+    # is the drive plus a hard limiter's output, whose fundamental is known in closed form.
+    def limiter(amplitude):
+        return 2 / math.pi * (math.asin(1 / amplitude) + math.sqrt(1 - 1 / amplitude**2) / amplitude)
+
+    drop = 10 ** (-1 / 20)
+    low, high = 1.0, 10.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if (1 + limiter(middle)) / 2 > drop else (low, middle)
+    gm, tail = 0.01, 300e-6
+    expected = model.available_power_dbm(low * tail / gm)
+    assert model.compression_point_dbm(gm, gm, tail, 1e-6, 1e-6) == pytest.approx(expected, abs=0.02)
+    # half the tail compresses 6 dB lower
+    assert model.compression_point_dbm(gm, gm, tail / 2, 1e-6, 1e-6) == pytest.approx(expected - 6.02, abs=0.02)
+
+
+def test_compression_with_no_tail_or_a_bad_ratio_fails():
+    with pytest.raises(model.ModelError):
+        model.compression_point_dbm(0.01, 0.01, 0.0, 0.2, 0.3)
+    with pytest.raises(model.ModelError):
+        model.pair_current([0.1, float("nan")], 0.2)
+    with pytest.raises(model.ModelError):
+        model.pair_current(0.1, -0.2)
+
+
+def test_tone_phasor_reads_size_and_phase():
+    time = np.arange(20_000) * 1e-12
+    signal = 3e-3 * np.cos(2 * np.pi * 2.02e9 * time - 0.4) + 1e-3 * np.cos(2 * np.pi * 4.04e9 * time)
+    phasor = model_bench.tone_phasor(time, signal, 2.02e9, 5e-9, 20)
+    assert abs(phasor) == pytest.approx(3e-3, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-4)
+
+
+def test_tone_phasor_outside_the_record_or_of_bad_samples_fails():
+    time = np.arange(2000) * 1e-12
+    signal = np.cos(2 * np.pi * 2.02e9 * time)
+    with pytest.raises(model.ModelError, match="outside the record"):
+        model_bench.tone_phasor(time, signal, 2.02e9, 1e-9, 10)
+    signal[500] = float("nan")
+    with pytest.raises(model.ModelError, match="finite"):
+        model_bench.tone_phasor(time, signal, 2.02e9, 0.0, 2)
+
+
 # Noise
 
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 import make_cases
-from make_cases import CASES, raw_bytes
-from ophmix.rawfile import MissingVectorError, RawFileError, parse_raw, read_raw
+from make_cases import APPENDED_LEVELS, CASES, raw_bytes
+from ophmix.rawfile import MissingVectorError, RawFileError, read_plots, read_raw
 
 NAMES = ("time", "v(if_p)", "v(if_n)", "v(rf_in)")
 
@@ -41,6 +41,18 @@ def test_ngspice_ascii_matches_its_sources():
     assert np.max(np.abs(plot["v(rf_in)"] - sine(time, 10e-3, 1.02e9))) < 1e-12
 
 
+def test_ngspice_appended_plots():
+    plots = read_plots(CASES / "ngspice_appended.raw")
+    assert len(plots) == len(APPENDED_LEVELS)
+    for plot, level in zip(plots, APPENDED_LEVELS):
+        time = plot["time"]
+        assert plot.names == ("time", "v(xdiv.mid)", "i(vsense)")
+        assert plot.points == len(time) > 100
+        assert time[-1] == pytest.approx(2e-9, rel=1e-12)
+        assert np.max(np.abs(plot["v(xdiv.mid)"] - sine(time, level / 2, 1e9))) < 1e-12
+        assert np.max(np.abs(100 * plot["i(vsense)"] - plot["v(xdiv.mid)"])) < 1e-15
+
+
 def test_ngspice_steps_are_nonuniform():
     steps = np.diff(read_raw(CASES / "ngspice_binary.raw")["time"])
     assert steps.max() / steps.min() > 100
@@ -69,8 +81,8 @@ def test_missing_vector():
     [
         ("empty.raw", "empty"),
         ("truncated_binary.raw", r"truncated, the binary block holds 3212 of \d+ bytes \(100 of \d+ points\)"),
-        ("truncated_ascii.raw", r"truncated, the values hold \d+ of \d+ points"),
-        ("bad_header.raw", "malformed header, 'No. Points: many'"),
+        ("truncated_ascii.raw", "truncated, the values end before the header's points"),
+        ("bad_header.raw", "malformed header or values .*'many'"),
         ("ngspice_ac.raw", "complex data"),
     ],
 )
@@ -82,6 +94,12 @@ def test_damaged_file_fails(name, message):
 def test_missing_file_fails():
     with pytest.raises(OSError):
         read_raw(CASES / "no_such_case.raw")
+
+
+def read_bytes(tmp_path, data):
+    path = tmp_path / "case.raw"
+    path.write_bytes(data)
+    return read_plots(path)
 
 
 def small_plot(binary=True, points=None):
@@ -98,17 +116,19 @@ HEADER_DAMAGE = {
     "no_points_line": (b"No. Points: 5\n", b"", "no 'No. Points:' line"),
     "no_flags_line": (b"Flags: real\n", b"", "no 'Flags:' line"),
     "unknown_flag": (b"Flags: real", b"Flags: real forward", "flags 'real forward'"),
-    "too_few_variables": (b"No. Variables: 2", b"No. Variables: 3", "malformed variable line 'Binary:'"),
+    "too_few_variables": (b"No. Variables: 2", b"No. Variables: 3", "2 of 3 variables listed"),
     "misnumbered_variable": (b"\t1\tv(a)", b"\t7\tv(a)", "expected index 1"),
-    "line_without_colon": (b"Plotname:", b"Plotname", "malformed header line"),
-    "no_points": (b"No. Points: 5", b"No. Points: 0", "holds no points"),
+    "line_without_colon": (b"Plotname:", b"Plotname", "no 'Plotname:' line"),
+    "no_points": (b"No. Points: 5", b"No. Points: 0", "No points or variables found"),
     "duplicate_name": (b"\t1\tv(a)", b"\t1\tTIME", "appears twice"),
+    "no_variables_line": (b"Variables:\n", b"", "malformed header or values"),
+    "not_a_raw_file": (b"Title:", b"Tilte:", "Unrecognized encoding"),
     "header_cut": (b"Binary:\n", b"", "header ends without"),
 }
 
 
 @pytest.mark.parametrize("damage", HEADER_DAMAGE.values(), ids=HEADER_DAMAGE.keys())
-def test_damaged_header_fails(damage):
+def test_damaged_header_fails(tmp_path, damage):
     old, new, message = damage
     data = small_plot()
     if damage is HEADER_DAMAGE["header_cut"]:
@@ -116,29 +136,32 @@ def test_damaged_header_fails(damage):
     else:
         data = replace(data, old, new)
     with pytest.raises(RawFileError, match=message):
-        parse_raw(data)
+        read_bytes(tmp_path, data)
 
 
-def test_ascii_point_misnumbered_fails():
+def test_ascii_point_misnumbered_fails(tmp_path):
     data = replace(small_plot(binary=False), b"\n 3\t", b"\n 4\t")
-    with pytest.raises(RawFileError, match="not numbered"):
-        parse_raw(data)
+    with pytest.raises(RawFileError, match="not in sequence"):
+        read_bytes(tmp_path, data)
 
 
-def test_ascii_bad_number_fails():
+def test_ascii_bad_number_fails(tmp_path):
     data = replace(small_plot(binary=False), b"2.000000000000000e-09", b"2.0000000000x0000e-09")
-    with pytest.raises(RawFileError, match="malformed value '2.0000000000x0000e-09'"):
-        parse_raw(data)
+    with pytest.raises(RawFileError, match="malformed header or values .*'2.0000000000x0000e-09'"):
+        read_bytes(tmp_path, data)
 
 
-def test_ascii_extra_numbers_fail():
-    with pytest.raises(RawFileError, match="beyond the 4 points"):
-        parse_raw(small_plot(binary=False, points=4))
+def test_ascii_extra_numbers_fail(tmp_path):
+    with pytest.raises(RawFileError, match="after plot 1 are not a whole plot"):
+        read_bytes(tmp_path, small_plot(binary=False, points=4))
 
 
-def test_binary_trailing_bytes_fail():
-    with pytest.raises(RawFileError, match="do not start a new plot"):
-        parse_raw(small_plot() + b"\x00\x01\x02")
+@pytest.mark.parametrize("tail", [b"\x00\x01\x02", b"Tit", b"Title: x\n"], ids=["bytes", "cut_title", "title_only"])
+@pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
+def test_short_tail_fails(tmp_path, binary, tail):
+    # spicelib alone passes over a tail of under 20 bytes
+    with pytest.raises(RawFileError, match="are not a whole plot"):
+        read_bytes(tmp_path, small_plot(binary) + tail)
 
 
 @pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
@@ -147,15 +170,28 @@ def test_appended_plots_read_last(tmp_path, binary):
     path = tmp_path / "two.raw"
     path.write_bytes(small_plot(binary) + later)
 
-    assert [plot.names for plot in parse_raw(path.read_bytes())] == [("time", "v(a)"), ("time", "v(b)")]
+    assert [plot.names for plot in read_plots(path)] == [("time", "v(a)"), ("time", "v(b)")]
     assert list(read_raw(path)["v(b)"]) == [5.0, 6.0, 7.0]
 
 
 @pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
-def test_both_formats_read_the_same(binary):
+def test_appended_plot_cut_anywhere_fails(tmp_path, binary):
+    first = small_plot(binary)
+    whole = first + raw_bytes(["time", "v(b)"], [np.arange(3.0), np.arange(3.0) + 5], binary=binary)
+
+    # an ASCII cut inside the last number would shorten that number, which no reader can see
+    end = len(whole) if binary else whole.rindex(b"\n\t") + 1
+    for cut in range(len(first) + 1, end):
+        with pytest.raises(RawFileError):
+            read_bytes(tmp_path, whole[:cut])
+
+
+@pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
+def test_both_formats_read_the_same(tmp_path, binary):
     time = np.array([0.0, 1e-12, 3e-12, 7.5e-12])
     values = np.array([1.2, -3.25e-5, 1e300, -0.0])
-    plot = parse_raw(raw_bytes(["time", "v(x)"], [time, values], binary=binary))[0]
+    plot = read_bytes(tmp_path, raw_bytes(["time", "v(x)"], [time, values], binary=binary))[0]
     assert np.array_equal(plot["time"], time)
     assert np.array_equal(plot["v(x)"], values)
+    assert np.signbit(plot["v(x)"][-1])
 

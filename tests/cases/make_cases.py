@@ -59,6 +59,31 @@ write ngspice_ascii.raw v(if_p) v(if_n) v(rf_in)
 .end
 """
 
+# Appended plots, as compression.sp and the model's large-signal decks write them, with a
+# current and a node inside a subcircuit
+APPENDED_LEVELS = (0.1, 0.2, 0.3)
+NGSPICE_APPENDED = f"""{TITLE}
+vsrc src 0 sin(0 {{amp}} 1g)
+vsense src in 0
+xdiv in 0 divider
+.subckt divider top bottom
+r1 top mid 100
+r2 mid bottom 100
+.ends
+.param amp=0.1
+.control
+set num_threads=1
+set appendwrite
+foreach level {" ".join(f"{level:g}" for level in APPENDED_LEVELS)}
+  alterparam amp = $level
+  reset
+  tran 10p 2n
+  write ngspice_appended.raw v(xdiv.mid) i(vsense)
+end
+.endc
+.end
+"""
+
 NGSPICE_AC = f"""{TITLE}
 vrf src 0 dc 0 ac 1
 rsource src rf_in 50
@@ -217,6 +242,7 @@ def write_ngspice(folder):
         "ngspice_binary.raw": NGSPICE_BINARY,
         "ngspice_ascii.raw": NGSPICE_ASCII,
         "ngspice_ac.raw": NGSPICE_AC,
+        "ngspice_appended.raw": NGSPICE_APPENDED,
     }
     with tempfile.TemporaryDirectory() as work:
         for name, deck in decks.items():
