@@ -321,38 +321,64 @@ def draw(macro):
     return macro
 
 
+def stacked(count, bottom, cuts, top_cuts, top="TopMetal1"):
+    """The via levels of count stacks in parallel from bottom up to top, for the drop table."""
+    levels = [VIA_BELOW[layer] for layer in ORDER[ORDER.index(bottom) + 1:ORDER.index(top) + 1]]
+    return [(via, count * (top_cuts if via == "TopVia1" else cuts)) for via in levels]
+
+
+def resistance(elements):
+    """Ohms of a path: (layer, length, width) runs of metal and (via, cuts) levels."""
+    total = 0.0
+    for element in elements:
+        if len(element) == 3:
+            layer, length, width = element
+            total += SHEET[layer] * length / width
+        else:
+            via, cuts = element
+            total += CUT[via] / cuts
+    return total
+
+
 def supplies(macro):
-    """vcc and gnd pins beside the cells that draw their current, joined inside on wide metal."""
+    """vcc and gnd pins beside the cells that draw their current, joined inside on wide metal.
+    Each cell's path from its nearest pin of the net is kept for the drop table."""
+    drops = macro.drops
     box = macro.box
     stack = macro.stack
     at = local_to_macro
 
     # gnd south, either side of rf_in: a Metal1 plate on the LNA's ring under two pins
     box("Metal1", 9.0, 1.0, 222.0, 15.0)
+    south = 0
     for x1, x2 in ((9.0, 109.0), (120.0, 215.0)):
-        farm(macro, "Metal1", "TopMetal1", x1, 1.0, x2, 9.0)
+        south += farm(macro, "Metal1", "TopMetal1", x1, 1.0, x2, 9.0)
         box("TopMetal1", x1, 0.0, x2, 9.0)
         macro.pin("gnd", x1, 0.0, x2, 3.0)
+    drops[("lna", "gnd")] = [*stacked(south, "Metal1", 36, 9), ("Metal1", 5.5, 206.0)]
 
     # gnd west, for the quad: a Metal1 plate on its ring, Metal5 under the lo_p return
     box("Metal1", 9.0, 111.0, 60.0, 118.4)
-    farm(macro, "Metal1", "Metal5", 13.0, 111.0, 41.0, 118.0, pitch=3.5, columns=5, rows=5)
+    west = farm(macro, "Metal1", "Metal5", 13.0, 111.0, 41.0, 118.0, pitch=3.5, columns=5, rows=5)
     box("Metal5", 0.0, 111.0, 41.0, 118.0)
     macro.stack("Metal5", "TopMetal1", 1.68, 114.5, 1, 1, 3, 7)
+    drops[("quad", "gnd")] = [("TopVia1", 21), ("Metal5", 11.3, 7.0), *stacked(west, "Metal1", 25, 0, "Metal5")]
     box("TopMetal1", 0.0, 111.0, 3.36, 118.0)
     macro.pin("gnd", 0.0, 111.0, 3.36, 118.0)
 
     # gnd north, for the IF load, beside the IF pins
     box("Metal1", 69.17, 227.0, 154.83, 236.5)
-    farm(macro, "Metal1", "TopMetal1", 121.0, 228.0, 153.0, 236.0)
+    north = farm(macro, "Metal1", "TopMetal1", 121.0, 228.0, 153.0, 236.0)
     box("TopMetal1", 121.0, 228.0, 153.0, HEIGHT)
+    drops[("if_load", "gnd")] = [("TopMetal1", 5.0, 32.0), *stacked(north, "Metal1", 36, 9)]
     macro.pin("gnd", 121.0, HEIGHT - 3.0, 153.0, HEIGHT)
 
     # gnd east, for the bias cell, the shifters and the sequencer
     box("Metal1", 219.5, 162.3, WIDTH, 171.3)
     box("Metal1", 375.5, 145.0, WIDTH, 171.3)
-    farm(macro, "Metal1", "TopMetal1", 386.0, 145.0, WIDTH, 169.0)
+    east = farm(macro, "Metal1", "TopMetal1", 386.0, 145.0, WIDTH, 169.0)
     box("TopMetal1", 385.0, 145.0, WIDTH, 169.0)
+    drops[("ptat_bias", "gnd")] = [*stacked(east, "Metal1", 36, 9), ("Metal1", 10.5, 26.3)]
     macro.pin("gnd", WIDTH - 3.0, 145.0, WIDTH, 169.0)
     # The sequencer's ground ring is reached on Metal3 under its vdd ring, and a TopMetal1
     # strap over the plate carries the shifters' and the sequencer's ground to the pin.
@@ -360,9 +386,15 @@ def supplies(macro):
     box("Metal3", 322.0, 185.0, 332.0, 193.0)
     for y in (186.5, 189.0, 191.5):
         stack("Metal3", "Metal4", 331.0, y, 3, 4)
-    farm(macro, "Metal1", "Metal3", 322.0, 163.0, 326.5, 171.0, pitch=4.0, columns=6, rows=6)
+    column = farm(macro, "Metal1", "Metal3", 322.0, 163.0, 326.5, 171.0, pitch=4.0, columns=6, rows=6)
     box("TopMetal1", 322.7, 163.0, 386.0, 171.0)
-    farm(macro, "Metal1", "TopMetal1", 334.0, 163.0, 382.0, 171.0)
+    strap = farm(macro, "Metal1", "TopMetal1", 334.0, 163.0, 382.0, 171.0)
+    shared = [("TopMetal1", 51.0, 8.0), *stacked(strap, "Metal1", 36, 9)]
+    drops[("lsbias", "gnd")] = shared + [("Metal1", 336.0 - at("lsbias", -26.77, 0)[0], 9.0)]
+    drops[("lsclamp", "gnd")] = shared + [("Metal1", 336.0 - at("lsclamp", 14.17, 0)[0], 9.0)]
+    drops[("wake_sequencer", "gnd")] = shared + [
+        ("Metal1", 9.5, 9.0), *stacked(column, "Metal1", 36, 0, "Metal3"), ("Metal3", 22.0, 4.5),
+        ("Metal3", 5.0, 8.0), ("Via3", 36)]
 
     # gnd joined around the west side and along the south to the east
     box("Metal1", 9.0, 1.0, 12.0, 236.5)
@@ -378,17 +410,21 @@ def supplies(macro):
     box("Metal5", 0.0, 94.8, 12.0, 100.0)
     stack("Metal5", "TopMetal1", 1.68, 97.4, 1, 1, 3, 5)
     stack("Metal5", "TopMetal1", 10.35, 97.4, 1, 1, 3, 5)
+    drops[("lna", "vcc")] = [("TopVia1", 15), ("Metal5", 8.7, 5.2), ("TopVia1", 15), ("TopMetal1", 94.3, 5.2),
+                             *stacked(2, "Metal2", 42, 9)]
     box("TopMetal1", 0.0, 94.8, 3.36, 100.0)
     macro.pin("vcc", 0.0, 94.8, 3.36, 100.0)
 
     # vcc north: the IF load's top plate out to the edge
     box("TopMetal1", 75.0, 224.0, 100.0, HEIGHT)
+    drops[("if_load", "vcc")] = [("TopMetal1", HEIGHT - 225.58, 25.0)]
     macro.pin("vcc", 75.0, HEIGHT - 3.0, 100.0, HEIGHT)
 
     # vcc east, for the bias cell, from the end of its mirror's source rail
     box("Metal1", 374.3, 132.5, WIDTH, 141.97)
-    farm(macro, "Metal1", "TopMetal1", 386.0, 132.0, WIDTH, 140.0)
+    bias_vcc = farm(macro, "Metal1", "TopMetal1", 386.0, 132.0, WIDTH, 140.0)
     box("TopMetal1", 313.0, 132.0, WIDTH, 141.0)
+    drops[("ptat_bias", "vcc")] = [*stacked(bias_vcc, "Metal1", 36, 9), ("Metal1", 11.7, 9.47)]
     macro.pin("vcc", WIDTH - 3.0, 132.0, WIDTH, 141.0)
 
     # the shifters' vcc rails, up from the bias's vcc and across to the IF load's plate
@@ -397,9 +433,12 @@ def supplies(macro):
     box("TopMetal1", 152.0, 194.5, 237.0, 198.5)
     box("TopMetal1", 233.0, 189.0, 237.0, 198.5)
     # clamp_off climbs past the clamp shifter's rail at x = -9.18
+    rails = (-14.0, -4.0, 1.0, 6.0, 10.0)
     for name in ("lsclamp", "lsbias"):
-        for local_x in (-14.0, -4.0, 1.0, 6.0, 10.0):
+        for local_x in rails:
             stack("Metal1", "TopMetal1", *at(name, local_x, 19.6), 6, 2)
+        drops[(name, "vcc")] = [("TopMetal1", 76.0, 9.0), ("TopMetal1", 54.0, 8.0),
+                                ("TopMetal1", 317.0 - at(name, 0.0, 0)[0], 3.2), *stacked(len(rails), "Metal1", 12, 3)]
 
     # vcc west joined to the north on a Metal3 link
     macro.wire("Metal3", [(1.7, 97.4), (1.7, 240.0), (87.0, 240.0)], 2.0)
@@ -427,6 +466,12 @@ def main():
     print(path)
     for name, x1, y1, x2, y2 in macro.pins:
         print(f"pin {name} {x1:.2f} {y1:.2f} {x2:.2f} {y2:.2f}")
+
+    # Supply drop from the nearest pin of the net to each cell, at the 2.5 mA that the
+    # macro draws at ff_hot, from the kit's high-corner sheet and via resistances
+    for (cell, net), elements in sorted(macro.drops.items()):
+        ohms = resistance(elements)
+        print(f"drop {cell} {net} {ohms:.3f} ohm {ohms * 2.5:.2f} mV")
 
 
 main()
