@@ -71,6 +71,13 @@ build/lef/$(MACRO).lef: build/gds/$(MACRO).gds scripts/macro_lef.tcl
 		scripts/macro_lef.tcl > build/lef/$(MACRO).log 2>&1
 	test -s $@
 
+# The whole macro's netlist also moves its wiring capacitors under 0.1 fF between two nets
+# to ground: the sequencer's cells give it thousands, which slow its transient threefold.
+build/merged/$(MACRO).spice: build/gds/$(MACRO).gds scripts/merge_fingers.py signoff/$(MACRO).toml circuits/$(MACRO).sp
+	@mkdir -p $(@D) build/extracted
+	signoff extract -D merged= signoff/$(MACRO).toml $(MACRO) --to build/extracted --out build/extract/$(MACRO)
+	$(HOST_PYTHON) scripts/merge_fingers.py build/extracted/$(MACRO).spice $@ --ground-coupling-below 1e-16
+
 # The netlist that every row simulates: Magic's extraction (signoff extract, told by
 # -D merged= to give Magic's own netlist), with alike parallel MOS fingers merged into
 # one instance each. Each cell's logs go to a folder of their own.
@@ -109,11 +116,16 @@ mismatch: all
 	signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
 
 # records too long for CI: the model over the band and over the IF, the model's LO
-# feedthrough over 100 mismatch samples, and the transistor two-tone at tt
+# feedthrough over 100 mismatch samples, the transistor two-tone at tt, and the wake-up,
+# S11 and LNA noise figure with the leaf cells extracted beside the whole macro extracted
 records: all
 	signoff sim benches/records/records.toml band if_noise --corner tt -j 2 --out build/records
 	signoff sim benches/records/records.toml lo_mismatch --corner tt --samples 100 --seed 1 -j 2 --out build/records_mismatch
 	signoff sim benches/records/records.toml two_tone --corner tt --at pin_dbm=-40,-35,-30 -j 2 --out build/records_two_tone
+	signoff sim signoff/ophmix.toml wakeup --corner tt,ss_cold --samples 0 -j 2 --out build/records_leaf_wakeup
+	signoff sim signoff/ophmix.toml match lna_noise --corner tt,ss_hot --samples 0 -j 2 --out build/records_leaf_input
+	signoff sim benches/records/macro.toml wakeup --corner tt,ss_cold --samples 0 -j 2 --out build/records_macro_wakeup
+	signoff sim benches/records/macro.toml match lna_noise --corner tt,ss_hot --samples 0 -j 2 --out build/records_macro_input
 
 # datasheet curves from the last whole run of signoff/ophmix.toml and the records, committed
 figures:

@@ -42,12 +42,10 @@ save v(if_p) v(if_n) v(rf_in) v(ready)
 * The reader takes the two whole IF periods from 80 ns and prints both, so a clamp
 * released late or a gain still settling would show.
 tran 2p 180n 0 10p
-meas tran ready_ns when v(ready)=0.6 rise=1
-meas tran ready_end find v(ready) at=179n
-let release_ns = ready_ns*1e9
-let ready_high_at_end = ready_end > 0.6
+meas tran ready_at when v(ready)=0.6 rise=1
+meas tran ready_end_v find v(ready) at=179n
+let release_ns = ready_at*1e9
 print release_ns
-print ready_high_at_end
 write conversion.raw v(if_p) v(if_n) v(rf_in)
 .endc
 .end

@@ -209,10 +209,9 @@ Review of the drawn core, and of the plan for the drawn cells
 
 The landed drawn core and model were read again and CI was run on a clean
 clone, and the plan for drawing the remaining cells was read by a reviewer
-with no part in it. Rows 13 to 16 come from the first and rows 18 and 19 from
-the second. The other two cases of that review (the assembled macro's CI
-cost and its supply drop) belong to the macro's layout, which is not drawn
-yet.
+with no part in it. Rows 13 to 16 come from the first, and the last four
+rows (the start-up fault, the compression limit, the macro's CI cost and its
+supply drop) from the second.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +253,9 @@ yet.
        two-tone at every corner as a stretch row.
      - compression and two_tone at every corner in CI; 20 mismatch samples
        of compression at ss_hot outside CI (:doc:`mismatch`). The model's
-       IIP3 against the two-tone is the next piece of work.
+       IIP3 is within 1 dB of the two-tone at every corner once the blocks
+       are fitted as phasors, so that the quad's AM-PM enters the cascade
+       (:doc:`model`, model and two_tone at every corner in CI).
    * - The LO reaching the RF port was not measured, and the even harmonics
        are common mode at the quad emitters, so they do not cancel.
      - medium
@@ -278,3 +279,27 @@ yet.
      - low
      - The row's limit is -24.6 dBm, 9.64 dB under -15 dBm.
      - compression at every corner in CI.
+   * - The macro's conversion at four corners, woken through the
+       transistor-level sequencer, would cost about 35 CPU minutes and take
+       CI past its 120.
+     - high
+     - The macro's conversion bench holds enable high from the operating
+       point with a count of 2, so the bias is awake at once and only the
+       clamp waits for the sequencer, released about 61 ns into the run.
+       The macro's extraction moves its wiring capacitors under 0.1 fF
+       between two nets to ground, which the sequencer's cells give it by
+       the thousand.
+     - conversion_gain in signoff/ophmix_core.toml at every corner on the
+       whole macro extracted, which prints the release time and ready at
+       the end; CPU time per configuration printed by .ci/run
+       (:doc:`bench_times`).
+   * - Extraction gives capacitance only, so a supply rail ten times over its
+       budget would pull the IF under its 1.2 V floor at ss_hot with every
+       row passing.
+     - low
+     - Each cell takes vcc and gnd from the nearest pin of the net on wide
+       metal and large via arrays, with a drop of at most 5 mV at 2.5 mA
+       (2 ohm) from the edge, computed from the drawn squares and cut counts
+       at the kit's high-corner sheet and via resistances.
+     - The drop table printed by scripts/draw_macro.py under ``make
+       layout``, in the README's layout section.

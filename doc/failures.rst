@@ -155,6 +155,60 @@ Bias start-up slower once drawn
    so the cell stays as drawn. Shorter or wider-spaced gate tracks over the
    mirror rows would win some of it back.
 
+Assembled macro
+---------------
+
+The macro is scripts/draw_macro.py; each entry below was found by the
+ophmix_core configuration's own DRC and LVS (``signoff run
+signoff/ophmix_core.toml --only drc,lvs``) or its conversion run.
+
+DRC found npn13G2 devices it could not recognise (nSDB.e, 66 hits; CntB.h1, 148 hits)
+   The first script cleared every text in the placed cells, so that only
+   the macro's pins would name nets. The kit's DRC deck finds an npn13G2 by
+   the text inside its device cell, so every HBT became plain diffusion
+   with a bar contact in it. Only the blocks' and the standard cells' own
+   port labels are cleared now, and the device cells keep theirs. Kit device
+   cells also had to sit directly under the top cell, as they do in each
+   block's own layout, so the blocks are flattened one level into it.
+
+if_n shorted to the quad's emitter cross-over
+   The quad's if_n bus sits under the Metal3 and Metal4 strips that cross
+   the emitters over to the tails, and the first route left the bus on
+   Metal3 beside them. if_n now climbs to Metal5, which is free over the
+   quad's centre column, and joins the IF load there.
+
+Bias cell's vcc in two pieces
+   Inside the bias cell the mirror's source rail and its n-well tie are
+   joined only by their shared label, which LVS of the cell alone takes as
+   one net. With the labels cleared in the macro, LVS found a well of ten
+   PMOS bodies apart from vcc. The macro's vcc strap now lands on the end of
+   the source rail itself and reaches the rest through the cell's wiring, and
+   LVS matches.
+
+clamp_off and en_b through other nets (LVS)
+   clamp_off climbed on Metal3 through one of the vcc via stacks on the
+   clamp shifter's rail, and en_b crossed the bias cell on Metal3 through
+   its pgate track. The rail stack at the shifter's output is left out, and
+   both bias enables now run over the bias cell's edge on Metal4 and drop
+   straight onto their switch gates.
+
+One-cut stacks and wire ends (DRC M2.d, M3.d, M4.d; macro 3 um too tall)
+   As in the bias cell, the middle metals of one-cut stacks were under the
+   least area, and the macro's script now pads them. The RF input strip was
+   drawn as a path with square ends, which put 3 um of TopMetal1 below the
+   macro's edge; edge wires now end on it.
+
+Whole-macro conversion three times slower than its leaf cells
+   The conversion bench on the extracted macro took over 12 CPU minutes at
+   tt, against 3.6 minutes for the same deck on the schematics. The standard
+   cells and the wiring over the sequencer give the extraction 4,170
+   capacitors, 3,039 of them under 0.1 fF and together 3.7 % of its
+   capacitance, and their off-diagonal terms filled the matrix. The macro's
+   netlist now moves every wiring capacitor under 0.1 fF between two nets to
+   ground on both nets (scripts/merge_fingers.py under ``make layout``), so
+   each net keeps its capacitance. The figures before and after are in
+   :doc:`bench_times`.
+
 Benches
 -------
 

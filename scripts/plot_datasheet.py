@@ -23,6 +23,9 @@ from ophmix.rawfile import read_raw  # noqa: E402
 SIZE = (5.0, 3.2)
 DPI = 100
 
+# Each curve is drawn at tt and at the corner where its row reads worst in sign-off
+WORST = {"s11": "ss_hot", "lna_nf": "ss_hot", "wakeup": "ss_cold", "band": "ss_hot", "two_tone": "ss_cold"}
+
 
 def figures_of(path):
     """name = number lines of a bench's log."""
@@ -52,22 +55,24 @@ def save(figure, name, out):
 
 
 def s11(runs, out):
-    network = skrf.Network(str(need(runs / "match" / "tt" / "match.s1p")))
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(network.f / 1e9, network.s_db[:, 0, 0], color="C0")
+    for corner, color in (("tt", "C0"), (WORST["s11"], "C1")):
+        network = skrf.Network(str(need(runs / "match" / corner / "match.s1p")))
+        axes.plot(network.f / 1e9, network.s_db[:, 0, 0], color=color, label=corner)
     axes.axhline(-8, color="C3", linestyle="--", linewidth=1, label="limit, -8 dB")
-    axes.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title="Input match at tt, transistors")
+    axes.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title="Input match, extracted")
     axes.legend(loc="upper right")
     axes.grid(alpha=0.3)
     save(figure, "s11.png", out)
 
 
 def lna_nf(runs, out):
-    data = np.loadtxt(need(runs / "lna_noise" / "tt" / "lna_nf_band.txt"))
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(data[:, 0] / 1e9, data[:, 1], color="C0")
+    for corner, color in (("tt", "C0"), (WORST["lna_nf"], "C1")):
+        data = np.loadtxt(need(runs / "lna_noise" / corner / "lna_nf_band.txt"))
+        axes.plot(data[:, 0] / 1e9, data[:, 1], color=color, label=corner)
     axes.axhline(4, color="C3", linestyle="--", linewidth=1, label="limit at 2 GHz, 4 dB")
-    axes.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="LNA noise figure at tt, from .noise")
+    axes.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="LNA noise figure from .noise, extracted")
     axes.set_ylim(0, 5)
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
@@ -75,34 +80,36 @@ def lna_nf(runs, out):
 
 
 def wake(runs, out):
-    plot = read_raw(need(runs / "wakeup" / "tt" / "wakeup.raw"))
-    result = wakeup(plot["time"], plot["v(if_p)"], plot["v(if_n)"], plot["v(rf_in)"], 1.02e9, 20e6, 22e-9)
-    ends = (np.arange(len(result.slid_gains_db)) * result.step_ns + 50.0)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(ends, result.slid_gains_db, color="C0", label="gain over one IF period")
-    axes.axhline(result.final_gain_db - 1, color="C2", linestyle=":", linewidth=1, label="final - 1 dB")
-    axes.axvline(result.wake_ns, color="C1", linestyle="--", linewidth=1, label=f"wake-up, {result.wake_ns:.0f} ns")
+    for corner, color in (("tt", "C0"), (WORST["wakeup"], "C1")):
+        plot = read_raw(need(runs / "wakeup" / corner / "wakeup.raw"))
+        result = wakeup(plot["time"], plot["v(if_p)"], plot["v(if_n)"], plot["v(rf_in)"], 1.02e9, 20e6, 22e-9)
+        ends = (np.arange(len(result.slid_gains_db)) * result.step_ns + 50.0)
+        axes.plot(ends, result.slid_gains_db, color=color, label=f"{corner}, wake-up {result.wake_ns:.0f} ns")
+        axes.axvline(result.wake_ns, color=color, linestyle=":", linewidth=1)
     axes.axvline(200, color="C3", linestyle="--", linewidth=1, label="limit, 200 ns")
-    axes.set(xlabel="window end after enable (ns)", ylabel="gain (dB)", title="Wake-up at tt, count 5, transistors")
+    axes.set(xlabel="window end after enable (ns)", ylabel="gain over one IF period (dB)",
+             title="Wake-up, count 5, extracted, with the sequencer")
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, "wakeup.png", out)
 
 
 def band(records, out):
-    found = figures_of(need(records / "band" / "tt" / "command.log"))
-    points = sorted(
-        (float(match.group(1).replace("p", ".")), value)
-        for name, value in found.items()
-        if (match := re.fullmatch(r"gain_(\d+p\d+)ghz_db", name))
-    )
-    if not points:
-        raise SystemExit("plot_datasheet: the band record holds no gain figures")
-    frequency, gain = zip(*points)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(frequency, gain, marker="o", color="C0")
+    for corner, color in (("tt", "C0"), (WORST["band"], "C1")):
+        found = figures_of(need(records / "band" / corner / "command.log"))
+        points = sorted(
+            (float(match.group(1).replace("p", ".")), value)
+            for name, value in found.items()
+            if (match := re.fullmatch(r"gain_(\d+p\d+)ghz_db", name))
+        )
+        if not points:
+            raise SystemExit(f"plot_datasheet: the band record at {corner} holds no gain figures")
+        frequency, gain = zip(*points)
+        axes.plot(frequency, gain, marker="o", color=color, label=corner)
     axes.axhline(14, color="C3", linestyle="--", linewidth=1, label="limit, 14 dB")
-    axes.set(xlabel="RF frequency (GHz), IF 20 MHz", ylabel="conversion gain (dB)", title="Conversion gain at tt, model")
+    axes.set(xlabel="RF frequency (GHz), IF 20 MHz", ylabel="conversion gain (dB)", title="Conversion gain, model")
     axes.set_ylim(10, 22)
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
@@ -110,31 +117,33 @@ def band(records, out):
 
 
 def two_tone(records, out):
-    points = []
-    for log in sorted((records / "two_tone").glob("*/post.log")):
-        found = figures_of(log)
-        points.append((found["tone_dbm"], found["fundamental_20mhz_dbm"], found["im3_15mhz_dbm"]))
-    if len(points) < 2:
-        raise SystemExit("plot_datasheet: fewer than two two-tone levels were found")
-    points.sort()
-    level, fundamental, im3 = (np.array(column) for column in zip(*points))
-
-    # Extrapolation from the middle level, slopes 1 and 3. The lowest level's products
-    # lie near the simulator's floor, and the highest is off the 1:3 slope.
-    base = len(level) // 2
-    iip3 = level[base] + (fundamental[base] - im3[base]) / 2
-    oip3 = fundamental[base] + iip3 - level[base]
-    line = np.linspace(level[0] - 10, iip3 + 2, 50)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(level, fundamental, "o", color="C0", label="fundamental, 20 MHz")
-    axes.plot(level, im3, "s", color="C1", label="third order, 15 MHz")
-    axes.plot(line, fundamental[base] + (line - level[base]), color="C0", linewidth=1)
-    axes.plot(line, im3[base] + 3 * (line - level[base]), color="C1", linewidth=1)
-    axes.plot([iip3], [oip3], "x", color="k")
-    axes.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, oip3), textcoords="offset points", xytext=(-80, 6), fontsize=8)
+    lowest, highest = math.inf, -math.inf
+    for corner, color in (("tt", "C0"), (WORST["two_tone"], "C1")):
+        points = []
+        for log in sorted((records / "two_tone").glob(f"{corner}_*/post.log")):
+            found = figures_of(log)
+            points.append((found["tone_dbm"], found["fundamental_20mhz_dbm"], found["im3_15mhz_dbm"]))
+        if len(points) < 2:
+            raise SystemExit(f"plot_datasheet: fewer than two two-tone levels were found at {corner}")
+        points.sort()
+        level, fundamental, im3 = (np.array(column) for column in zip(*points))
+
+        # Extrapolation from the middle level, slopes 1 and 3. The lowest level's products
+        # lie near the simulator's floor, and the highest is off the 1:3 slope.
+        base = len(level) // 2
+        iip3 = level[base] + (fundamental[base] - im3[base]) / 2
+        oip3 = fundamental[base] + iip3 - level[base]
+        line = np.linspace(level[0] - 10, iip3 + 2, 50)
+        axes.plot(level, fundamental, "o", color=color, label=f"{corner}, 20 MHz and 15 MHz, IIP3 {iip3:.1f} dBm")
+        axes.plot(level, im3, "s", color=color)
+        axes.plot(line, fundamental[base] + (line - level[base]), color=color, linewidth=1)
+        axes.plot(line, im3[base] + 3 * (line - level[base]), color=color, linewidth=1)
+        axes.plot([iip3], [oip3], "x", color="k")
+        lowest, highest = min(lowest, min(im3)), max(highest, oip3)
     axes.set(xlabel="RF power per tone, available (dBm)", ylabel="IF power into 10 kohm (dBm)",
-             title="Two tones at tt, transistors")
-    axes.set_ylim(min(im3) - 10, oip3 + 10)
+             title="Two tones, extracted")
+    axes.set_ylim(lowest - 10, highest + 10)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, "two_tone.png", out)

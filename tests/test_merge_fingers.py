@@ -138,3 +138,51 @@ def test_merged_mirror_simulates_as_the_fingers(tmp_path):
     assert fingers[0] > 10e-6
     for finger, merge in zip(fingers, joined):
         assert merge == pytest.approx(finger, rel=1e-6)
+
+
+# Couplings moved to ground
+
+def capacitors(text):
+    return {words[0]: words[1:] for words in (line.split() for line in text.splitlines()) if words[:1] and words[0][:1] in "cC"}
+
+
+def test_small_couplings_move_to_ground_and_the_rest_stay():
+    moved_text, moved = merge_fingers.ground_coupling((CASES / "coupling.spice").read_text(), 1e-16)
+    caps = capacitors(moved_text)
+    assert moved == 2
+    # 33 aF and 50 aF between in and out: the same value from each net to gnd
+    assert caps["Cw0_a"] == ["in", "gnd", "3.3e-17"] and caps["Cw0_b"] == ["out", "gnd", "3.3e-17"]
+    assert caps["Cw4_a"] == ["in", "gnd", "50a"] and caps["Cw4_b"] == ["out", "gnd", "50a"]
+    # 250 aF and 0.2 fF couplings stay, and so do capacitors already to gnd, however small
+    assert caps["Cw1"] == ["in", "out", "2.5e-16"] and caps["Cw5"] == ["in", "out", "0.2f"]
+    assert caps["Cw2"] == ["in", "gnd", "2e-17"] and caps["Cw3"] == ["out", "gnd", "5.1e-15"]
+    assert "Cw0" not in caps and "Cw4" not in caps
+    assert "X0 out in gnd gnd sg13_hv_nmos" in moved_text
+
+
+def test_threshold_reads_units():
+    # 0.2f is above 0.1 fF and 50a under it; a factor of 1000 either way moves the wrong one
+    assert merge_fingers.spice_number("0.2f") == pytest.approx(2e-16)
+    assert merge_fingers.spice_number("50a") == pytest.approx(5e-17)
+    assert merge_fingers.spice_number("2meg") == pytest.approx(2e6)
+    assert merge_fingers.spice_number("3.3e-17") == pytest.approx(3.3e-17)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt wires in out gnd\nCw0 in out x7\n.ends wires\n", "not a number"),
+    (".subckt wires in out gnd\nCw0 in out\n.ends wires\n", "without two nets"),
+    (".subckt wires in out vss\nCw0 in out 1e-17\n.ends wires\n", "no port gnd"),
+    ("Cw0 in out 1e-17\n", "no .subckt"),
+])
+def test_garbled_capacitors_fail(text, message):
+    with pytest.raises(merge_fingers.NetlistError, match=message):
+        merge_fingers.ground_coupling(text, 1e-16)
+
+
+def test_command_line_moves_couplings(tmp_path):
+    output = tmp_path / "wires.spice"
+    status = merge_fingers.main([str(CASES / "coupling.spice"), str(output), "--ground-coupling-below", "1e-16"])
+    assert status == 0
+    text = output.read_text()
+    assert "2 coupling capacitors under 1e-16 F moved to ground" in text
+    assert "Cw0_a in gnd 3.3e-17" in text
