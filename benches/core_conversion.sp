@@ -39,11 +39,11 @@ xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3
 .control
 save v(if_p) v(if_n) v(rf_in) v(ready)
 
-* The reader takes the two whole IF periods from 80 ns and prints both, so a clamp
-* released late or a gain still settling would show.
-tran 2p 180n 0 10p
+* The reader takes the two whole IF periods from 70 ns, some ten IF time constants after
+* the release, and prints both, so a clamp released late or a gain still settling would show.
+tran 2p 170n 0 10p
 meas tran ready_at when v(ready)=0.6 rise=1
-meas tran ready_end_v find v(ready) at=179n
+meas tran ready_end_v find v(ready) at=169n
 let release_ns = ready_at*1e9
 print release_ns
 write conversion.raw v(if_p) v(if_n) v(rf_in)

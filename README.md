@@ -125,21 +125,76 @@ records over the band, over the IF and over 100 mismatch samples are in
 
 ## Layout
 
-Every analog block is drawn by scripts/draw_core.py from the kit's SG13_dev
-PCells (`make layout`, into build/gds, never committed), placed and wired by
-explicit coordinates. Each cell passes the kit's DRC with zero errors and
-matches its schematic in LVS in its own sign-off configuration (lna, quad,
-ptat_bias, if_load and level_shifter), and the whole-macro rows in
-signoff/ophmix.toml simulate all five extracted netlists (capacitance only).
-Every row simulates Magic's extraction (written by `signoff extract`) with
-alike parallel MOS fingers merged into one instance with m set to their count
-(scripts/merge_fingers.py, into build/merged under `make layout`): the bias
-cell's 146 MOS fingers become 20 instances. A steady-state transient of the
-macro then takes about half the CPU and one with the sequencer about three
-quarters, for the same figures (doc/failures.rst, doc/bench_times.rst).
-The areas and wiring capacitances below are signoff's figures from the CI
-run of 0596454 (the wiring capacitance is the same before and after the
-merge, which keeps every capacitor). The pictures are made by `make pictures`.
+The macro, ophmix_core, is drawn by scripts/draw_macro.py under `make layout`
+(into build/gds, never committed). It places the five drawn cells, the level
+shifter twice and the sequencer's routed GDS from the stock OpenROAD flow,
+and wires them by explicit coordinates. The flow places filler cells but no
+metal fill, and the macro keeps the filler cells for their rails and wells.
+The macro is 396 x 244 um (96,624 um²). RF and LO enter on the south edge,
+the IF leaves on the north edge, and the logic pins are on the east edge
+beside the sequencer. Every pin is on TopMetal1 at the edge, and Magic
+writes the LEF abstract (build/lef/ophmix_core.lef, `lef write -hide`).
+signoff/ophmix_core.toml signs off the whole macro: DRC, LVS against
+circuits/ophmix_core.sp with the blocks and the routed sequencer's netlist,
+the LEF, and conversion gain at every corner on the whole macro extracted.
+
+![Macro layout](doc/figures/ophmix_core_layout.png)
+
+The LNA sits over rf_in, the quad above it on the same axis and the IF load
+above the quad. out_cb and out_ce climb to TopMetal1 and run to the quad's
+coupling plates as mirror images about its axis, 97 um each. lo_p and lo_n
+each go round their own side of the quad to the south edge, also mirror
+images, 264 um each. if_p and if_n leave the IF load 6 um apart and run
+straight to the north edge. The bias cell, the two level shifters and the
+sequencer, the latter two turned half a turn, fill the east side, and the
+bias currents run on Metal4 rows under the channel between the LNA and the
+quad. The top-level wiring on each net, from the extraction (capacitance
+only) less each cell's own extraction of the same net:
+
+| Net | Top-level wiring | Note |
+|---|---|---|
+| out_cb, out_ce | 10.9 and 11.2 fF | LNA to quad, within 3 % of each other |
+| lo_p, lo_n | 27.9 and 25.3 fF | edge to quad; the supply straps under each return differ |
+| if_p, if_n | 8.5 and 12.1 fF | quad to IF load to edge; if_n climbs to Metal5 over the quad's emitter cross-overs |
+| rf_in | 4.0 fF | edge to the CE coupling plate |
+
+Each cell takes vcc and gnd from the nearest pin of that net on the edge,
+over wide metal and large via arrays, and each net's pieces are also joined
+inside the macro. Every supply pin must be connected. Extraction gives no
+resistance, so the layout script computes each cell's supply path from its
+drawn squares and cut counts at the kit's high-corner sheet resistance
+(Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm/sq) and cut
+resistance (9 ohm a via, 2.2 ohm a TopVia1). At the 2.5 mA that the macro
+draws at ff_hot, every drop is under 5 mV:
+
+| Cell | vcc path | gnd path | Worst drop at 2.5 mA |
+|---|---|---|---|
+| lna | 1.29 ohm, west pin | 0.02 ohm, south pins | 3.2 mV |
+| quad | none (no device on its vcc) | 0.36 ohm, west pin | 0.9 mV |
+| if_load | 0.02 ohm, north pin | 0.08 ohm, north pin | 0.2 mV |
+| ptat_bias | 0.48 ohm, east pin | 0.16 ohm, east pin | 1.2 mV |
+| level_shifter (bias) | 1.28 ohm, east pin | 0.56 ohm, east pin | 3.2 mV |
+| level_shifter (clamp) | 1.49 ohm, east pin | 1.23 ohm, east pin | 3.7 mV |
+| wake_sequencer | none | 1.40 ohm, east pin | 3.5 mV |
+
+The drawn cells below are each signed off alone too. Each passes the kit's
+DRC with zero errors and matches its schematic in LVS in its own
+configuration (lna, quad, ptat_bias, if_load and level_shifter), and the
+rows in signoff/ophmix.toml simulate all five extracted netlists
+(capacitance only) with ophmix_core as the schematic's wiring ("leaf cells
+extracted" below). Every row simulates Magic's extraction (written by
+`signoff extract`) with alike parallel MOS fingers merged into one instance
+with m set to their count (scripts/merge_fingers.py, into build/merged under
+`make layout`): the bias cell's 146 MOS fingers become 20 instances. A
+steady-state transient of the macro then takes about half the CPU and one
+with the sequencer about three quarters, for the same figures
+(doc/failures.rst, doc/bench_times.rst). The whole macro's netlist also
+moves its wiring capacitors under 0.1 fF between two nets to ground, which
+the sequencer's standard cells give it by the thousand. Each net keeps its
+capacitance, and the conversion runs in a third of the time. The areas and
+wiring capacitances below are signoff's figures from the CI run of 0596454
+(the wiring capacitance is the same before and after the merge, which keeps
+every capacitor). The pictures are made by `make pictures`.
 
 | Cell | Drawn area | Wiring capacitance | Arrangement |
 |---|---|---|---|
@@ -173,17 +228,28 @@ project, and each must make its check fail.
 
 ## Ports
 
-| Pin | Dir | Domain | Description |
-|---|---|---|---|
-| rf_in | in | RF | single-ended 50 ohm input, DC return through the off-chip choke (68 nH), fed through a DC block |
-| lo_p, lo_n | in | RF | LO, differential, AC-coupled on chip, high impedance (about 2 kohm a side); 0.3 to 0.8 V peak to peak differential at the pins, 0.5 V nominal |
-| if_p, if_n | out | 1.5 V | differential IF, for a next stage of 10 kohm in parallel with 1 pF |
-| ref_clk | in | 1.2 V | 50 MHz reference |
-| enable | in | 1.2 V | wake request, high to run, asynchronous |
-| rst_n | in | 1.2 V | reset, low forces sleep, asynchronous |
-| count0 to count3 | in | 1.2 V | wake-up count in reference cycles, static while enabled; 0 and 1 run as 2 |
-| ready | out | 1.2 V | high once the IF clamp is released |
-| vcc, vdd, gnd | supply | | 1.5 V analog, 1.2 V logic, common ground |
+Every pin is on TopMetal1 at the macro's edge. The position is the pin's
+centre along its edge, from the macro's lower left corner, and the width is
+the pin shape's along the edge.
+
+| Pin | Dir | Domain | Side | Position (um) | Width (um) | Description |
+|---|---|---|---|---|---|---|
+| rf_in | in | RF | south | x = 114.75 | 6.0 | single-ended 50 ohm input, DC return through the off-chip choke (68 nH), fed through a DC block |
+| lo_p | in | RF | south | x = 6.0 | 2.0 | LO, differential, AC-coupled on chip, high impedance (about 2 kohm a side); 0.3 to 0.8 V peak to peak differential at the pins, 0.5 V nominal |
+| lo_n | in | RF | south | x = 218.0 | 2.0 | the other LO pin |
+| if_p | out | 1.5 V | north | x = 109.0 | 1.64 | differential IF, for a next stage of 10 kohm in parallel with 1 pF |
+| if_n | out | 1.5 V | north | x = 115.0 | 1.64 | the other IF pin |
+| ref_clk | in | 1.2 V | east | y = 202.0 | 1.64 | 50 MHz reference |
+| rst_n | in | 1.2 V | east | y = 206.2 | 1.64 | reset, low forces sleep, asynchronous |
+| enable | in | 1.2 V | east | y = 211.0 | 1.64 | wake request, high to run, asynchronous |
+| ready | out | 1.2 V | east | y = 214.5 | 1.64 | high once the IF clamp is released |
+| count0, count1, count3, count2 | in | 1.2 V | east | y = 218.0, 221.5, 225.0, 228.5 | 1.64 | wake-up count in reference cycles, static while enabled; 0 and 1 run as 2 |
+| vcc | supply | 1.5 V | west, north, east | y = 97.4; x = 87.5; y = 136.5 | 5.2, 25, 9 | analog supply, for the LNA, the IF load, and the bias cell and shifters |
+| vdd | supply | 1.2 V | north | x = 360.0 | 10 | logic supply |
+| gnd | supply | | south (two), west, north, east | x = 59.0, 167.5; y = 114.5; x = 137.0; y = 157.0 | 100, 95, 7, 32, 24 | common ground; the south pins flank rf_in and the north pin sits beside the IF pins |
+
+rtl/ophmix_core.sv is the macro's black box for the chip's netlist, with the
+same ports one bit each.
 
 The LO swing is the open-circuit swing of a 50 ohm source a side, which the
 pins see almost unloaded. Conversion gain is checked at both ends of the range
@@ -213,26 +279,30 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, the five drawn cells in build/gds from scripts/draw_core.py, and their extracted netlists with parallel fingers merged in build/merged |
+| `make all` | venv, the sequencer through the stock OpenROAD flow and its routed SPICE netlist, the five drawn cells in build/gds from scripts/draw_core.py, the macro ophmix_core from scripts/draw_macro.py with its LEF in build/lef, and the extracted netlists with parallel fingers merged in build/merged |
 | `make signoff` | `signoff run signoff/ophmix.toml`, every bench at every corner |
+| `make layout` | the drawn cells, the macro, its LEF and the merged extracted netlists; scripts/draw_macro.py prints the macro's pins and its supply drop table |
 | `make flow` | the sequencer's flow again, with its violations and slack printed |
 | `make pictures` | the layout PNGs in doc/figures from the GDS (scripts/plot_layout.py); the PNGs are committed |
 | `make crossings` | each block's shortest benches at four crossings of the specification's ranges, and both power-down decks at ss_cold, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
 | `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt, and 20 of compression at ss_hot, seed 1, outside CI ([doc/mismatch.rst](doc/mismatch.rst)) |
-| `make records` | the model over the band and the IF, its LO feedthrough over 100 mismatch samples, and the transistor two-tone at three levels at tt, outside CI ([doc/model.rst](doc/model.rst)) |
+| `make records` | the model over the band and the IF, its LO feedthrough over 100 mismatch samples, the transistor two-tone at three levels, and the wake-up, S11 and LNA noise figure of the whole macro extracted beside the leaf cells extracted, outside CI ([doc/model.rst](doc/model.rst), [doc/macro_records.rst](doc/macro_records.rst)) |
 | `make figures` | the datasheet's curves in doc/figures (scripts/plot_datasheet.py), from the last `signoff run signoff/ophmix.toml` and `make records`; the PNGs are committed |
 
 The project needs these tools: ngspice, yosys (with read_slang), Icarus
 Verilog, KLayout with the kit's PCells, OpenROAD with OpenROAD-flow-scripts
-(FLOW_HOME, /opt/orfs/flow by default), Magic and netgen (through signoff),
-Python 3.11 with numpy, scipy, scikit-rf and matplotlib (pinned in
-requirements.txt, with pytest), and `signoff`, the sign-off command. `signoff
+(FLOW_HOME, /opt/orfs/flow by default), Magic (for the LEF, and through
+signoff) and netgen (through signoff), Python 3.11 with numpy, scipy,
+scikit-rf, matplotlib and spicelib (pinned in requirements.txt, with
+pytest), and `signoff`, the sign-off command. `signoff
 run signoff/NAME.toml` runs every check of a configuration and judges each
 figure against the specification's limits. Its last line is the verdict, and
 only a last line of SIGNOFF PASS is signed off. Items not met yet are listed
 in signoff/pending and are still run and printed. CI (`.ci/run`) builds from
 source, runs `make test` and runs `signoff run` on every configuration in
-signoff/: ophmix (the whole macro, kind models), and lna, quad, ptat_bias,
+signoff/: ophmix (every row, leaf cells extracted, kind models),
+ophmix_core (the assembled macro, kind analog, with DRC, LVS, its LEF and
+conversion gain on the whole macro extracted), and lna, quad, ptat_bias,
 if_load and level_shifter (the drawn cells, kind analog, each with DRC, LVS
 and its extracted netlist). It prints each configuration's wall and CPU time
 at the end.
@@ -242,8 +312,8 @@ at the end.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ptat_bias, lna, quad, if_load, level_shifter, and the analog top ophmix_core |
-| rtl/ | the wake-up sequencer in SystemVerilog, and in rtl/tb its self-checking testbench and reset test |
-| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout script (draw_core.py with one draw_CELL.py a drawn cell), the finger merge for the extracted netlists, the two-tone reader, the pictures and the bench time table |
+| rtl/ | the wake-up sequencer in SystemVerilog, the macro's black box (ophmix_core.sv), and in rtl/tb the sequencer's self-checking testbench and reset test |
+| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout scripts (draw_core.py with one draw_CELL.py a drawn cell, and draw_macro.py for the macro, with macro_lef.tcl for its LEF), the finger merge for the extracted netlists, the two-tone reader, the pictures and the bench time table |
 | benches/ | ngspice decks, one a figure group, the board parts they share, awake_core (the blocks wired as ophmix_core wires them, started awake without the sequencer), the model's block decks (benches/model), and the crossings and records configurations |
 | ophmix/ | the gain extractor and the compression reader, which read ngspice waveform files, and the model with its bench and records |
 | tests/ | the tests, tests/cases with the case generator, tests/faults with the planted faults |
