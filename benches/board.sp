@@ -17,11 +17,17 @@ rlop lop lo_p 50
 rlon lon lo_n 50
 .ends lo_drive
 
-* next stage: 10 kohm in parallel with 1 pF, differential, behind the IF route to the
-* macro edge (30 fF a side, estimated until the assembled macro carries the route)
-.subckt if_next if_p if_n
+* next stage: 10 kohm in parallel with 1 pF, differential
+.subckt if_stage if_p if_n
 rnext if_p if_n 10k
 cnext if_p if_n 1p
+.ends if_stage
+
+* The next stage behind the IF route to the macro's edge, 30 fF a side, for the decks that
+* wire the blocks as the schematic does. The whole macro's extraction carries its own
+* route (8.5 and 12.1 fF), so its decks take if_stage alone.
+.subckt if_next if_p if_n
+xstage if_p if_n if_stage
 xroutep if_p 0 cparasitic c=30f
 xrouten if_n 0 cparasitic c=30f
 .ends if_next

@@ -8,12 +8,6 @@
 .include circuits/ophmix_core.sp
 .include benches/board.sp
 
-* next stage alone: the macro's own IF route to its edge is in the extraction
-.subckt if_stage if_p if_n
-rnext if_p if_n 10k
-cnext if_p if_n 1p
-.ends if_stage
-
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
 

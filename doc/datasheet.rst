@@ -69,11 +69,11 @@ Pins
      - in
      - 1.2 V
      - reset, low forces sleep, asynchronous
-   * - count[3:0]
+   * - count0 to count3
      - in
      - 1.2 V
-     - wake-up count in reference cycles, static while enabled; 0 and 1 run
-       as 2
+     - wake-up count in reference cycles, count0 the least significant,
+       static while enabled; 0 and 1 run as 2
    * - ready
      - out
      - 1.2 V
@@ -341,8 +341,43 @@ the earlier records.
 
    Wake-up at tt: gain over one IF period slid in 1 ns steps, count 5.
 
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Where
+   * - Layout (GDS)
+     - build/gds/ophmix_core.gds, from ``make layout`` (scripts/draw_macro.py
+       over the drawn cells and the sequencer's routed GDS); not committed
+   * - Abstract (LEF)
+     - build/lef/ophmix_core.lef, written by Magic under ``make layout``,
+       pins on TopMetal1 and every metal inside under an obstruction
+   * - SPICE netlists
+     - circuits/ophmix_core.sp with one subcircuit a block in circuits/, and
+       the sequencer's routed netlist build/rtl/wake_sequencer.sp from
+       ``make all``; the extracted macro is build/merged/ophmix_core.spice
+   * - Black box
+     - rtl/ophmix_core.sv, the macro's ports for the chip's netlist
+   * - Model
+     - ophmix/model.py, with its parameters from ophmix/model_bench.py at each
+       corner (doc/model.rst)
+
 Layout
 ------
+
+The macro is 396 x 244 um (96,624 um²), with RF and LO on the south edge, the
+IF on the north edge and the logic pins on the east edge. The README's ports
+table gives each pin's side and position, and its layout section the wiring
+on each RF net and each cell's supply drop.
+
+.. figure:: figures/ophmix_core_layout.png
+
+   The assembled macro: the LNA over rf_in, the quad and the IF load above
+   it, and the bias cell, level shifters and sequencer on the east side.
 
 .. list-table::
    :header-rows: 1
@@ -360,8 +395,7 @@ Layout
    * - level_shifter
      - 927 um² (41 x 23 um), placed twice
 
-Each cell is drawn by scripts/draw_core.py from the kit's PCells. The
-assembled macro is not drawn yet.
+Each cell is drawn by scripts/draw_core.py from the kit's PCells.
 
 .. figure:: figures/lna_layout.png
 
