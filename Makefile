@@ -115,13 +115,15 @@ mismatch: all
 	signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
 	signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
 
-# records too long for CI: the model over the band and over the IF, the model's LO
-# feedthrough over 100 mismatch samples, the transistor two-tone at tt, and the wake-up,
-# S11 and LNA noise figure with the leaf cells extracted beside the whole macro extracted
+# records too long for CI: the model over the band at tt and ss_hot and over the IF, the
+# model's LO feedthrough over 100 mismatch samples, the transistor two-tone at tt and ss_cold,
+# and the wake-up, S11 and LNA noise figure with the leaf cells extracted beside the whole
+# macro extracted
 records: all
-	signoff sim benches/records/records.toml band if_noise --corner tt -j 2 --out build/records
+	signoff sim benches/records/records.toml band --corner tt,ss_hot -j 2 --out build/records
+	signoff sim benches/records/records.toml if_noise --corner tt -j 2 --out build/records_if_noise
 	signoff sim benches/records/records.toml lo_mismatch --corner tt --samples 100 --seed 1 -j 2 --out build/records_mismatch
-	signoff sim benches/records/records.toml two_tone --corner tt --at pin_dbm=-40,-35,-30 -j 2 --out build/records_two_tone
+	signoff sim benches/records/records.toml two_tone --corner tt,ss_cold --at pin_dbm=-40,-35,-30 -j 2 --out build/records_two_tone
 	signoff sim signoff/ophmix.toml wakeup --corner tt,ss_cold --samples 0 -j 2 --out build/records_leaf_wakeup
 	signoff sim signoff/ophmix.toml match lna_noise --corner tt,ss_hot --samples 0 -j 2 --out build/records_leaf_input
 	signoff sim benches/records/macro.toml wakeup --corner tt,ss_cold --samples 0 -j 2 --out build/records_macro_wakeup

@@ -1,17 +1,18 @@
 Bench times
 ===========
 
-CI runs the six configurations side by side on 8 cores: ophmix (the whole
-macro, every analog block extracted) and the five drawn cells alone (lna,
-quad, ptat_bias, if_load and level_shifter). ``.ci/run`` prints each
-configuration's wall time and its CPU time, the user and system time of
-signoff and every process under it, and the same for the whole script.
+CI runs the seven configurations side by side on 8 cores: ophmix (every row,
+the analog blocks extracted as leaf cells), ophmix_core (the assembled macro,
+extracted whole) and the five drawn cells alone (lna, quad, ptat_bias,
+if_load and level_shifter). ``.ci/run`` prints each configuration's wall
+time and its CPU time, the user and system time of signoff and every process
+under it, and the same for the whole script.
 
-The last whole run of ``.ci/run`` on a clean clone of 0596454, with shared/
-beside it and an empty HOME, took 19.3 minutes and 92.7 CPU minutes on
+The last whole run of ``.ci/run`` on a clean clone of ecfcd3c, with shared/
+beside it and an empty HOME, took 20.1 minutes and 103.0 CPU minutes on
 8 cores, and every configuration ended in SIGNOFF PASS. That is within the
 budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
-47 minutes of the two hours that CI allows. The runs before it:
+52 minutes of the two hours that CI allows. The runs before it:
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +43,56 @@ budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
      - 99.7
      - the merge script's line splitting tidied, documents; every row's
        figure equal to the run of 0596454
+   * - ecfcd3c
+     - 20.1
+     - 103.0
+     - the assembled macro's configuration added (19.7 CPU minutes); the
+       model's phasor fits and compression point; raw files through spicelib
 
-The figures and times in this document are from the run of 0596454. The run
-of 248b7fa, on the same circuits and benches, gave every row the same
-figure, and took 7 % more CPU on the same machine.
+The figures and times in the sections below are from the run of 0596454,
+except where a section names the run of ecfcd3c. In that run ophmix took
+73.2 CPU minutes against 82.9 in the run of 0596454, on the same benches
+with the model bench's new fits; the difference was not traced, and run
+times here vary with the machine's state (below). Per configuration, in the run of ecfcd3c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall (s)
+     - CPU (s)
+   * - ophmix
+     - 1067
+     - 4389
+   * - ophmix_core
+     - 629
+     - 1181
+   * - quad
+     - 115
+     - 133
+   * - if_load
+     - 108
+     - 130
+   * - level_shifter
+     - 97
+     - 42
+   * - ptat_bias
+     - 85
+     - 56
+   * - lna
+     - 82
+     - 65
+   * - whole .ci/run
+     - 1208
+     - 6181
+
+In ophmix_core the spec check took 628 s of wall time, the four conversions
+side by side (tt 494 s, ss_cold 604 s, ss_hot 441 s, ff_hot 472 s, each
+run's own wall time beside the other configurations), DRC 75 s, LVS 25 s and
+the extraction 23 s. The same four conversions alone, two at a time, took
+4.3 CPU minutes at tt and 6.1 at ss_cold.
+
+In the run of 0596454, with six configurations:
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +479,42 @@ Bench      Corner  Runs  Longest (s)  Total (s)
 =========  ======  ====  ===========  =========
 powerdown  ff_hot  1     47           47
 =========  ======  ====  ===========  =========
+
+The whole macro extracted
+-------------------------
+
+The conversion bench of signoff/ophmix_core.toml simulates one flat netlist
+of the whole macro: every block, every top-level wire and the sequencer's
+31 standard cells with their routing. Magic's extraction of it holds 4,170
+capacitors, 3,039 of them under 0.1 fF (3.7 % of its 1.91 pF), nearly all
+couplings between the sequencer's nets. Runs of the conversion bench at tt by
+``signoff sim signoff/ophmix_core.toml conversion --corner tt``, each beside
+other runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU
+     - Gain (dB)
+   * - the same deck on the schematics, with the sequencer's routed netlist
+     - 3.6 min
+     - 19.442
+   * - Magic's extraction, fingers as drawn
+     - over 30 min (stopped by signoff's time-out)
+     -
+   * - fingers merged
+     - over 30 min (stopped by signoff's time-out)
+     -
+   * - fingers merged, couplings under 0.1 fF removed
+     - 4.1 min
+     - 19.052
+   * - fingers merged, couplings under 0.1 fF moved to ground (as signed off)
+     - 4.6 min
+     - 19.052
+
+Moving a small coupling to ground keeps each net's capacitance and drops only
+the path between the two nets. The bench reads two IF periods from 70 ns,
+ten IF time constants after the clamp's release at about 61 ns; read from
+80 ns it gave the same gain within 0.001 dB at tt and ss_cold (19.0515
+against 19.052 dB, 18.5319 against 18.533 dB) for about 6 % more time.

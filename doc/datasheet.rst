@@ -129,13 +129,17 @@ Over the four sign-off corners: tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C),
 ss_hot (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), LO 0.5 V, RF 2.02 GHz and
 LO 2 GHz unless stated. Min and max are over the corners that the row runs
 at. The source column says whether a figure comes from the model or from
-transistors with all five analog blocks extracted (the sequencer as its
-routed netlist). The figures marked ophmix are from the last whole CI run, of
-0596454 (``signoff run signoff/ophmix.toml``), on a clean clone. Those marked
-records come from ``make records`` at tt, outside CI, run before the bias
-cell, the IF load and the level shifter were drawn, and are described in the
-model's notes (doc/model.rst). The LO levels at the RF port are power into the
-50 ohm source.
+transistors. "Extracted" means all five analog blocks extracted from their
+layouts and joined by the schematic's wiring, with the sequencer as its
+routed netlist; "whole macro extracted" means the assembled macro extracted
+from its own layout, every top-level wire and the sequencer's standard cells
+included. The figures marked ophmix and ophmix_core are from the last whole
+CI run, of ecfcd3c (``signoff run signoff/ophmix.toml`` and ``signoff run
+signoff/ophmix_core.toml``), on a clean clone. Those marked records come from
+``make records`` outside CI and are described in the model's notes
+(doc/model.rst): the band at tt before the bias cell, the IF load and the
+level shifter were drawn, and the flicker corner likewise. The LO levels at
+the RF port are power into the 50 ohm source.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +157,12 @@ model's notes (doc/model.rst). The LO levels at the RF port are power into the
      - 19.5
      - dB
      - extracted, ophmix
+   * - Conversion gain, whole macro extracted
+     - 18.4
+     - 19.1
+     - 19.5
+     - dB
+     - whole macro extracted, ophmix_core
    * - Conversion gain at 0.3 and 0.8 V of LO, ss_cold and ss_hot
      - 18.0
      - 
@@ -208,9 +218,15 @@ model's notes (doc/model.rst). The LO levels at the RF port are power into the
      - dBm
      - extracted, ophmix
    * - IIP3, model
-     - -8.9
-     - -8.2
-     - -6.5
+     - -13.7
+     - -10.0
+     - -8.0
+     - dBm
+     - model, ophmix
+   * - Input 1 dB compression point, model
+     - -23.6
+     - -20.8
+     - -18.7
      - dBm
      - model, ophmix
    * - LO at the RF port, 2 GHz, LO 0.5 / 0.8 V
@@ -295,9 +311,12 @@ and 18.8 dB (if_load), a bias start-up of 64 ns at ss_cold (ptat_bias) and a
 power-down current of 1.00 uA at ff_hot (level_shifter), each with the other
 blocks as schematics.
 
-The model's IIP3 lies 4.4 dB above the transistor two-tone at ss_cold, where
-the compression point is lowest too, so the model leaves out a term that
-matters most at -40 C. The transistor figures are the ones to design with.
+The model's IIP3 lies within 0.45 dB of the transistor two-tone at tt and at
+ss_cold, where both read lowest, and within 0.9 dB at every corner; its
+compression point lies 0.4 to 0.7 dB under the compression bench's. The
+transistor figures are the ones to design with. The whole macro extracted
+reads 0.05 to 0.06 dB less conversion gain than its leaf cells extracted at
+every corner, the cost of the top-level wiring.
 
 The sequencer meets its timing at the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5 % derate: setup slack 18.66 and

@@ -170,7 +170,9 @@ the phasor fits and the pair limit:
 
 All five blocks were extracted with their fingers merged, so the model's
 parameters come from extracted blocks and the two-tone and compression
-figures are extracted transistors.
+figures are extracted transistors. The CI run of ecfcd3c (``signoff run
+signoff/ophmix.toml`` on a clean clone) gave every figure of the table the
+same to the digits shown.
 
 .. list-table::
    :header-rows: 1

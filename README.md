@@ -34,18 +34,23 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-of 0596454 (8 cores, 19.3 minutes and 92.7 CPU minutes; see
-[doc/bench_times.rst](doc/bench_times.rst)). The whole-macro rows are from
-`signoff run signoff/ophmix.toml`, which simulates all five analog blocks
-from their extracted layouts (capacitance only), with the sequencer as the
-routed netlist of the stock OpenROAD flow. The cell rows are from the
+of ecfcd3c (8 cores, 20.1 minutes and 103.0 CPU minutes; see
+[doc/bench_times.rst](doc/bench_times.rst)). Most rows are from `signoff run
+signoff/ophmix.toml`, which simulates all five analog blocks from their
+extracted layouts (capacitance only) joined by the schematic's wiring, with
+the sequencer as the routed netlist of the stock OpenROAD flow ("leaf cells
+extracted", run ophmix). The assembled macro's row is from `signoff run
+signoff/ophmix_core.toml`, which simulates the whole macro extracted from its
+layout, every top-level wire and the sequencer's standard cells included
+("whole macro extracted", run ophmix_core). The cell rows are from the
 configurations of the drawn cells, each of which simulates its own cell
 extracted and the other blocks as schematics. The
 [datasheet](doc/datasheet.rst) gives the same figures with min, typ and max.
 
 | Row | Limit | tt | Worst (corner) | Source, run |
 |---|---|---|---|---|
-| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | extracted, ophmix |
+| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | leaf cells extracted, ophmix |
+| Conversion gain, whole macro extracted | at least 14 dB | 19.05 dB | 18.41 dB (ss_hot) | whole macro extracted, ophmix_core |
 | Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | extracted, ophmix |
 | Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | extracted, quad |
 | Conversion gain, IF load alone extracted | at least 14 dB | 19.4 dB | 18.8 dB (ss_hot) | extracted, if_load |
@@ -55,7 +60,9 @@ extracted and the other blocks as schematics. The
 | LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.06 dB (tt) | extracted, ophmix |
 | DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.44 dB | 5.19 dB (ss_hot) | model, ophmix |
 | Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and extracted, ophmix |
-| IIP3 (stretch) | at least -15 dBm | -8.2 dBm | | model, ophmix |
+| IIP3 (stretch) | at least -15 dBm | -10.0 dBm | | model, ophmix |
+| Model IIP3 against the transistor two-tone (own record) | | 0.37 dB | 0.88 dB (ff_hot), 0.45 dB (ss_cold) | model and extracted, ophmix |
+| Model compression point against the compression bench (own record) | | 0.53 dB under | 0.72 dB under (ff_hot) | model and extracted, ophmix |
 | IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.3 dBm (ss_cold) | extracted, ophmix |
 | Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | extracted, ophmix |
 | LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | extracted, ophmix |
@@ -95,16 +102,23 @@ level, because it makes their figures. Wake-up reads the gain over one IF
 period slid along the record in 1 ns steps, and gives the end of the earliest
 window from which every later one is within 1 dB of the final gain. The clamp
 is released about 118.5 ns after enable, and the gain has settled 159 to
-162 ns after enable, so the row has 38 ns of margin. The power-down current
+162 ns after enable, so the row has 38 ns of margin. The whole macro's
+conversion row holds enable high from the operating point with a count of 2,
+so the bias is awake at once and the sequencer releases the clamp 60.5 to
+60.8 ns into the run at every corner; the bench prints that time and ready
+at the end, and reads two IF periods from 70 ns. The power-down current
 is almost all the sequencer's clock gate with ref_clk running (0.89 uA of
 logic supply at ff_hot), above the 0.7 uA share that the power-down budget
 gives the logic, but within the limit.
 
 The compression point is lowest at ss_cold, where the transistor two-tone
 also reads lowest (-13.3 dBm), and the two lie 10.0 dB apart, near the
-9.6 dB of a cubic. The model's IIP3 reads -8.9 dBm there, 4.4 dB above the
-transistors, so the model leaves out a term that matters most at -40 C; the
-next piece of work brings it within 1 dB. The LO reaching the RF port is
+9.6 dB of a cubic. The model's IIP3 reads -13.7 dBm there and -10.0 dBm at
+tt, within 0.45 dB of the transistors at both and within 0.9 dB at every
+corner. The term that it had left out is the quad's AM-PM: the pairs' phase
+turns with RF level (0.35 degrees at tt, 0.87 at ss_cold), and the LNA's
+expansion cancels most of the quad's in-phase compression, so the quadrature
+part is what remains ([doc/model.rst](doc/model.rst)). The LO reaching the RF port is
 almost all its second harmonic, which is common mode at the quad emitters
 and does not cancel. The bias cell starts in 64 ns at ss_cold once drawn,
 over the 60 ns that its budget allows but well inside the 100 ns limit
@@ -120,7 +134,13 @@ samples at ss_hot put the compression point at -20.0 dBm at worst, and
 spread the small-signal gain from 16.4 to 21.1 dB, a spread not yet traced
 to its devices ([doc/mismatch.rst](doc/mismatch.rst)). The model's
 records over the band, over the IF and over 100 mismatch samples are in
-[doc/model.rst](doc/model.rst). Each bench's time per corner is in
+[doc/model.rst](doc/model.rst). The top-level wiring costs 0.05 to 0.06 dB
+of conversion gain at every corner (whole macro against leaf cells
+extracted, in the CI run above). `make records` runs the wake-up, S11 and
+LNA noise figure on the whole macro too, at tt and at each row's worst
+corner: the wake-up reads the same 160 and 162 ns, S11 is at most 0.05 dB
+worse and the noise figure 0.001 dB better
+([doc/macro_records.rst](doc/macro_records.rst)). Each bench's time per corner is in
 [doc/bench_times.rst](doc/bench_times.rst).
 
 ## Layout
