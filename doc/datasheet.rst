@@ -129,8 +129,8 @@ Over the four sign-off corners: tt (1.5 V, 27 C), ss_cold (1.425 V, -40 C),
 ss_hot (1.425 V, 85 C) and ff_hot (1.575 V, 85 C), LO 0.5 V, RF 2.02 GHz and
 LO 2 GHz unless stated. Min and max are over the corners that the row runs
 at. The source column says whether a figure comes from the model or from
-transistors. "Extracted" means all five analog blocks extracted from their
-layouts and joined by the schematic's wiring, with the sequencer as its
+transistors. "Leaf cells extracted" means all five analog blocks extracted
+from their layouts and joined by the schematic's wiring, with the sequencer as its
 routed netlist; "whole macro extracted" means the assembled macro extracted
 from its own layout, every top-level wire and the sequencer's standard cells
 included. The figures marked ophmix and ophmix_core are from the last whole
@@ -156,7 +156,7 @@ the RF port are power into the 50 ohm source.
      - 19.1
      - 19.5
      - dB
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Conversion gain, whole macro extracted
      - 18.4
      - 19.1
@@ -168,7 +168,7 @@ the RF port are power into the 50 ohm source.
      - 
      - 18.6
      - dB
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Conversion gain, model
      - 18.4
      - 19.1
@@ -180,7 +180,7 @@ the RF port are power into the 50 ohm source.
      - 
      - 0.10
      - dB
-     - model and extracted, ophmix
+     - model and leaf cells extracted, ophmix
    * - Conversion gain over 0.7 to 3 GHz, tt
      - 18.6
      - 
@@ -192,13 +192,13 @@ the RF port are power into the 50 ohm source.
      - -17.6
      - -15.1
      - dB
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - LNA noise figure at 2 GHz, from .noise
      - 2.51
      - 2.99
      - 3.57
      - dB
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - DSB noise figure at 20 MHz IF, estimate from .noise
      - 3.81
      - 4.44
@@ -210,13 +210,13 @@ the RF port are power into the 50 ohm source.
      - -20.3
      - -18.0
      - dBm
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - IIP3, two tones at 2.02 and 2.025 GHz, -35 dBm a tone
      - -13.3
      - -9.7
      - -7.1
      - dBm
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - IIP3, model
      - -13.7
      - -10.0
@@ -234,19 +234,19 @@ the RF port are power into the 50 ohm source.
      - -99.6 / -95.2
      - -97.2 / -92.9
      - dBm
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - LO second harmonic at the RF port, 4 GHz, LO 0.5 / 0.8 V
      - -60.4 / -57.1
      - -59.4 / -55.9
      - -58.7 / -55.1
      - dBm
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - LO third harmonic at the RF port, 6 GHz, LO 0.5 / 0.8 V
      - -93.7 / -89.4
      - -91.7 / -87.5
      - -90.1 / -85.9
      - dBm
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Flicker corner of the DSB noise figure, tt
      - 
      - 3 to 6
@@ -258,49 +258,49 @@ the RF port are power into the 50 ohm source.
      - 2.75
      - 
      - mW
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Power-down current, both supplies, ff_hot
      - 
      - 
      - 0.89
      - uA
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - vcc current with vdd at 0 V, ff_hot
      - 
      - 
      - 0.027
      - uA
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Wake-up, enable to gain within 1 dB, count 5
      - 159
      - 160
      - 162
      - ns
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Wake-up after an 8 ns enable pulse, ss_cold
      - 
      - 
      - 159
      - ns
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - Bias start-up, from enable or a supply ramp
      - 38
      - 38
      - 64
      - ns
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - IF DC offset, untrimmed, sigma of 10 samples, tt
      - 
      - 3.8
      - 
      - mV
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
    * - LO at the IF pins, untrimmed, sigma of 10 samples, tt
      - 
      - 0.039
      - 
      - mV
-     - extracted, ophmix
+     - leaf cells extracted, ophmix
 
 The IF offset and the LO feedthrough are untrimmed. With a sigma of 3.8 mV,
 three sigma (11 mV) is under 4 % of the 0.32 V peak differential IF range.

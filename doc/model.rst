@@ -304,17 +304,15 @@ estimate, which still meets the limit with 2.3 dB to spare at ss_hot.
 Records outside CI
 ------------------
 
-``make records`` runs these at tt through ``benches/records/records.toml``,
-with the LNA and quad extracted. The noise over the IF, the LO feedthrough
-and the two-tone levels below are from ``signoff sim
-benches/records/records.toml if_noise``, ``lo_mismatch --samples 100 --seed
-1`` and ``two_tone --at pin_dbm=-40,-35,-30``. Those were run before the bias
-cell, the IF load and the level shifter were drawn, and the two-tone before
-its deck started awake, and were not run again since. The two-tone bench in
-CI now gives the transistor IIP3 at every corner (Linearity, above). The
-band record was run again with the phasor fits (``signoff sim
+``make records`` runs these through ``benches/records/records.toml``. The
+noise over the IF and the LO feedthrough below are from ``signoff sim
+benches/records/records.toml if_noise`` and ``lo_mismatch --samples 100
+--seed 1`` at tt, with the LNA and quad extracted; they were run before the
+bias cell, the IF load and the level shifter were drawn, and not again
+since. The band record was run again with the phasor fits (``signoff sim
 benches/records/records.toml band --corner tt`` on the working tree of
-da3019f plus that change), with all five blocks extracted.
+da3019f plus that change), and the two-tone record at tt and ss_cold on
+16631bf, both with all five blocks extracted.
 
 **Over the band.** The model at six RF frequencies, the LO 20 MHz below
 each:
@@ -374,31 +372,53 @@ the model turns that into an LO amplitude at the IF pins with a sigma of
 CI's 10 samples with the quad extracted, so the model accounts for the
 tails' part and leaves out the capacitive leaks of the drawn quad.
 
-**Two tones on transistors.** The whole macro at tt with two tones at 2.02
-and 2.025 GHz (``benches/two_tone.sp``, read by ``scripts/two_tone.py``):
+**Two tones on transistors.** The macro, leaf cells extracted, at tt and at
+ss_cold, where the two-tone reads lowest, with two tones at 2.02 and
+2.025 GHz (``benches/two_tone.sp``, read by ``scripts/two_tone.py``; run by
+``signoff sim benches/records/records.toml two_tone --corner tt,ss_cold
+--at pin_dbm=-40,-35,-30`` on 16631bf):
 
 .. list-table::
    :header-rows: 1
 
-   * - Power a tone (dBm)
+   * - Corner
+     - Power a tone (dBm)
      - Fundamental at 20 MHz (dBm)
      - IM3 at 15 MHz (dBm)
      - IIP3 (dBm)
-   * - -40
+   * - tt
+     - -40
      - -43.4
-     - -105.1
-     - -9.2
-   * - -35
+     - -104.2
+     - -9.6
+   * - tt
+     - -35
      - -38.4
-     - -89.5
-     - -9.5
-   * - -30
+     - -89.1
+     - -9.7
+   * - tt
+     - -30
      - -33.5
      - -72.2
      - -10.7
+   * - ss_cold
+     - -40
+     - -43.6
+     - -98.3
+     - -12.6
+   * - ss_cold
+     - -35
+     - -38.7
+     - -82.1
+     - -13.3
+   * - ss_cold
+     - -30
+     - -34.0
+     - -64.8
+     - -14.6
 
 The -35 dBm level is the one to read: at -40 dBm the products lie within
 about 20 dB of the simulator's floor, and at -30 dBm the products are off
-the 1:3 slope (3.5 dB/dB). The two-tone bench in CI reads -9.67 dBm at
--35 dBm a tone on today's drawn blocks, and the model -10.04 dBm
+the 1:3 slope (3.4 dB/dB at tt, 3.5 at ss_cold). At -35 dBm the records read
+the CI run's -9.67 and -13.26 dBm, against the model's -10.04 and -13.71 dBm
 (Linearity, above). Both meet the stretch row's -15 dBm.

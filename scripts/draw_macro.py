@@ -26,7 +26,6 @@ PLACEMENT = {
     "lsbias": (284.0, 171.0, 0, True),
     "wake_sequencer": (385.895, 236.895, 2, False),
 }
-CELLS = {"lsclamp": "level_shifter", "lsbias": "level_shifter"}
 
 # Pin layer and pin datatype
 PIN_LAYER = "TopMetal1"

@@ -51,32 +51,32 @@ extracted and the other blocks as schematics. The
 |---|---|---|---|---|
 | Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | leaf cells extracted, ophmix |
 | Conversion gain, whole macro extracted | at least 14 dB | 19.05 dB | 18.41 dB (ss_hot) | whole macro extracted, ophmix_core |
-| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | extracted, ophmix |
-| Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | extracted, quad |
-| Conversion gain, IF load alone extracted | at least 14 dB | 19.4 dB | 18.8 dB (ss_hot) | extracted, if_load |
-| S11, 0.7 to 3 GHz | at most -8 dB | -17.6 dB | -15.1 dB (ss_hot) | extracted, ophmix |
-| S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | extracted, lna |
-| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 2.99 dB | 3.57 dB (ss_hot) | extracted, ophmix |
-| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.06 dB (tt) | extracted, ophmix |
+| Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | leaf cells extracted, ophmix |
+| Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | quad extracted, quad |
+| Conversion gain, IF load alone extracted | at least 14 dB | 19.4 dB | 18.8 dB (ss_hot) | IF load extracted, if_load |
+| S11, 0.7 to 3 GHz | at most -8 dB | -17.6 dB | -15.1 dB (ss_hot) | leaf cells extracted, ophmix |
+| S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | LNA extracted, lna |
+| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 2.99 dB | 3.57 dB (ss_hot) | leaf cells extracted, ophmix |
+| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.06 dB (tt) | leaf cells extracted, ophmix |
 | DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.44 dB | 5.19 dB (ss_hot) | model, ophmix |
-| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and extracted, ophmix |
+| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and leaf cells extracted, ophmix |
 | IIP3 (stretch) | at least -15 dBm | -10.0 dBm | | model, ophmix |
-| Model IIP3 against the transistor two-tone (own record) | | 0.37 dB | 0.88 dB (ff_hot), 0.45 dB (ss_cold) | model and extracted, ophmix |
-| Model compression point against the compression bench (own record) | | 0.53 dB under | 0.72 dB under (ff_hot) | model and extracted, ophmix |
-| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.3 dBm (ss_cold) | extracted, ophmix |
-| Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | extracted, ophmix |
-| LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | extracted, ophmix |
-| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.6 dB | | extracted, ophmix |
-| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | extracted, ophmix |
-| Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | extracted, ophmix |
-| Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | extracted, level_shifter |
-| vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.027 uA (ff_hot) | extracted, ophmix |
-| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | extracted, ophmix |
-| Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | 159 ns (ss_cold) | extracted, ophmix |
-| Bias start-up | at most 100 ns | 38 ns | 64 ns (ss_cold) | extracted, ophmix and ptat_bias |
-| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | extracted, ophmix |
-| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.8 mV | | extracted, ophmix |
-| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.039 mV | | extracted, ophmix |
+| Model IIP3 against the transistor two-tone (own record) | | 0.37 dB | 0.88 dB (ff_hot), 0.45 dB (ss_cold) | model and leaf cells extracted, ophmix |
+| Model compression point against the compression bench (own record) | | 0.53 dB under | 0.72 dB under (ff_hot) | model and leaf cells extracted, ophmix |
+| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.3 dBm (ss_cold) | leaf cells extracted, ophmix |
+| Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | leaf cells extracted, ophmix |
+| LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | leaf cells extracted, ophmix |
+| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.6 dB | | leaf cells extracted, ophmix |
+| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | leaf cells extracted, ophmix |
+| Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | leaf cells extracted, ophmix |
+| Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | level shifter extracted, level_shifter |
+| vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.027 uA (ff_hot) | leaf cells extracted, ophmix |
+| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | leaf cells extracted, ophmix |
+| Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | 159 ns (ss_cold) | leaf cells extracted, ophmix |
+| Bias start-up | at most 100 ns | 38 ns | 64 ns (ss_cold) | leaf cells extracted, ophmix; bias cell extracted, ptat_bias |
+| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | leaf cells extracted, ophmix |
+| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.8 mV | | leaf cells extracted, ophmix |
+| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.039 mV | | leaf cells extracted, ophmix |
 | Sequencer testbench failures, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Unknown outputs after reset, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD, ophmix |
@@ -292,8 +292,8 @@ Two commands, from the project's root on a fresh clone, each building what it
 needs first (the venv in build/venv, the routed sequencer netlist and the
 layout):
 
-    make typical     # the whole macro at the typical corner, every bench and the model, figures printed
-    make test        # the tests of the gain extractor, the model, the two-tone and compression readers, the finger merge and the bench scripts (pytest)
+    make typical     # the whole macro at the typical corner, every bench and the model, then the assembled macro's conversion, figures printed
+    make test        # the tests of the gain extractor, the model, the raw-file, two-tone and compression readers, the finger merge, the black box's ports and the bench scripts (pytest)
 
 Other targets:
 
