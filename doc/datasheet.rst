@@ -327,38 +327,38 @@ on the RTL or the routed netlist.
 Main curves
 -----------
 
-The curves are drawn by ``make figures`` (scripts/plot_datasheet.py) from
-the output of the whole ophmix run and of ``make records``. The S11, noise,
-wake-up and compression curves were last drawn by that script's functions
-from the CI run of 46d2998; the band and two-tone curves are still those of
-the earlier records.
+The curves are drawn by ``make figures`` (scripts/plot_datasheet.py), each
+at tt and at the corner where its row reads worst. The S11, noise, wake-up
+and compression curves come from the CI run of ecfcd3c (``signoff run
+signoff/ophmix.toml``, leaf cells extracted), and the band and two-tone
+curves from ``make records`` on 16631bf (the model, and leaf cells
+extracted).
 
 .. figure:: figures/s11.png
 
-   S11 at tt, every block extracted, from the match bench's Touchstone file.
+   S11 at tt and ss_hot, from the match bench's Touchstone file.
 
 .. figure:: figures/conversion_band.png
 
-   Conversion gain over the RF band at tt, model.
+   Conversion gain over the RF band at tt and ss_hot, model.
 
 .. figure:: figures/lna_nf.png
 
-   LNA noise figure over the band at tt, from .noise, every block extracted.
+   LNA noise figure over the band at tt and ss_hot, from .noise.
 
 .. figure:: figures/compression.png
 
-   Conversion gain over RF input power at the four corners, transistors with
-   every block extracted.
+   Conversion gain over RF input power at the four corners.
 
 .. figure:: figures/two_tone.png
 
-   IF output over RF input power, two tones at tt on transistors, with the
-   IIP3 extrapolation from the -35 dBm level (records, before the bias cell,
-   the IF load and the level shifter were drawn).
+   IF output over RF input power, two tones at tt and ss_cold, with the
+   IIP3 extrapolation from the -35 dBm level.
 
 .. figure:: figures/wakeup.png
 
-   Wake-up at tt: gain over one IF period slid in 1 ns steps, count 5.
+   Wake-up at tt and ss_cold: gain over one IF period slid in 1 ns steps,
+   count 5, with the sequencer at transistor level.
 
 Views
 -----

@@ -309,49 +309,50 @@ noise over the IF and the LO feedthrough below are from ``signoff sim
 benches/records/records.toml if_noise`` and ``lo_mismatch --samples 100
 --seed 1`` at tt, with the LNA and quad extracted; they were run before the
 bias cell, the IF load and the level shifter were drawn, and not again
-since. The band record was run again with the phasor fits (``signoff sim
-benches/records/records.toml band --corner tt`` on the working tree of
-da3019f plus that change), and the two-tone record at tt and ss_cold on
-16631bf, both with all five blocks extracted.
+since. The band record (tt and ss_hot) and the two-tone record (tt and ss_cold)
+were run on 16631bf, with all five blocks extracted.
 
 **Over the band.** The model at six RF frequencies, the LO 20 MHz below
-each:
+each, at tt and at ss_hot, where the gain and the noise figure read worst
+(``signoff sim benches/records/records.toml band --corner tt,ss_hot`` on
+16631bf, all five blocks extracted):
 
 .. list-table::
    :header-rows: 1
 
    * - RF (GHz)
-     - Gain (dB)
-     - DSB NF (dB, estimate)
-     - IIP3 (dBm)
+     - Gain, tt / ss_hot (dB)
+     - DSB NF, tt / ss_hot (dB, estimate)
+     - IIP3, tt / ss_hot (dBm)
    * - 0.70
-     - 19.36
-     - 4.70
-     - -9.6
+     - 19.36 / 18.78
+     - 4.70 / 5.36
+     - -9.6 / -7.5
    * - 1.02
-     - 19.34
-     - 4.53
-     - -9.5
+     - 19.34 / 18.74
+     - 4.53 / 5.21
+     - -9.5 / -7.2
    * - 1.52
-     - 19.23
-     - 4.45
-     - -9.8
+     - 19.23 / 18.59
+     - 4.45 / 5.16
+     - -9.8 / -7.5
    * - 2.02
-     - 19.06
-     - 4.44
-     - -10.0
+     - 19.06 / 18.37
+     - 4.44 / 5.19
+     - -10.0 / -8.0
    * - 2.52
-     - 18.86
-     - 4.48
-     - -10.1
+     - 18.86 / 18.11
+     - 4.48 / 5.28
+     - -10.1 / -8.2
    * - 3.00
-     - 18.64
-     - 4.54
-     - -10.3
+     - 18.64 / 17.83
+     - 4.54 / 5.40
+     - -10.3 / -8.8
 
-The gain falls by 0.7 dB from 0.7 to 3 GHz, and the noise figure is
-lowest near 2 GHz. The IIP3 stays within 0.8 dB over the band, where the
-magnitude-only cascade read -9.5 to -6.5 dBm. Which block parameter moves
+The gain falls by 0.7 dB from 0.7 to 3 GHz at tt and by 0.9 dB at ss_hot,
+and the noise figure is lowest near 1.5 to 2 GHz. The IIP3 stays within
+0.9 dB over the band at tt and 1.6 dB at ss_hot, where the magnitude-only
+cascade read -9.5 to -6.5 dBm at tt. Which block parameter moves
 each figure was not broken down, and the two-tone was run at 2.02 GHz
 only.
 

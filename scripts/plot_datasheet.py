@@ -61,7 +61,7 @@ def s11(runs, out):
         axes.plot(network.f / 1e9, network.s_db[:, 0, 0], color=color, label=corner)
     axes.axhline(-8, color="C3", linestyle="--", linewidth=1, label="limit, -8 dB")
     axes.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", title="Input match, extracted")
-    axes.legend(loc="upper right")
+    axes.legend(loc="center right")
     axes.grid(alpha=0.3)
     save(figure, "s11.png", out)
 
@@ -135,8 +135,8 @@ def two_tone(records, out):
         iip3 = level[base] + (fundamental[base] - im3[base]) / 2
         oip3 = fundamental[base] + iip3 - level[base]
         line = np.linspace(level[0] - 10, iip3 + 2, 50)
-        axes.plot(level, fundamental, "o", color=color, label=f"{corner}, 20 MHz and 15 MHz, IIP3 {iip3:.1f} dBm")
-        axes.plot(level, im3, "s", color=color)
+        axes.plot(level, fundamental, "o", color=color, label=f"{corner}, fundamental at 20 MHz")
+        axes.plot(level, im3, "s", color=color, label=f"{corner}, third order at 15 MHz, IIP3 {iip3:.1f} dBm")
         axes.plot(line, fundamental[base] + (line - level[base]), color=color, linewidth=1)
         axes.plot(line, im3[base] + 3 * (line - level[base]), color=color, linewidth=1)
         axes.plot([iip3], [oip3], "x", color="k")
