@@ -119,6 +119,8 @@ def main(argv=None):
     parser.add_argument("--raw", metavar="PATH", help="raw file (default $SIGNOFF_DIR/compression.raw)")
     parser.add_argument("--start", type=float, metavar="S", default=START, help=f"window start in s (default {START:g})")
     parser.add_argument("--periods", type=int, metavar="N", default=PERIODS, help=f"IF periods read (default {PERIODS})")
+    parser.add_argument("--levels", type=int, metavar="N",
+                        help="levels that the deck steps; a record of another number fails")
     arguments = parser.parse_args(argv)
 
     try:
@@ -131,6 +133,10 @@ def main(argv=None):
         levels = [read_level(*vectors, start=arguments.start, periods=arguments.periods) for vectors in _load(path)]
         if not levels:
             raise CompressionError(f"{path} holds no plot")
+
+        # A record cut at a plot boundary is a valid raw file with fewer levels
+        if arguments.levels is not None and len(levels) != arguments.levels:
+            raise CompressionError(f"{path} holds {len(levels)} levels where the deck steps {arguments.levels}")
         levels.sort(key=lambda level: level.available_dbm)
         point = compression_point([level.available_dbm for level in levels], [level.transfer_db for level in levels])
     except (GainError, RawFileError, OSError) as error:

@@ -171,3 +171,13 @@ def test_record_shorter_than_the_window(tmp_path):
     path.write_bytes(b"".join(raw_bytes(NAMES, level_columns(level, seed=5, stop=60e-9)) for level in LEVELS_DBM))
     result = run(["--raw", str(path)])
     assert result.returncode != 0
+
+
+def test_record_cut_at_a_plot_boundary(tmp_path):
+    # a whole number of plots is a valid raw file, so only the count the deck steps tells
+    path = write_record(tmp_path / "compression.raw", LEVELS_DBM[:-2])
+    short = run(["--raw", str(path), "--levels", str(len(LEVELS_DBM))])
+    assert short.returncode != 0
+    assert f"holds {len(LEVELS_DBM) - 2} levels where the deck steps {len(LEVELS_DBM)}" in short.stderr
+    whole = run(["--raw", str(write_record(tmp_path / "whole.raw", LEVELS_DBM)), "--levels", str(len(LEVELS_DBM))])
+    assert whole.returncode == 0, whole.stderr
