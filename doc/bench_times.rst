@@ -48,8 +48,16 @@ budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
      - 103.0
      - the assembled macro's configuration added (19.7 CPU minutes); the
        model's phasor fits and compression point; raw files through spicelib
+   * - 32175ce
+     - 20.0
+     - 101.1
+     - the macro's records, the next stage alone in benches/board.sp, the
+       compression reader's level count, documents; every row's figure
+       equal to the run of ecfcd3c
 
-The figures and times in the sections below are from the run of 0596454,
+The run of 32175ce, the last, took ophmix 4316 CPU s, ophmix_core 1187,
+quad 117, if_load 115, lna 56, ptat_bias 50 and level_shifter 37. The
+figures and times in the sections below are from the run of 0596454,
 except where a section names the run of ecfcd3c. In that run ophmix took
 73.2 CPU minutes against 82.9 in the run of 0596454, on the same benches
 with the model bench's new fits; the difference was not traced, and run

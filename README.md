@@ -168,8 +168,10 @@ images, 264 um each. if_p and if_n leave the IF load 6 um apart and run
 straight to the north edge. The bias cell, the two level shifters and the
 sequencer, the latter two turned half a turn, fill the east side, and the
 bias currents run on Metal4 rows under the channel between the LNA and the
-quad. The top-level wiring on each net, from the extraction (capacitance
-only) less each cell's own extraction of the same net:
+quad. signoff's extraction gives the whole macro 1,946 fF of wiring
+capacitance (CI run of ecfcd3c). The top-level wiring on each RF net is
+Magic's extraction of the macro (`signoff extract` under `make layout`, in
+that run) less each cell's own extraction of the same net, capacitance only:
 
 | Net | Top-level wiring | Note |
 |---|---|---|
