@@ -137,8 +137,9 @@ included. The figures marked ophmix and ophmix_core are from the last whole
 CI run, of ecfcd3c (``signoff run signoff/ophmix.toml`` and ``signoff run
 signoff/ophmix_core.toml``), on a clean clone. Those marked records come from
 ``make records`` outside CI and are described in the model's notes
-(doc/model.rst): the band at tt before the bias cell, the IF load and the
-level shifter were drawn, and the flicker corner likewise. The LO levels at
+(doc/model.rst): the band at tt and ss_hot on 16631bf with all five blocks
+extracted, and the flicker corner from a record run before the bias cell,
+the IF load and the level shifter were drawn. The LO levels at
 the RF port are power into the 50 ohm source.
 
 .. list-table::

@@ -56,6 +56,8 @@ Results
 Both columns are from extracted layouts, run on one working tree. Apart from
 the files that this document adds, every file that the benches read was as in
 ecfcd3c, and the macro netlist was the one that its Makefile builds. The
+decks then held their own copy of the next stage, which now lives in
+``benches/board.sp`` as ``if_stage``, the same circuit. The
 difference is the whole macro's figure less the leaf cells' figure. Each
 figure names its run, and the runs are listed with their commands below.
 
@@ -189,7 +191,9 @@ Not run
 -------
 
 ``make records`` itself was not run, so neither were its four new commands in
-that form nor its model and two-tone records. The wake-up was not run at
+that form. Its model band and two-tone records were run by their own
+commands at tt and the worst corner (doc/model.rst); its IF noise and LO
+mismatch records were not run again. The wake-up was not run at
 ss_hot or ff_hot, nor S11 and the noise figure at ss_cold or ff_hot. No
 mismatch samples were drawn on the whole macro. The macro's other rows
 (conversion, power, power-down, enable pulse, bias start-up) are not in this

@@ -265,7 +265,8 @@ model's own fits from the sweeps of the model runs above.
 
 Most of the turn is in the pairs themselves, not in the switching. We held
 the tt quad's pairs fully steered with no LO (a copy of ``quad_large`` with
-the base steering of ``quad_block``, run by hand at tt only and not kept).
+the base steering of ``quad_block``, run once outside the benches at tt only
+and not kept).
 Their RF collector current over the Norton drive turned by -0.25 degrees
 from 30 to 150 uA a side, against -0.32 degrees for the switched quad's IF
 over the same levels. A pair's emitter charges through ``V_T / I``, and that
@@ -273,7 +274,8 @@ resistance rises as the RF swings the pair's current down, so the pair's
 delay grows with level. At rest the same delay shows as the 12 degree lag of
 the quad's ``alpha`` at 2.02 GHz.
 
-A second check, run by hand at tt and ss_cold and not kept, put 0 V probes
+A second check, run once outside the benches at tt and ss_cold and not
+kept, put 0 V probes
 between the LNA and the quad in a copy of ``benches/two_tone.sp``. At -35 dBm a tone the differential
 current into the quad carried its third-order product 68 dB under the tone at
 tt and 62 dB at ss_cold, while the LNA's cubic alone gives 49 and 44 dB and
@@ -295,7 +297,7 @@ The noise terms at ss_hot, the worst corner, relative to the source at the
 fundamental: LNA 1.11, IF load 0.57, quad tails and bias 0.39, switches
 while switching 0.17, source folded from the LO harmonics 0.08. The IF load
 term is seven times the 0.08 of the hand estimate in doc/dsb_estimate.rst. A
-check by hand agrees with the model: the two 600 ohm loads give about
+rough calculation agrees with the model: the two 600 ohm loads give about
 1.5e-17 V²/Hz across the IF, and the source gives about 3.2e-17 V²/Hz there
 (its noise at the pin, 2e-19 V²/Hz, times the gain squared in both
 sidebands), so the load term is near 0.5. The model's figure replaces the
