@@ -92,13 +92,10 @@ pictures: $(DRAWN:%=doc/figures/%_layout.png) doc/figures/$(MACRO)_layout.png
 doc/figures/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
-# whole macro at the typical corner, every transistor bench with the leaf cells extracted,
-# then the conversion of the whole macro extracted, figures printed
+# every transistor bench at the typical corner with the leaf cells extracted, and the whole
+# macro's conversion extracted, four at a time; each prints its figures as it ends
 typical: all
-	signoff sim signoff/ophmix.toml conversion match lna_noise power powerdown powerdown_novdd wakeup startup bias_loop model enable_pulse \
-		compression two_tone lo_leakage logic flow \
-		--corner tt --samples 0 -j 4
-	signoff sim signoff/ophmix_core.toml conversion --corner tt
+	$(PYTHON) scripts/typical.py --jobs 4
 
 test: venv
 	$(PYTHON) -m pytest -q tests

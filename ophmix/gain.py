@@ -29,6 +29,19 @@ PERIOD_SLACK = 1e-6
 # counts as absent. Real tones, even a clamped output's, sit far above it.
 NO_TONE_FRACTION = 1e-12
 
+# A conversion window counts a tone only when its amplitude is at least this fraction
+# (-60 dB) of the port's level, which is the amplitude of one tone carrying all of the
+# port's power after the mean is removed. The wanted tones are the largest thing on their
+# ports, and one 40 dB under a blocker must still count. An RF frequency that the bench
+# does not drive reads 87 dB or more under the pin's level once the start-up has passed.
+TONE_LEVEL_FRACTION = 1e-3
+
+# The halves of the bench records agree within a few tenths of a dB. A tone doubling
+# between them (6 dB) is an unsettled record and reads low, but halves this far apart
+# hold no steady tone. A frequency that the bench does not drive reads that way, with
+# the start-up transient in the first half and the interpolation floor in the second.
+HALVES_APART_DB = 10.0
+
 
 class GainError(ValueError):
     pass
@@ -39,6 +52,8 @@ class Reading:
     gain_db: float
     if_amplitude: float
     rf_amplitude: float
+    if_level: float
+    rf_level: float
 
 
 @dataclass(frozen=True)
@@ -77,8 +92,7 @@ def _check_number(value, label, positive=False):
         raise GainError(f"{label} {value} is not a {'positive ' if positive else ''}number")
 
 
-def tone_amplitude(time, signal, frequency, start, periods, highest=None):
-    """Peak amplitude of the tone at frequency over [start, start + periods / frequency)."""
+def _resampled(time, signal, frequency, start, periods, highest):
     time = np.asarray(time, dtype=np.float64)
     signal = np.asarray(signal, dtype=np.float64)
     if time.shape != signal.shape or time.ndim != 1:
@@ -121,14 +135,25 @@ def tone_amplitude(time, signal, frequency, start, periods, highest=None):
     # uniform grid, no coarser than the simulator's own steps
     inside = np.count_nonzero((times >= start) & (times < stop))
     count = max(math.ceil(POINTS_PER_PERIOD * highest * span), inside, 4 * periods)
-    steps = np.arange(count)
-    grid = start + steps * (span / count)
-    resampled = CubicSpline(times, values)(grid)
+    grid = start + np.arange(count) * (span / count)
+    return CubicSpline(times, values)(grid), periods
+
+
+def _tone(time, signal, frequency, start, periods, highest=None):
+    """Peak amplitude of the tone and the port's level, both in the window."""
+    resampled, periods = _resampled(time, signal, frequency, start, periods, highest)
 
     # single-bin DFT over whole periods
-    phase = 2 * np.pi * periods * steps / count
+    count = len(resampled)
+    phase = 2 * np.pi * periods * np.arange(count) / count
     bin_value = np.sum(resampled * np.exp(-1j * phase)) * 2 / count
-    return float(abs(bin_value))
+    level = math.sqrt(2) * np.std(resampled)
+    return float(abs(bin_value)), float(level)
+
+
+def tone_amplitude(time, signal, frequency, start, periods, highest=None):
+    """Peak amplitude of the tone at frequency over [start, start + periods / frequency)."""
+    return _tone(time, signal, frequency, start, periods, highest)[0]
 
 
 def _has_tone(amplitude, samples):
@@ -159,8 +184,8 @@ def window_gain(time, if_p, if_n, rf_in, f_in, f_out, start, periods):
 
     rf_periods = _whole_periods(periods * f_in / f_out, "RF")
     highest = max(f_in, f_out)
-    if_amplitude = tone_amplitude(time, output, f_out, start, periods, highest)
-    rf_amplitude = tone_amplitude(time, rf_in, f_in, start, rf_periods, highest)
+    if_amplitude, if_level = _tone(time, output, f_out, start, periods, highest)
+    rf_amplitude, rf_level = _tone(time, rf_in, f_in, start, rf_periods, highest)
 
     stop = start + periods / f_out
     if not _has_tone(rf_amplitude, _window_samples(time, rf_in, start, stop)):
@@ -169,8 +194,8 @@ def window_gain(time, if_p, if_n, rf_in, f_in, f_out, start, periods):
             f"to {stop * 1e9:.6g} ns (zero input amplitude)"
         )
     if not _has_tone(if_amplitude, _window_samples(time, output, start, stop)):
-        return Reading(-math.inf, if_amplitude, rf_amplitude)
-    return Reading(20 * math.log10(if_amplitude / rf_amplitude), if_amplitude, rf_amplitude)
+        return Reading(-math.inf, if_amplitude, rf_amplitude, if_level, rf_level)
+    return Reading(20 * math.log10(if_amplitude / rf_amplitude), if_amplitude, rf_amplitude, if_level, rf_level)
 
 
 def worst_gain(gains):
@@ -194,11 +219,39 @@ def _record_periods(time, start, f_out):
     return count
 
 
+def _stands_out(amplitude, level):
+    return amplitude > TONE_LEVEL_FRACTION * level
+
+
+def _against(amplitude, level):
+    return (
+        f"it reads {amplitude * 1e3:.3g} mV against the {level * 1e3:.3g} mV level of the port, "
+        f"and a tone must come within {-20 * math.log10(TONE_LEVEL_FRACTION):g} dB of it"
+    )
+
+
+def _check_tones(reading, f_in, f_out, start, stop):
+    window = f"from {start * 1e9:.6g} ns to {stop * 1e9:.6g} ns"
+    if not _stands_out(reading.rf_amplitude, reading.rf_level):
+        raise GainError(
+            f"no input tone at {f_in:.6g} Hz on the RF pin {window}: "
+            + _against(reading.rf_amplitude, reading.rf_level)
+        )
+
+    # An IF of rounding residue alone reads minus infinity
+    if reading.gain_db == -math.inf or not _stands_out(reading.if_amplitude, reading.if_level):
+        raise GainError(
+            f"no output tone at {f_out:.6g} Hz at the IF port {window}: "
+            + _against(reading.if_amplitude, reading.if_level)
+        )
+
+
 def conversion(time, if_p, if_n, rf_in, f_in=F_IN_CONVERSION, f_out=F_OUT, start=None):
     """Conversion gain over the whole IF periods from start to the end of the record.
 
     The window is split into two halves of whole IF periods and the lower gain is
-    reported, so a record that has not settled reads low.
+    reported, so a record that has not settled reads low. Both tones must stand out on
+    their ports in each half, and the halves must agree within HALVES_APART_DB.
     """
     time = _record(time, if_p, if_n, rf_in)[0]
     _check_number(f_in, "input frequency", positive=True)
@@ -209,9 +262,20 @@ def conversion(time, if_p, if_n, rf_in, f_in=F_IN_CONVERSION, f_out=F_OUT, start
 
     first = periods // 2
     middle = start + first / f_out
+    end = start + periods / f_out
     first_half = window_gain(time, if_p, if_n, rf_in, f_in, f_out, start, first)
+    _check_tones(first_half, f_in, f_out, start, middle)
     second_half = window_gain(time, if_p, if_n, rf_in, f_in, f_out, middle, periods - first)
+    _check_tones(second_half, f_in, f_out, middle, end)
     whole = window_gain(time, if_p, if_n, rf_in, f_in, f_out, start, periods)
+
+    apart = abs(first_half.gain_db - second_half.gain_db)
+    if apart > HALVES_APART_DB:
+        raise GainError(
+            f"the two halves read {first_half.gain_db:.4g} and {second_half.gain_db:.4g} dB, "
+            f"{apart:.3g} dB apart, more than the {HALVES_APART_DB:g} dB that settling explains, "
+            "so the record has not settled or holds no steady tones at these frequencies"
+        )
 
     return Conversion(
         gain_db=worst_gain([first_half.gain_db, second_half.gain_db]),

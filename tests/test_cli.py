@@ -141,6 +141,24 @@ def test_broken_file_fails(command, name, message, capsys, monkeypatch):
     assert message in err
 
 
+@pytest.mark.parametrize(
+    "option, value, message",
+    [
+        ("--f-in", "2.5e9", "no input tone at 2.5e+09 Hz on the RF pin from 50 ns to 100 ns"),
+        ("--f-out", "40e6", "no output tone at 4e+07 Hz at the IF port from 0 ns to 50 ns"),
+    ],
+    ids=["f_in", "f_out"],
+)
+def test_wrong_tone_exit_status(option, value, message):
+    raw = str(CASES / "ringing_conversion.raw")
+    assert run(["conversion", "--raw", raw]).returncode == 0
+
+    result = run(["conversion", "--raw", raw, option, value])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
 def test_broken_file_exit_status():
     result = run(["conversion", "--raw", str(CASES / "truncated_binary.raw")])
     assert result.returncode != 0

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -10,7 +11,9 @@ from make_cases import (
     F_OUT,
     NGSPICE_ASCII_GAIN_DB,
     NGSPICE_BINARY_GAIN_DB,
+    RINGING_GAIN_DB,
     ngspice_like_times,
+    ringing_record,
     step_settle_time,
 )
 from ophmix.gain import GainError, conversion, tone_amplitude, wakeup, window_gain, worst_gain
@@ -264,6 +267,81 @@ def test_unequal_lengths_fail():
     time, if_p, if_n, rf_in = good_record()
     with pytest.raises(GainError, match="same length"):
         conversion(time, if_p[:-1], if_n, rf_in)
+
+
+# tones that the record does not hold
+
+def test_ringing_record_reads_its_gain():
+    result = conversion(*ringing_record())
+    assert result.gain_db == pytest.approx(RINGING_GAIN_DB, abs=0.1)
+    assert result.gain_second_db == pytest.approx(RINGING_GAIN_DB, abs=0.01)
+
+
+@pytest.mark.parametrize("f_in", [2.5e9, 2.04e9], ids=["2p5ghz", "next_bin"])
+def test_wrong_input_frequency_fails(f_in):
+    # the ring reads about 40 dB under the pin's level in the first half, so the second refuses
+    message = re.escape(f"no input tone at {f_in:.6g} Hz on the RF pin from 50 ns to 100 ns")
+    with pytest.raises(GainError, match=message):
+        conversion(*ringing_record(), f_in=f_in)
+
+
+@pytest.mark.parametrize("f_out", [2 * F_OUT, 3 * F_OUT], ids=["harmonic_40mhz", "60mhz"])
+def test_wrong_output_frequency_fails(f_out):
+    message = re.escape(f"no output tone at {f_out:.6g} Hz at the IF port from 0 ns to 50 ns")
+    with pytest.raises(GainError, match=message):
+        conversion(*ringing_record(), f_out=f_out)
+
+
+@pytest.mark.parametrize("feedthrough", [0.0, 30e-3], ids=["flat", "lo_feedthrough_only"])
+def test_dead_if_fails(feedthrough):
+    time, _, _, rf_in = good_record()
+    side = 1.2 + sine(time, 10e-3, F_OUT)
+    with pytest.raises(GainError, match="no output tone at 2e[+]07 Hz at the IF port"):
+        conversion(time, side + sine(time, feedthrough, LO), side.copy(), rf_in)
+
+
+@pytest.mark.parametrize(
+    "rf_blocker, if_blocker, if_amplitude",
+    [
+        ((1.0, 2.4e9), None, 50e-3),
+        (None, (50e-3, LO), 0.5e-3),
+        (None, (50e-3, 3 * F_OUT), 0.5e-3),
+        ((1.0, 1.6e9), (50e-3, LO), 0.5e-3),
+    ],
+    ids=["rf_2p4ghz", "if_lo_feedthrough", "if_60mhz", "both"],
+)
+def test_tone_40_db_under_a_blocker_reads_its_gain(rf_blocker, if_blocker, if_amplitude):
+    time = times(4 * PERIOD, seed=19)
+    rf_in = sine(time, 10e-3, F_IN_CONVERSION)
+    if_p, if_n = differential(time, if_amplitude)
+    if rf_blocker is not None:
+        rf_in = rf_in + sine(time, *rf_blocker, 0.5)
+    if if_blocker is not None:
+        blocker_p, blocker_n = differential(time, *if_blocker, 1.3, common=0.0)
+        if_p, if_n = if_p + blocker_p, if_n + blocker_n
+
+    result = conversion(time, if_p, if_n, rf_in)
+    expected = db(if_amplitude / 10e-3)
+    assert result.gain_first_db == pytest.approx(expected, abs=0.1)
+    assert result.gain_second_db == pytest.approx(expected, abs=0.1)
+
+
+def test_tone_70_db_under_a_blocker_fails():
+    time = times(2 * PERIOD, seed=20)
+    rf_in = sine(time, 0.1e-3, F_IN_CONVERSION) + sine(time, 0.316, 2.4e9)
+    if_p, if_n = differential(time, 5e-3)
+    with pytest.raises(GainError, match="no input tone .* 60 dB"):
+        conversion(time, if_p, if_n, rf_in)
+
+
+@pytest.mark.parametrize(
+    "first, second, message",
+    [(5e-3, 50e-3, "-6.021 and 13.98 dB, 20 dB apart"), (50e-3, 5e-3, "13.98 and -6.021 dB, 20 dB apart")],
+    ids=["rising", "collapsing"],
+)
+def test_halves_20_db_apart_fail(first, second, message):
+    with pytest.raises(GainError, match=re.escape(f"the two halves read {message}")):
+        conversion(*step_record(first, second, 4, 2))
 
 
 # wake-up

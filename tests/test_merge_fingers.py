@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -69,6 +70,7 @@ def test_multipliers_add_and_continuations_join():
         ("three_nets.spice", "3 nets, not 4"),
         ("bad_m.spice", "m is not a number"),
         ("net_after_parameter.spice", "a net after a parameter"),
+        ("hbt_three_nets.spice", "an npn13g2 with 3 nets, not 4"),
     ],
 )
 def test_broken_netlists_fail_and_write_nothing(tmp_path, capsys, case, message):
@@ -186,3 +188,109 @@ def test_command_line_moves_couplings(tmp_path):
     text = output.read_text()
     assert "2 coupling capacitors under 1e-16 F moved to ground" in text
     assert "Cw0_a in gnd 3.3e-17" in text
+
+
+# Inert HBT dummies
+
+def test_dummies_get_selft_zero():
+    text, count = merge_fingers.inert_dummies((CASES / "hbt_dummies.spice").read_text())
+    devices = by_name(text)
+    assert count == 4
+    assert devices["X0"] == ["X0", "gnd", "gnd", "gnd", "gnd", "npn13g2", "nx=1", "selft=0"]
+    # the upper-case model, continued on a + line
+    assert devices["X3"] == ["X3", "vcc", "vcc", "vcc", "vcc", "NPN13G2", "nx=2", "selft=0"]
+    assert not any(line.startswith("+") for line in text.splitlines())
+
+
+def test_a_dummy_keeps_one_selft():
+    text, _ = merge_fingers.inert_dummies((CASES / "hbt_dummies.spice").read_text())
+    devices = by_name(text)
+    assert devices["X4"] == ["X4", "gnd", "gnd", "gnd", "gnd", "npn13g2", "nx=1", "selft=0"]
+    assert devices["X7"] == ["X7", "gnd", "gnd", "gnd", "gnd", "npn13g2", "nx=1", "dtemp=0", "selft=0"]
+
+
+def test_working_hbts_and_other_devices_stay_as_extracted():
+    source = (CASES / "hbt_dummies.spice").read_text()
+    text, _ = merge_fingers.inert_dummies(source)
+    # three terminals on gnd and the collector on out is a device, not a dummy
+    for line in ("X1 out in gnd gnd npn13g2 nx=8", "X2 out gnd gnd gnd npn13g2 nx=1",
+                 "X5 in in gnd gnd npn13g2 nx=1 selft=1", "X8 in gnd gnd rppd l=5u w=1u b=0",
+                 "X6 gnd gnd gnd gnd sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.45u pre_layout=0"):
+        assert line in source.splitlines() and line in text.splitlines()
+    assert text.splitlines()[-1] == ".ends dummies"
+
+
+def test_command_line_counts_the_dummies(tmp_path, capsys):
+    output = tmp_path / "dummies.spice"
+    assert merge_fingers.main([str(CASES / "hbt_dummies.spice"), str(output)]) == 0
+    assert "4 npn13g2 dummies made inert" in capsys.readouterr().out
+    assert "* 4 npn13g2 dummies with all terminals on one net given selft=0" in output.read_text()
+    # every netlist passes through the step, so the MOS mirror's two gnd HBTs are made inert too
+    assert merge_fingers.main([str(CASES / "mirror.spice"), str(output)]) == 0
+    assert "2 npn13g2 dummies made inert" in capsys.readouterr().out
+    assert "X9 gnd gnd gnd gnd npn13g2 nx=1 selft=0" in output.read_text()
+
+
+MISMATCH_DECK = """* dummy test: the npn13g2 mirror between its dummies, mismatch sample {seed}
+.lib {models}/models/cornerHBT.lib hbt_typ_mismatch
+.option seed={seed}
+.temp 27
+.include {netlist}
+vcc vcc 0 1.5
+iref vcc ref 20u
+vout out 0 0.7
+xm vcc 0 ref out hbt_mirror
+.control
+op
+print i(vout) v(ref)
+print {dummy_currents}
+.endc
+.end
+"""
+
+DUMMY_CURRENTS = [f"@q.xm.{dummy}.qnpn13g2[{terminal}]"
+                  for dummy in ("x0", "x2", "x4") for terminal in ("ic", "ib", "ie", "is")]
+
+NAN_NOTE = "temperature limiting function received NaN"
+
+
+def operating_point(netlist, seed, folder):
+    deck = folder / f"{netlist.stem}_{seed}.sp"
+    deck.write_text(MISMATCH_DECK.format(models=KIT_MODELS, netlist=netlist, seed=seed,
+                                         dummy_currents=" ".join(DUMMY_CURRENTS)))
+    (folder / ".spiceinit").write_text(SPICEINIT.format(models=KIT_MODELS))
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder
+    )
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "aborted" not in log and "Error" not in log, log
+    values = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
+    assert set(values) == {"i(vout)", "v(ref)", *(name.lower() for name in DUMMY_CURRENTS)}, result.stdout
+    return {name: float(value) for name, value in values.items()}, log
+
+
+def test_inert_dummies_leave_the_mirror_as_it_was(tmp_path):
+    """The kit's mismatch models at three seeds: the mirror's operating point with the dummies
+    as extracted and made inert, which must agree, and the dummies' own currents."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert KIT_MODELS.is_dir(), f"the kit's ngspice models are not at {KIT_MODELS}"
+    inert = tmp_path / "hbt_mirror_inert.spice"
+    assert merge_fingers.main([str(CASES / "hbt_mirror.spice"), str(inert)]) == 0
+    outputs = []
+    for seed in (1, 2, 3):
+        extracted, extracted_log = operating_point(CASES / "hbt_mirror.spice", seed, tmp_path)
+        made_inert, inert_log = operating_point(inert, seed, tmp_path)
+        # X0 comes ahead of the mirror, so a draw moved by the step would move its output
+        for name in ("i(vout)", "v(ref)"):
+            assert made_inert[name] == pytest.approx(extracted[name], rel=1e-8, abs=0)
+        for name in DUMMY_CURRENTS:
+            current = made_inert[name.lower()]
+            assert math.isfinite(current) and abs(current) < 1e-15, (name, current)
+        # A zero-bias dummy with its self-heating on gives ngspice's NaN note. The deck runs at
+        # 27 C because from about 60 C the working devices give the note as well.
+        assert NAN_NOTE in extracted_log
+        assert NAN_NOTE not in inert_log, inert_log
+        outputs.append(extracted["i(vout)"])
+    # mismatch acts: each seed gives the mirror another output, tens of uA
+    assert len(set(outputs)) == 3 and all(-40e-6 < output < -10e-6 for output in outputs)

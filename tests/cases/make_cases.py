@@ -23,6 +23,7 @@ WAKEUP_ENABLE = 2e-9
 WAKEUP_TONE_ON = 80e-9
 WAKEUP_WAKE_NS = 150.0  # read in windows aligned to enable
 WAKEUP_GAIN_DB = 20 * np.log10(50e-3 / 10e-3)
+RINGING_GAIN_DB = 20 * np.log10(30e-3 / 3.35e-3)
 
 # ngspice decks, ideal sources only. The edge source is not written out: its breakpoints
 # make ngspice cut and regrow its steps as it does in a real bench.
@@ -201,6 +202,18 @@ def conversion_record(seed):
     return time, 1.2 + tone, 1.2 - tone, rf_in
 
 
+def ringing_record(seed=22):
+    """Two IF periods of 30 mV differential against 3.35 mV on the RF pin, as a bench
+    records them. The pin rings at 3 GHz for a few ns from time zero, and the IF carries
+    LO feedthrough and a second harmonic 70 dB down."""
+    time = ngspice_like_times(2 / F_OUT, 25e-12, seed)
+    ring = 5e-3 * np.exp(-time / 2e-9) * np.sin(2 * np.pi * 3e9 * time)
+    rf_in = 3.35e-3 * np.sin(2 * np.pi * F_IN_CONVERSION * time) + ring
+    tone = 15e-3 * np.sin(2 * np.pi * F_OUT * time) + 15e-3 * 10 ** (-70 / 20) * np.sin(4 * np.pi * F_OUT * time)
+    feedthrough = 0.25e-3 * np.sin(2 * np.pi * 2e9 * time)
+    return time, 1.2 + tone + feedthrough, 1.2 - tone, rf_in
+
+
 def synthetic_cases():
     """Name and bytes of every case that needs no simulator."""
     names = ["time", "v(if_p)", "v(if_n)", "v(rf_in)"]
@@ -208,6 +221,7 @@ def synthetic_cases():
         "empty.raw": b"",
         "synthetic_wakeup.raw": raw_bytes(names, wakeup_record()),
         "unsettled_wakeup.raw": raw_bytes(names, unsettled_record()),
+        "ringing_conversion.raw": raw_bytes(names, ringing_record()),
     }
 
     # a block cut inside a point
