@@ -103,16 +103,19 @@ test: venv
 signoff: all
 	signoff run signoff/ophmix.toml
 
-# crossings of the specification's ranges with power-down at -40 C, 100 mismatch samples,
-# and 20 of the compression point at ss_hot, outside CI
+# crossings of the specification's ranges, and both power-down decks at ss_cold, outside CI
 crossings: all
 	signoff sim benches/crossings/crossings.toml startup bias_loop match lna_noise conversion if_offset powerdown powerdown_novdd \
 		--corner ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_bcs --samples 0 -j 2 --out build/crossings
 	signoff sim signoff/ophmix.toml powerdown powerdown_novdd --corner ss_cold -j 2 --out build/powerdown_cold
 
+# Mismatch outside CI: 100 samples of the noise figure and the IF offset at tt; 30 of the
+# conversion and the match at ss_hot, with the CB current's spread and S11's mean plus three
+# sigma; 20 of the compression point at ss_cold and ss_hot, with its mean minus three sigma
 mismatch: all
 	signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
-	signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
+	signoff sim benches/records/records.toml conversion match --corner ss_hot --samples 30 --seed 11 -j 2 --out build/mismatch_input
+	signoff sim benches/records/records.toml compression --samples 20 --seed 11 -j 2 --out build/mismatch_compression
 
 # records too long for CI: the model over the band at tt and ss_hot and over the IF, the
 # model's LO feedthrough over 100 mismatch samples, the transistor two-tone at tt and ss_cold,

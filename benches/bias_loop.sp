@@ -12,19 +12,31 @@ vinject inj 0 dc 0 ac 1
 
 * loads: LNA base replicas, quad tail diode, LO bias replica
 xwcb cb 0 cparasitic c=50f
-xqcb cb cb 0 0 npn13G2 Nx=1
+vmcb cb cbd dc 0
+xqcba cbd cbd 0 0 npn13G2 Nx=1
+xqcbb cbd cbd 0 0 npn13G2 Nx=1
+xqcbc cbd cbd 0 0 npn13G2 Nx=1
 xwce ce 0 cparasitic c=50f
-xqce ce ce 0 0 npn13G2 Nx=1
+vmce ce ced dc 0
+xqcea ced ced 0 0 npn13G2 Nx=1
+xqceb ced ced 0 0 npn13G2 Nx=1
+xqcec ced ced 0 0 npn13G2 Nx=1
+xqced ced ced 0 0 npn13G2 Nx=1
 xwtail tail 0 cparasitic c=50f
-xntail tail tail 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+vmtail tail taild dc 0
+xntail taild taild 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xwlo lo 0 cparasitic c=50f
-xrlo lo lod 0 rppd w=0.5u l=17u b=0
+vmlo lo lor dc 0
+xrlo lor lod 0 rppd w=0.5u l=17u b=0
 xqlo lod lod 0 0 npn13G2 Nx=1
 
 .control
-save all @q.xbias.xq8.qnpn13g2[ic]
+* Core current per branch: the supply current less the four outputs, halved. The extraction
+* renames the core's unit devices, so their own currents can't be read.
+save all
 op
-let icore = @q.xbias.xq8.qnpn13g2[ic]*1e6
+let ioutputs = i(vmcb) + i(vmce) + i(vmtail) + i(vmlo)
+let icore = (-i(vcc) - ioutputs)/2*1e6
 echo core_current_ua = $&icore
 echo pgate_v = $&v(pg)
 set running = 0

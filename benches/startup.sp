@@ -15,10 +15,15 @@ xbias2 vcc2 0 en2 enb2 pg2 pg2 cb2 ce2 tail2 lo2 ptat_bias
 * loads: LNA base replicas, quad tail diode, LO bias replica
 xwcb1 cb1 0 cparasitic c=50f
 vmcb1 cb1 cbd1 dc 0
-xqcb1 cbd1 cbd1 0 0 npn13G2 Nx=1
+xqcb1a cbd1 cbd1 0 0 npn13G2 Nx=1
+xqcb1b cbd1 cbd1 0 0 npn13G2 Nx=1
+xqcb1c cbd1 cbd1 0 0 npn13G2 Nx=1
 xwce1 ce1 0 cparasitic c=50f
 vmce1 ce1 ced1 dc 0
-xqce1 ced1 ced1 0 0 npn13G2 Nx=1
+xqce1a ced1 ced1 0 0 npn13G2 Nx=1
+xqce1b ced1 ced1 0 0 npn13G2 Nx=1
+xqce1c ced1 ced1 0 0 npn13G2 Nx=1
+xqce1d ced1 ced1 0 0 npn13G2 Nx=1
 xwtail1 tail1 0 cparasitic c=50f
 vmtail1 tail1 taild1 dc 0
 xntail1 taild1 taild1 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -29,10 +34,15 @@ xqlo1 lod1 lod1 0 0 npn13G2 Nx=1
 
 xwcb2 cb2 0 cparasitic c=50f
 vmcb2 cb2 cbd2 dc 0
-xqcb2 cbd2 cbd2 0 0 npn13G2 Nx=1
+xqcb2a cbd2 cbd2 0 0 npn13G2 Nx=1
+xqcb2b cbd2 cbd2 0 0 npn13G2 Nx=1
+xqcb2c cbd2 cbd2 0 0 npn13G2 Nx=1
 xwce2 ce2 0 cparasitic c=50f
 vmce2 ce2 ced2 dc 0
-xqce2 ced2 ced2 0 0 npn13G2 Nx=1
+xqce2a ced2 ced2 0 0 npn13G2 Nx=1
+xqce2b ced2 ced2 0 0 npn13G2 Nx=1
+xqce2c ced2 ced2 0 0 npn13G2 Nx=1
+xqce2d ced2 ced2 0 0 npn13G2 Nx=1
 xwtail2 tail2 0 cparasitic c=50f
 vmtail2 tail2 taild2 dc 0
 xntail2 taild2 taild2 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u

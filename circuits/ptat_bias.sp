@@ -3,22 +3,42 @@
 .subckt ptat_bias vcc gnd en en_b pgate pgate_loop ib_cb ib_ce ib_tail ib_lo
 
 * delta-Vbe core, 40 uA per branch at 27 C
-xq1 base base gnd gnd npn13G2 Nx=1 $ unit emitter, sets the common base
-xq8 pgate base emit gnd npn13G2 Nx=8 $ eight emitters for Vt ln(8)
-xr1 emit gnd gnd rppd w=2u l=10.55u b=0 $ about 1.35 kohm, trimmed for 52 uA at ib_cb
+* Two unit devices against sixteen, because the kit draws area mismatch once per instance.
+* Their ratio then spreads by 7.5 %, which moves every output by 3.6 %.
+xq1a base base gnd gnd npn13G2 Nx=1 $ 20 uA each, sets the common base
+xq1b base base gnd gnd npn13G2 Nx=1
+xq8a pgate base emit gnd npn13G2 Nx=1 $ eight times the area of xq1 for Vt ln(8)
+xq8b pgate base emit gnd npn13G2 Nx=1
+xq8c pgate base emit gnd npn13G2 Nx=1
+xq8d pgate base emit gnd npn13G2 Nx=1
+xq8e pgate base emit gnd npn13G2 Nx=1
+xq8f pgate base emit gnd npn13G2 Nx=1
+xq8g pgate base emit gnd npn13G2 Nx=1
+xq8h pgate base emit gnd npn13G2 Nx=1
+xq8i pgate base emit gnd npn13G2 Nx=1
+xq8j pgate base emit gnd npn13G2 Nx=1
+xq8k pgate base emit gnd npn13G2 Nx=1
+xq8l pgate base emit gnd npn13G2 Nx=1
+xq8m pgate base emit gnd npn13G2 Nx=1
+xq8n pgate base emit gnd npn13G2 Nx=1
+xq8o pgate base emit gnd npn13G2 Nx=1
+xq8p pgate base emit gnd npn13G2 Nx=1
+xr1 emit gnd gnd rppd w=2u l=10.55u b=0 $ about 1.35 kohm, trimmed for 52 uA a CB replica unit
 
 * mirror diode and loop device
-* The core runs at 40 uA because the mirror gates put about 2 pF on pgate, and the cell settles with
-* C / (gm (1 - loop gain)). At 20 uA that is 15 ns, too slow for start-up within 60 ns; at 40 uA it is 9 ns.
-xpd pgate pgate vcc vcc sg13_hv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184u pd=168u $ near weak inversion, Vsg 0.83 V at ss_cold
-xpl base pgate_loop vcc vcc sg13_hv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184u pd=168u $ matches the diode, 1:1 loop
+* The core runs at 40 uA because the mirror gates load pgate, and the cell settles with
+* C / (gm (1 - loop gain)); at 20 uA start-up took twice as long.
+* The mirror runs at twice the first cut's current density, so that ib_cb's 156 uA for three
+* replica units costs less gate area than its 52 uA for one did. Start-up stays under 65 ns.
+xpd pgate pgate vcc vcc sg13_hv_pmos w=80u l=1u ng=10 as=17.9p ad=15.2p ps=100.3u pd=84u $ moderate inversion, Vsg 0.88 V at ss_cold
+xpl base pgate_loop vcc vcc sg13_hv_pmos w=80u l=1u ng=10 as=17.9p ad=15.2p ps=100.3u pd=84u $ matches the diode, 1:1 loop
 
 * outputs
 * Every output has the diode's current density, and L = 1 um holds each within 3% from 0.3 V to vcc - 0.22 V.
-xpcb ib_cb pgate_loop vcc vcc sg13_hv_pmos w=208u l=1u ng=26 as=41.9p ad=39.5p ps=234u pd=218u $ 52 uA, 1.3x the core
-xpce ib_ce pgate_loop vcc vcc sg13_hv_pmos w=208u l=1u ng=26 as=41.9p ad=39.5p ps=234u pd=218u $ 52 uA, equal to ib_cb
-xptail ib_tail pgate_loop vcc vcc sg13_hv_pmos w=120u l=1u ng=15 as=24p ad=24p ps=134u pd=134u $ 30 uA
-xplo ib_lo pgate_loop vcc vcc sg13_hv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184u pd=168u $ 40 uA, so the LO bias node charges within the wake-up
+xpcb ib_cb pgate_loop vcc vcc sg13_hv_pmos w=312u l=1u ng=39 as=60p ad=60p ps=334.4u pd=334.4u $ 156 uA, 52 uA for each CB replica unit
+xpce ib_ce pgate_loop vcc vcc sg13_hv_pmos w=136u l=1u ng=17 as=27p ad=27p ps=150.5u pd=150.5u $ 68 uA, 17 uA for each CE replica unit
+xptail ib_tail pgate_loop vcc vcc sg13_hv_pmos w=64u l=1u ng=8 as=13.4p ad=12.2p ps=75.2u pd=67.2u $ 32 uA, tails of 0.32 mA
+xplo ib_lo pgate_loop vcc vcc sg13_hv_pmos w=80u l=1u ng=10 as=17.9p ad=15.2p ps=100.3u pd=84u $ 40 uA, so the LO bias node charges within the wake-up
 
 * start-up
 * While the mirror is off, xnhold holds sense low and kick (sense NOR en_b) sinks pgate and lifts the base.

@@ -7,10 +7,10 @@ import pya
 # The diode and loop fingers alternate about the common centre and swap phase
 # between the rows. The outputs sit either side, split as evenly as their counts allow.
 ROWS = [
-    (0.0, 0.0, "x" + "t" * 4 + "o" * 5 + "e" * 7 + "b" * 7 + "dl" * 10
-     + "b" * 6 + "e" * 6 + "o" * 5 + "t" * 4 + "x"),
-    (4.2, 17.0, "x" + "t" * 4 + "o" * 5 + "e" * 6 + "b" * 6 + "ld" * 10
-     + "b" * 7 + "e" * 7 + "o" * 5 + "t" * 3 + "x"),
+    (0.0, 0.0, "x" + "t" * 2 + "o" * 3 + "e" * 4 + "b" * 10 + "dl" * 5
+     + "b" * 10 + "e" * 5 + "o" * 2 + "t" * 2 + "x"),
+    (2.1, 17.0, "x" + "t" * 2 + "o" * 2 + "e" * 4 + "b" * 10 + "ld" * 5
+     + "b" * 9 + "e" * 4 + "o" * 3 + "t" * 2 + "x"),
 ]
 FINGERS = {
     "d": ("pgate", "pgate"),
@@ -25,56 +25,67 @@ FINGER_W = 8.0
 TRACKS = ["pgate_loop", "pgate", "base", "ib_cb", "ib_ce", "ib_lo", "ib_tail"]
 TRACK_LOW = 9.6
 TRACK_PITCH = 0.8
-JOIN_X = 141.5
+JOIN_X = 105.8
 TAP_LEFT = -1.9
+PORT_X = 103.0
 
-# npn13G2 row, neighbours sharing ring sides as in the LNA
+# npn13G2 row of unit devices, neighbours sharing ring sides as in the LNA:
+# 1 xq1a or xq1b, 8 one of xq8a to xq8p, x dummy.
+# The row is symmetric about its centre, so the xq1 and xq8 units share one centroid.
+NPN_ROW = "x" + "8" * 4 + "1" + "8" * 8 + "1" + "8" * 4 + "x"
 NPN_Y = -8.5
 NPN_X = 2.0
 SIDE_OFFSET = 2.9
-EMITTER_PITCH = 1.85
-BASE_BUS = (-14.0, -12.5)
+STRAP = 0.4
+PGATE_BUS = (-4.9, -4.3)
+EMIT_BUS = (-11.4, -10.6)
+BASE_BUS = (-13.3, -12.5)
+BASE_DROP = 3.5
 
 # substrate tie ring around the bipolars and the start-up devices
-RING_LEFT, RING_RIGHT, RING_BOTTOM, RING_TOP = -3.0, 146.8, -22.6, -3.0
+RING_LEFT, RING_RIGHT, RING_BOTTOM, RING_TOP = -3.0, 117.2, -32.2, -3.0
 TIE = 0.8
 
-# start-up and power-down devices, PMOS hung from their own n-well tie, NMOS on the bottom rail
-PMOS_TOP = -6.7
-ISLAND_TAP = (39.4, -5.7)
-NMOS_BOTTOM = -20.4
-BASE_LINE = -21.0
-BAND = {"vcc": -12.2, "pgate_loop": -13.0, "en": -13.8, "sense": -14.6,
-        "kick": -15.4, "en_b": -16.2, "pgate": -17.0}
+# start-up and power-down devices under the bipolars, PMOS hung from their own n-well tie,
+# NMOS on the bottom rail
+PMOS_TOP = -16.3
+ISLAND_TAP = (5.4, -15.3)
+NMOS_BOTTOM = -30.0
+BASE_LINE = -30.6
+BAND = {"vcc": -21.8, "pgate_loop": -22.6, "en": -23.4, "sense": -24.2,
+        "kick": -25.0, "en_b": -25.8, "pgate": -26.6}
 
 # name, x, w, l, left strip, gate, right strip
 # xpsense is drawn as four 4 um fingers, which LVS merges into the schematic's one.
 LOGIC_PMOS = [
-    ("xpoffd", 40.0, "1u", "0.45u", "vcc", "en", "pgate"),
-    ("xpoffl", 42.0, "1u", "0.45u", "vcc", "en", "pgate_loop"),
-    ("xpnor1", 44.0, "0.6u", "0.45u", "vcc", "en_b", "norint"),
-    ("xpnor2", 46.0, "0.6u", "0.45u", "norint", "sense", "kick"),
-    ("xpsense", 48.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
-    ("xpsense", 50.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
-    ("xpsense", 52.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
-    ("xpsense", 54.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
+    ("xpoffd", 6.0, "1u", "0.45u", "vcc", "en", "pgate"),
+    ("xpoffl", 8.0, "1u", "0.45u", "vcc", "en", "pgate_loop"),
+    ("xpnor1", 10.0, "0.6u", "0.45u", "vcc", "en_b", "norint"),
+    ("xpnor2", 12.0, "0.6u", "0.45u", "norint", "sense", "kick"),
+    ("xpsense", 14.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
+    ("xpsense", 16.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
+    ("xpsense", 18.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
+    ("xpsense", 20.0, "4u", "0.45u", "vcc", "pgate_loop", "sense"),
 ]
 # xnkick comes last, so that its channel length grows into the empty right half of the ring
 LOGIC_NMOS = [
-    ("xnoffb", 58.0, "1u", "0.45u", "gnd", "en_b", "base"),
-    ("xnoffs", 60.0, "0.6u", "0.45u", "gnd", "en_b", "sense"),
-    ("xnnor2", 62.0, "2u", "0.45u", "gnd", "en_b", "kick"),
-    ("xnnor1", 64.0, "2u", "0.45u", "gnd", "sense", "kick"),
-    ("xnkickb", 66.0, "1u", "0.45u", "base", "kick", "vcc"),
-    ("xnhold", 68.0, "0.3u", "8u", "gnd", "pgate", "sense"),
-    ("xnkick", 78.5, "2u", "0.45u", "pgate", "kick", "gnd"),
+    ("xnoffb", 24.0, "1u", "0.45u", "gnd", "en_b", "base"),
+    ("xnoffs", 26.0, "0.6u", "0.45u", "gnd", "en_b", "sense"),
+    ("xnnor2", 28.0, "2u", "0.45u", "gnd", "en_b", "kick"),
+    ("xnnor1", 30.0, "2u", "0.45u", "gnd", "sense", "kick"),
+    ("xnkickb", 32.0, "1u", "0.45u", "base", "kick", "vcc"),
+    ("xnhold", 34.0, "0.3u", "8u", "gnd", "pgate", "sense"),
+    ("xnkick", 44.5, "2u", "0.45u", "pgate", "kick", "gnd"),
 ]
 
 # sense capacitor, by the lower left corner of the MIM layer
-SENSE_CAP = (84.0, -8.0)
+SENSE_CAP = (50.0, -17.6)
+
+# xr1 upright in the right end of the ring, emit at its top
+RESISTOR = (108.0, -30.2)
 
 # Metal3 drops from the first row's tracks
-DROPS = {"base": 7.8, "pgate": 20.0, "pgate_band": 57.0, "pgate_loop_band": 57.8, "vcc": 39.8}
+DROPS = {"base": 31.0, "pgate": 20.0, "pgate_band": 23.0, "pgate_loop_band": 23.8, "vcc": 5.8}
 
 
 def snap(value):
@@ -198,47 +209,54 @@ def logic_device(drawing, kind, x, w, l, left, gate_net, right, vias):
 def npn_row(drawing):
     box = drawing.box
     via = drawing.via
-    devices = {}
-    sides = []
-    x = NPN_X
-    for name, emitters in (("dummy_left", 1), ("xq1", 1), ("xq8", 8), ("dummy_right", 1)):
-        placed = drawing.place("npn13G2", {"Nx": emitters}, x, NPN_Y)
+    devices = []
+    for index, letter in enumerate(NPN_ROW):
+        x = snap(NPN_X + 2 * SIDE_OFFSET * index)
+        placed = drawing.place("npn13G2", {"Nx": 1}, x, NPN_Y)
         base, collector = sorted(placed.shapes("Metal1", 2), key=lambda b: (b[1], b[0]))
-        devices[name] = {"x": x, "base": base, "collector": collector,
-                         "emitter": placed.shapes("Metal2")[0]}
-        sides.append(snap(x - SIDE_OFFSET))
-        x = snap(x + 2 * SIDE_OFFSET + EMITTER_PITCH * (emitters - 1))
-    sides.append(snap(x - SIDE_OFFSET))
+        devices.append({"letter": letter, "x": x, "base": base, "collector": collector})
+    sides = [snap(NPN_X + SIDE_OFFSET * (2 * index - 1)) for index in range(len(NPN_ROW) + 1)]
 
-    # ring sides, grounded emitters of xq1 and the dummies on Metal2
+    # ring sides
     for side in sides:
         drawing.ring_contacts(side, NPN_Y - 2.8, NPN_Y + 3.2, half_width=0.18)
-        via("Metal1", "Metal2", side, NPN_Y, 1, 3)
     for side in (sides[0], sides[-1]):
         box("Metal1", side - 0.18, NPN_Y + 3.3, side + 0.18, RING_TOP)
-    low, high = NPN_Y - 0.785, NPN_Y + 0.77
-    box("Metal2", sides[0] - 0.3, low, sides[2] + 0.3, high)
-    box("Metal2", sides[3] - 0.3, low, sides[4] + 0.3, high)
 
-    for name, side in (("dummy_left", sides[0]), ("dummy_right", sides[-1])):
-        for bar in (devices[name]["collector"], devices[name]["base"]):
+    # grounded emitters on Metal2 to the ring sides either side
+    low, high = NPN_Y - 0.785, NPN_Y + 0.77
+    grounded = set()
+    for index, device in enumerate(devices):
+        if device["letter"] != "8":
+            box("Metal2", sides[index] - 0.3, low, sides[index + 1] + 0.3, high)
+            grounded.update((sides[index], sides[index + 1]))
+    for side in sorted(grounded):
+        via("Metal1", "Metal2", side, NPN_Y, 1, 3)
+
+    # row dummies tied to their outer ring sides
+    for device, side in ((devices[0], sides[0]), (devices[-1], sides[-1])):
+        for bar in (device["collector"], device["base"]):
             box("Metal1", min(side - 0.18, bar[0]), bar[1], max(side + 0.18, bar[2]), bar[3])
 
-    # xq1 diode strap, clear of the emitter
-    q1 = devices["xq1"]
-    box("Metal1", q1["x"] + 0.55, q1["base"][1], q1["x"] + 0.925, q1["collector"][3])
-
-    # base bus below the row
-    bar = q1["base"]
-    box("Metal1", bar[0], BASE_BUS[0], bar[2], bar[3])
-    box("Metal1", bar[0], BASE_BUS[0], 38.0, BASE_BUS[1])
-    bar = devices["xq8"]["base"]
-    middle = center(bar)[0]
-    box("Metal1", middle - 1.0, BASE_BUS[1] - 0.1, middle + 1.0, bar[3])
+    # straps to the pgate bus above, the emit bus and the base bus below
+    units = [device for device in devices if device["letter"] != "x"]
+    for device in units:
+        x = device["x"]
+        box("Metal1", x - STRAP, BASE_BUS[0], x + STRAP, device["base"][3])
+        if device["letter"] == "1":
+            # diode strap, clear of the emitter
+            box("Metal1", x + 0.55, device["base"][1], x + 0.925, device["collector"][3])
+            continue
+        box("Metal1", x - STRAP, device["collector"][1], x + STRAP, PGATE_BUS[1])
+        box("Metal2", x - 0.3, EMIT_BUS[0], x + 0.3, low)
+    cores = [device["x"] for device in units if device["letter"] == "8"]
+    box("Metal1", min(cores) - STRAP, PGATE_BUS[0], max(cores) + STRAP, PGATE_BUS[1])
+    box("Metal2", min(cores) - 0.3, EMIT_BUS[0], RESISTOR[0] + 1.0, EMIT_BUS[1])
+    box("Metal1", BASE_DROP - 0.4, BASE_BUS[0], units[-1]["x"] + STRAP, BASE_BUS[1])
 
     # The start-up bench probes base, so it is labelled although no port.
     drawing.label("Metal1", "base", 30.0, sum(BASE_BUS) / 2)
-    return devices
+    return units
 
 
 def draw(drawing):
@@ -255,7 +273,7 @@ def draw(drawing):
         x = JOIN_X + TRACK_PITCH * k
         box("Metal3", x - 0.2, track_y(low_row, net), x + 0.2, track_y(high_row, net))
         if net != "base":
-            label("Metal2", net, 139.0, track_y(high_row, net))
+            label("Metal2", net, PORT_X, track_y(high_row, net))
     raw_box(drawing, 31, 0, TAP_LEFT - 0.3, low_row - 2.3, max(ends) + 0.3, high_row + FINGER_W + 0.62)
 
     # vcc rails joined at the left end
@@ -271,45 +289,47 @@ def draw(drawing):
     tie(drawing, RING_RIGHT - TIE, RING_BOTTOM + TIE, RING_RIGHT, RING_TOP - TIE)
     label("Metal1", "gnd", RING_LEFT + TIE / 2, -12.0)
 
-    # dVbe pair
-    devices = npn_row(drawing)
+    # dVbe core
+    units = npn_row(drawing)
 
     # base and pgate down from the first row
-    y = center(devices["xq1"]["collector"])[1]
+    first_diode = next(device for device in units if device["letter"] == "1")
     x = DROPS["base"]
+    y = center(first_diode["collector"])[1]
     stack(drawing, "Metal1", "Metal3", x, y)
     box("Metal3", x - 0.2, y, x + 0.2, track_y(low_row, "base"))
     via("Metal2", "Metal3", x, track_y(low_row, "base"), 1, 1)
-    y = center(devices["xq8"]["collector"])[1]
     x = DROPS["pgate"]
+    y = sum(PGATE_BUS) / 2
     stack(drawing, "Metal1", "Metal3", x, y)
     box("Metal3", x - 0.2, y, x + 0.2, track_y(low_row, "pgate"))
     via("Metal2", "Metal3", x, track_y(low_row, "pgate"), 1, 1)
 
-    # xr1 under xq8, emit up to the emitter on Metal2
-    placed = drawing.place("rppd", {"w": "2u", "l": "10.55u", "b": 0}, 14.0, -15.0, rotation=3)
-    emit_end, gnd_end = sorted(placed.shapes("Metal1", 2))
+    # xr1, emit at the top on Metal2
+    x, y = RESISTOR
+    placed = drawing.place("rppd", {"w": "2u", "l": "10.55u", "b": 0}, x, y)
+    gnd_end, emit_end = sorted(placed.shapes("Metal1", 2), key=lambda b: b[1])
     x, y = center(emit_end)
-    via("Metal1", "Metal2", x, y, 1, 3)
-    box("Metal2", x - 0.15, y - 0.5, x + 0.15, NPN_Y)
+    via("Metal1", "Metal2", x, y, 3, 1)
+    box("Metal2", x - 0.3, y - 0.2, x + 0.3, EMIT_BUS[1])
     box("Metal1", gnd_end[0], RING_BOTTOM + TIE, gnd_end[2], gnd_end[3])
 
     # base to the start-up devices on Metal2
-    via("Metal1", "Metal2", 37.5, sum(BASE_BUS) / 2, 2, 2)
-    box("Metal2", 37.1, BASE_LINE - 0.2, 37.9, sum(BASE_BUS) / 2 + 0.4)
+    via("Metal1", "Metal2", BASE_DROP, sum(BASE_BUS) / 2, 2, 1)
+    box("Metal2", BASE_DROP - 0.4, BASE_LINE - 0.2, BASE_DROP + 0.4, BASE_BUS[1])
     base_right = max(x for name, x, *rest in LOGIC_NMOS if "base" in rest) + 1.4
-    box("Metal2", 37.1, BASE_LINE - 0.2, base_right, BASE_LINE + 0.2)
+    box("Metal2", BASE_DROP - 0.4, BASE_LINE - 0.2, base_right, BASE_LINE + 0.2)
 
     # start-up and power-down devices
     vias = {}
     pmos = {}
     for name, x, w, l, left, gate, right in LOGIC_PMOS:
-        pmos[x] = logic_device(drawing, "pmosHV", x, w, l, left, gate, right, vias)
+        pmos[name] = logic_device(drawing, "pmosHV", x, w, l, left, gate, right, vias)
     for name, x, w, l, left, gate, right in LOGIC_NMOS:
         logic_device(drawing, "nmosHV", x, w, l, left, gate, right, vias)
 
     # norint between the NOR's PMOS pair
-    first, second = pmos[44.0][1], pmos[46.0][0]
+    first, second = pmos["xpnor1"][1], pmos["xpnor2"][0]
     box("Metal1", first[0], PMOS_TOP, second[2], PMOS_TOP + 0.3)
 
     # PMOS well, tie and oxide, NMOS oxide
