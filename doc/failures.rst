@@ -155,6 +155,51 @@ Bias start-up slower once drawn
    so the cell stays as drawn. Shorter or wider-spaced gate tracks over the
    mirror rows would win some of it back.
 
+Bias over mismatch
+------------------
+
+The figures in this section come from ``signoff sim signoff/ophmix.toml match
+--corner ss_hot --samples 30 --seed 11``, on the schematic or on the leaf
+cells extracted as named.
+
+CB current spread of 15 % over mismatch (ss_hot)
+   The kit draws one emitter-area factor per npn13G2 instance, 10 % one
+   sigma whatever its Nx. The CB device (Nx 10) and its replica (Nx 1) were
+   one instance each, and so were the core's 1x and 8x devices, so the CB
+   current spread with two ratios of single instances (14 % and 6.7 %). An
+   operating point of one sample failed in a dummy of the bias cell, whose
+   self-heating network takes NaN at zero current. The CB is now ten Nx 1
+   units against three replica units at 52 uA each, the CE replica is four
+   Nx 1 units between five Nx 6 CE devices, and the core is two Nx 1 units
+   against sixteen, each group drawn interleaved and symmetric. Every dummy
+   npn13G2 gets selft=0 in the simulated netlist (scripts/merge_fingers.py).
+   The extracted cells give a CB current sigma of 8.5 % and S11's mean plus
+   three sigma of -11.8 dB.
+
+Start-up of 74 ns with three CB replica units (ss_hot, schematic)
+   Three replica units take 156 uA from ib_cb, and a mirror output three
+   times as wide put about 40 % more gate on pgate, whose pole sets the slow
+   tail of start-up. The mirror now runs at twice the current density (every
+   device half as wide), which still holds each output within 3 % down to
+   vcc - 0.22 V at ss_cold. Start-up is 63 ns at ss_hot, extracted. The
+   quad's tail reference became 32 uA, the nearest whole count of 8 um
+   fingers to 30 uA.
+
+Unit devices merged back by the extraction
+   ``signoff extract`` groups the npn13G2 emitters that share their four
+   nets and writes them as devices of the largest Nx that the schematic uses
+   and that divides their count. With the CE drawn as three Nx 10, the ten
+   separate CB units came out as one nx=10 device, and a mismatch run on the
+   extracted LNA drew one factor for the whole CB. The CE is now five Nx 6,
+   so the ten CB units, three CB replica units and four CE replica units come
+   out as drawn. The five CE devices also average the CE ratio better.
+
+Bias loop read by device name
+   ``bias_loop`` read the core current from ``xq8``. The extraction names the
+   sixteen unit devices X115 and so on, so the bench gave no figure on the
+   extracted cell. It now takes the core current from the supply current
+   less the four outputs.
+
 Assembled macro
 ---------------
 

@@ -18,12 +18,12 @@ SEQUENCER_GDS = "build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.gds"
 # Cell origins in the macro and their orientation: rotation in quarter turns, then a
 # mirror about the cell's y axis.
 PLACEMENT = {
-    "lna": (32.25, 76.5, 0, False),
-    "quad": (112.0, 120.03, 0, False),
-    "if_load": (112.0, 203.83, 0, False),
-    "ptat_bias": (372.83, 140.0, 2, False),
-    "lsclamp": (252.0, 171.0, 0, False),
-    "lsbias": (284.0, 171.0, 0, True),
+    "lna": (18.65, 76.5, 0, False),
+    "quad": (120.0, 120.03, 0, False),
+    "if_load": (120.0, 203.83, 0, False),
+    "ptat_bias": (372.83, 130.4, 2, False),
+    "lsclamp": (264.0, 171.0, 0, False),
+    "lsbias": (296.0, 171.0, 0, True),
     "wake_sequencer": (385.895, 236.895, 2, False),
 }
 
@@ -152,23 +152,24 @@ def draw(macro):
     # sit directly under it as they do in each block's own layout.
     macro.top.flatten(1, True)
 
-    # RF input, on the CE coupling plate's south side
-    rf_x = at("lna", 82.5, 0)[0]
+    # RF input, on the coupling plate's south side below the LNA's own rf_in strap
+    rf_x = at("lna", 107.15, 0)[0]
     box("TopMetal1", rf_x - 3.0, 0.0, rf_x + 3.0, 25.0)
     macro.pin("rf_in", rf_x - 3.0, 0.0, rf_x + 3.0, 3.0)
 
     # LNA outputs to the quad's coupling plates, mirror images about the quad's axis
     axis = PLACEMENT["quad"][0]
     rf_y = 108.5
-    for name, local_x, plate_x in (("out_ce", 77.0, -68.5), ("out_cb", 82.5, 68.5)):
-        x, y = at("lna", local_x, 6.035)
+    for name, local_x, plate_x in (("out_ce", 98.6, -68.5), ("out_cb", 104.1, 68.5)):
+        x, y = at("lna", local_x, 6.72)
         stack("Metal1", "TopMetal1", x, y, 1, 1)
         plate = axis + plate_x
         wire("TopMetal1", [(x, y), (x, rf_y), (plate, rf_y), (plate, 120.55)], 2.0)
 
-    # LO pins, each pair member around its own side of the quad
+    # LO pins, each pair member around its own side of the quad. The returns run 114 um
+    # out from the axis, so that lo_p clears the LNA's west ring.
     lo_y = 185.0
-    for name, local_x, edge_x in (("lo_p", -28.5, 6.0), ("lo_n", 28.5, 218.0)):
+    for name, local_x, edge_x in (("lo_p", -28.5, axis - 114.0), ("lo_n", 28.5, axis + 114.0)):
         x, y = at("quad", local_x, 57.0)
         wire("TopMetal1", [(x, y), (x, lo_y), (edge_x, lo_y), (edge_x, 1.0)], 2.0)
         macro.pin(name, edge_x - 1.0, 0.0, edge_x + 1.0, 3.0)
@@ -189,20 +190,26 @@ def draw(macro):
         macro.pin(name, load_x - 0.82, HEIGHT - 2.0, load_x + 0.82, HEIGHT)
 
     # Bias currents. Each runs on Metal4 along its own row under the LNA-to-quad channel
-    # and climbs to its line at the bias cell's edge on Metal3 at its own x.
+    # and on over the bias cell's output tracks, where it drops on Metal3 at its own x.
     row = {"ib_ce": 101.5, "ib_tail": 102.5, "en_b": 103.5, "ib_lo": 104.5, "ib_cb": 105.5}
-    drop = {"ib_ce": 240.0, "ib_tail": 244.0, "ib_lo": 248.0, "ib_cb": 252.0}
+    drop = {"ib_ce": 276.0, "ib_tail": 280.0, "ib_lo": 284.0, "ib_cb": 288.0}
     line = {"ib_tail": 31.4, "ib_lo": 30.6, "ib_ce": 29.8, "ib_cb": 29.0}
-    spine = 223.0
+    spine = axis + 119.0
 
-    # LNA bias feeds leave its sides on Metal2
-    for name, local_x, out_x in (("ib_ce", -5.5, 20.0), ("ib_cb", 115.8, 152.0)):
-        x, y = at("lna", local_x, -40.0)
-        wire("Metal2", [(x, y), (out_x, y)], 0.8)
-        stack("Metal2", "Metal3", out_x, y, 1, 1)
-        wire("Metal3", [(out_x, y), (out_x, row[name])], 0.4)
-        stack("Metal3", "Metal4", out_x, row[name], 1, 1)
-        wire("Metal4", [(out_x, row[name]), (drop[name], row[name])], 0.4)
+    # The LNA's emitter ground fills Metal3 along its west edge, so ib_ce climbs there on
+    # Metal4 instead.
+    x, y = at("lna", -5.1, -40.0)
+    stack("Metal2", "Metal4", x, y, 1, 1)
+    wire("Metal4", [(x, y), (x, row["ib_ce"]), (drop["ib_ce"], row["ib_ce"])], 0.4)
+
+    # ib_cb leaves the LNA's east side on Metal2
+    x, y = at("lna", 184.15, -40.0)
+    out_x = at("lna", 190.35, 0)[0]
+    wire("Metal2", [(x, y), (out_x, y)], 0.8)
+    stack("Metal2", "Metal3", out_x, y, 1, 1)
+    wire("Metal3", [(out_x, y), (out_x, row["ib_cb"])], 0.4)
+    stack("Metal3", "Metal4", out_x, row["ib_cb"], 1, 1)
+    wire("Metal4", [(out_x, row["ib_cb"]), (drop["ib_cb"], row["ib_cb"])], 0.4)
 
     # quad bias feeds and its sleep pull-down, straight down out of its centre column
     for name, local_x, local_y, layer in (("ib_tail", 0.49, 26.5, "Metal1"), ("en_b", 4.0, 19.35, "Metal2"),
@@ -219,7 +226,7 @@ def draw(macro):
         stack("Metal2", "Metal3", x, line_y, 1, 1)
 
     # the bias loop closes at the mirror gate
-    gate_x = 235.0
+    gate_x = 292.0
     gate_y = at("ptat_bias", 0.0, 27.4)[1]
     loop_y = at("ptat_bias", 0.0, 26.6)[1]
     stack("Metal2", "Metal3", gate_x, gate_y, 1, 1)
@@ -228,7 +235,7 @@ def draw(macro):
 
     # en_b: a Metal3 spine east of the LO return, with the LNA's, the quad's and the
     # shifter's branches
-    lna_en_x, lna_en_y = at("lna", 104.48, -59.435)
+    lna_en_x, lna_en_y = at("lna", 173.23, -59.435)
     wire("Metal2", [(lna_en_x, lna_en_y), (lna_en_x, 12.5)], 0.4)
     stack("Metal2", "Metal3", lna_en_x, 12.5, 1, 1)
     wire("Metal3", [(lna_en_x, 12.5), (spine, 12.5), (spine, 166.0)], 0.4)
@@ -239,8 +246,8 @@ def draw(macro):
     # switch gates, clear of the cell's own Metal3
     en_x, en_y = at("lsbias", -9.18, 14.0)
     en_b_x, en_b_y = at("lsbias", 9.18, 14.0)
-    bias_en = at("ptat_bias", 40.565, -13.8)
-    bias_en_b = at("ptat_bias", 44.565, -16.2)
+    bias_en = at("ptat_bias", 6.565, -23.4)
+    bias_en_b = at("ptat_bias", 10.565, -25.8)
     for start, target, lane in (((en_x, en_y), bias_en, 166.5), ((en_b_x, en_b_y), bias_en_b, 163.5)):
         stack("Metal2", "Metal4", *start, 1, 1)
         wire("Metal4", [start, (start[0], lane), (target[0], lane), target], 0.4)
@@ -305,7 +312,7 @@ def draw(macro):
 
     # names of the inner nets that benches probe
     label = macro.label
-    for name, local_x in (("out_ce", 77.0), ("out_cb", 82.5)):
+    for name, local_x in (("out_ce", 98.6), ("out_cb", 104.1)):
         label("TopMetal1", name, at("lna", local_x, 0)[0], rf_y)
     label("Metal3", "en_b", spine, 50.0)
     label("Metal4", "en", 310.0, 166.5)
@@ -314,7 +321,7 @@ def draw(macro):
     label("Metal3", "pgate", gate_x, (gate_y + loop_y) / 2)
     for name, y in row.items():
         if name != "en_b":
-            label("Metal4", name, 200.0, y)
+            label("Metal4", name, 212.0, y)
 
     supplies(macro)
     return macro
@@ -348,32 +355,32 @@ def supplies(macro):
     at = local_to_macro
 
     # gnd south, either side of rf_in: a Metal1 plate on the LNA's ring under two pins
-    box("Metal1", 9.0, 1.0, 222.0, 15.0)
+    box("Metal1", 9.0, 1.0, 230.0, 15.0)
     south = 0
-    for x1, x2 in ((9.0, 109.0), (120.0, 215.0)):
+    for x1, x2 in ((9.0, 121.0), (131.0, 231.0)):
         south += farm(macro, "Metal1", "TopMetal1", x1, 1.0, x2, 9.0)
         box("TopMetal1", x1, 0.0, x2, 9.0)
         macro.pin("gnd", x1, 0.0, x2, 3.0)
-    drops[("lna", "gnd")] = [*stacked(south, "Metal1", 36, 9), ("Metal1", 5.5, 206.0)]
+    drops[("lna", "gnd")] = [*stacked(south, "Metal1", 36, 9), ("Metal1", 5.5, 221.0)]
 
     # gnd west, for the quad: a Metal1 plate on its ring, Metal5 under the lo_p return
-    box("Metal1", 9.0, 111.0, 60.0, 118.4)
-    west = farm(macro, "Metal1", "Metal5", 13.0, 111.0, 41.0, 118.0, pitch=3.5, columns=5, rows=5)
-    box("Metal5", 0.0, 111.0, 41.0, 118.0)
+    box("Metal1", 9.0, 111.0, 68.0, 118.4)
+    west = farm(macro, "Metal1", "Metal5", 13.0, 111.0, 49.0, 118.0, pitch=3.5, columns=5, rows=5)
+    box("Metal5", 0.0, 111.0, 49.0, 118.0)
     macro.stack("Metal5", "TopMetal1", 1.68, 114.5, 1, 1, 3, 7)
     drops[("quad", "gnd")] = [("TopVia1", 21), ("Metal5", 11.3, 7.0), *stacked(west, "Metal1", 25, 0, "Metal5")]
     box("TopMetal1", 0.0, 111.0, 3.36, 118.0)
     macro.pin("gnd", 0.0, 111.0, 3.36, 118.0)
 
     # gnd north, for the IF load, beside the IF pins
-    box("Metal1", 69.17, 227.0, 154.83, 236.5)
-    north = farm(macro, "Metal1", "TopMetal1", 121.0, 228.0, 153.0, 236.0)
-    box("TopMetal1", 121.0, 228.0, 153.0, HEIGHT)
+    box("Metal1", 77.17, 227.0, 162.83, 236.5)
+    north = farm(macro, "Metal1", "TopMetal1", 129.0, 228.0, 161.0, 236.0)
+    box("TopMetal1", 129.0, 228.0, 161.0, HEIGHT)
     drops[("if_load", "gnd")] = [("TopMetal1", 5.0, 32.0), *stacked(north, "Metal1", 36, 9)]
-    macro.pin("gnd", 121.0, HEIGHT - 3.0, 153.0, HEIGHT)
+    macro.pin("gnd", 129.0, HEIGHT - 3.0, 161.0, HEIGHT)
 
     # gnd east, for the bias cell, the shifters and the sequencer
-    box("Metal1", 219.5, 162.3, WIDTH, 171.3)
+    box("Metal1", 224.0, 162.3, WIDTH, 171.3)
     box("Metal1", 375.5, 145.0, WIDTH, 171.3)
     east = farm(macro, "Metal1", "TopMetal1", 386.0, 145.0, WIDTH, 169.0)
     box("TopMetal1", 385.0, 145.0, WIDTH, 169.0)
@@ -386,8 +393,10 @@ def supplies(macro):
     for y in (186.5, 189.0, 191.5):
         stack("Metal3", "Metal4", 331.0, y, 3, 4)
     column = farm(macro, "Metal1", "Metal3", 322.0, 163.0, 326.5, 171.0, pitch=4.0, columns=6, rows=6)
+    # The strap's stacks keep to one row along its north side, so that the bias enables
+    # pass under it on Metal4.
     box("TopMetal1", 322.7, 163.0, 386.0, 171.0)
-    strap = farm(macro, "Metal1", "TopMetal1", 334.0, 163.0, 382.0, 171.0)
+    strap = farm(macro, "Metal1", "TopMetal1", 334.0, 167.0, 384.0, 171.0)
     shared = [("TopMetal1", 51.0, 8.0), *stacked(strap, "Metal1", 36, 9)]
     drops[("lsbias", "gnd")] = shared + [("Metal1", 336.0 - at("lsbias", -26.77, 0)[0], 9.0)]
     drops[("lsclamp", "gnd")] = shared + [("Metal1", 336.0 - at("lsclamp", 14.17, 0)[0], 9.0)]
@@ -395,54 +404,57 @@ def supplies(macro):
         ("Metal1", 9.5, 9.0), *stacked(column, "Metal1", 36, 0, "Metal3"), ("Metal3", 22.0, 4.5),
         ("Metal3", 5.0, 8.0), ("Via3", 36)]
 
-    # gnd joined around the west side and along the south to the east
-    box("Metal1", 9.0, 1.0, 12.0, 236.5)
-    box("Metal1", 9.0, 231.0, 69.5, 236.5)
-    box("Metal1", 219.5, 1.0, 222.0, 171.3)
+    # gnd joined around the west side, on the LNA's ring, and along the south to the east
+    box("Metal1", 9.0, 1.0, 10.43, 236.5)
+    box("Metal1", 9.0, 231.0, 77.5, 236.5)
+    box("Metal1", 224.0, 1.0, 227.0, 171.3)
 
-    # vcc west, for the LNA: its Metal2 strip lifted to TopMetal1 and out under lo_p
-    lna_vcc_left = at("lna", 70.5, 14.0)[0]
-    box("Metal2", lna_vcc_left, 92.0, 106.6, 100.2)
+    # vcc west, for the LNA: the west end of its Metal2 strip, beside out_ce, lifted to
+    # TopMetal1 and out under lo_p
+    lna_vcc_left, lna_vcc_right = at("lna", 92.1, 14.0)[0], at("lna", 95.9, 14.0)[0]
+    lna_vcc_x = (lna_vcc_left + lna_vcc_right) / 2
+    box("Metal2", lna_vcc_left, 92.0, lna_vcc_right, 100.2)
     for y in (95.0, 98.6):
-        stack("Metal2", "TopMetal1", (lna_vcc_left + 106.6) / 2, y, 7, 6, 3, 3)
-    box("TopMetal1", 8.64, 94.8, 106.6, 100.0)
+        stack("Metal2", "TopMetal1", lna_vcc_x, y, 7, 6, 3, 3)
+    box("TopMetal1", 8.64, 94.8, lna_vcc_right, 100.0)
     box("Metal5", 0.0, 94.8, 12.0, 100.0)
     stack("Metal5", "TopMetal1", 1.68, 97.4, 1, 1, 3, 5)
     stack("Metal5", "TopMetal1", 10.35, 97.4, 1, 1, 3, 5)
-    drops[("lna", "vcc")] = [("TopVia1", 15), ("Metal5", 8.7, 5.2), ("TopVia1", 15), ("TopMetal1", 94.3, 5.2),
-                             *stacked(2, "Metal2", 42, 9)]
+    drops[("lna", "vcc")] = [("TopVia1", 15), ("Metal5", 8.7, 5.2), ("TopVia1", 15),
+                             ("TopMetal1", lna_vcc_x - 10.35, 5.2), *stacked(2, "Metal2", 42, 9)]
     box("TopMetal1", 0.0, 94.8, 3.36, 100.0)
     macro.pin("vcc", 0.0, 94.8, 3.36, 100.0)
 
     # vcc north: the IF load's top plate out to the edge
-    box("TopMetal1", 75.0, 224.0, 100.0, HEIGHT)
+    box("TopMetal1", 83.0, 224.0, 108.0, HEIGHT)
     drops[("if_load", "vcc")] = [("TopMetal1", HEIGHT - 225.58, 25.0)]
-    macro.pin("vcc", 75.0, HEIGHT - 3.0, 100.0, HEIGHT)
+    macro.pin("vcc", 83.0, HEIGHT - 3.0, 108.0, HEIGHT)
 
     # vcc east, for the bias cell, from the end of its mirror's source rail
-    box("Metal1", 374.3, 132.5, WIDTH, 141.97)
-    bias_vcc = farm(macro, "Metal1", "TopMetal1", 386.0, 132.0, WIDTH, 140.0)
-    box("TopMetal1", 313.0, 132.0, WIDTH, 141.0)
+    box("Metal1", 374.3, 122.9, WIDTH, 132.37)
+    bias_vcc = farm(macro, "Metal1", "TopMetal1", 386.0, 122.4, WIDTH, 130.4)
+    box("TopMetal1", 310.0, 122.4, WIDTH, 131.4)
     drops[("ptat_bias", "vcc")] = [*stacked(bias_vcc, "Metal1", 36, 9), ("Metal1", 11.7, 9.47)]
-    macro.pin("vcc", WIDTH - 3.0, 132.0, WIDTH, 141.0)
+    macro.pin("vcc", WIDTH - 3.0, 122.4, WIDTH, 131.4)
 
-    # the shifters' vcc rails, up from the bias's vcc and across to the IF load's plate
-    box("TopMetal1", 313.0, 132.0, 321.0, 192.2)
-    box("TopMetal1", 233.0, 189.0, 321.0, 192.2)
-    box("TopMetal1", 152.0, 194.5, 237.0, 198.5)
-    box("TopMetal1", 233.0, 189.0, 237.0, 198.5)
+    # The shifters' vcc rails, up from the bias's vcc and across to the IF load's plate.
+    # The column keeps west of the bias cell's sense capacitor, which is on TopMetal1.
+    box("TopMetal1", 310.0, 122.4, 318.0, 192.2)
+    box("TopMetal1", 241.0, 189.0, 318.0, 192.2)
+    box("TopMetal1", 160.0, 194.5, 245.0, 198.5)
+    box("TopMetal1", 241.0, 189.0, 245.0, 198.5)
     # clamp_off climbs past the clamp shifter's rail at x = -9.18
     rails = (-14.0, -4.0, 1.0, 6.0, 10.0)
     for name in ("lsclamp", "lsbias"):
         for local_x in rails:
             stack("Metal1", "TopMetal1", *at(name, local_x, 19.6), 6, 2)
-        drops[(name, "vcc")] = [("TopMetal1", 76.0, 9.0), ("TopMetal1", 54.0, 8.0),
-                                ("TopMetal1", 317.0 - at(name, 0.0, 0)[0], 3.2), *stacked(len(rails), "Metal1", 12, 3)]
+        drops[(name, "vcc")] = [("TopMetal1", 76.0, 9.0), ("TopMetal1", 64.0, 8.0),
+                                ("TopMetal1", 314.0 - at(name, 0.0, 0)[0], 3.2), *stacked(len(rails), "Metal1", 12, 3)]
 
     # vcc west joined to the north on a Metal3 link
-    macro.wire("Metal3", [(1.7, 97.4), (1.7, 240.0), (87.0, 240.0)], 2.0)
+    macro.wire("Metal3", [(1.7, 97.4), (1.7, 240.0), (95.0, 240.0)], 2.0)
     stack("Metal3", "Metal5", 1.7, 97.4, 2, 2)
-    stack("Metal3", "TopMetal1", 87.0, 240.0, 2, 2)
+    stack("Metal3", "TopMetal1", 95.0, 240.0, 2, 2)
 
     # vdd: the shifters to the sequencer's ring, and a pin over its north side
     for name in ("lsclamp", "lsbias"):
