@@ -54,9 +54,19 @@ budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
      - the macro's records, the next stage alone in benches/board.sp, the
        compression reader's level count, documents; every row's figure
        equal to the run of ecfcd3c
+   * - e427847
+     - 23.1
+     - 111.9
+     - the bias over mismatch: unit npn13G2 devices in the LNA and the bias
+       cell (24 and 20 HBTs where there were 8 and 4), the macro drawn
+       again; run beside a ``make typical`` on four of the eight cores
 
-The run of 32175ce, the last, took ophmix 4316 CPU s, ophmix_core 1187,
-quad 117, if_load 115, lna 56, ptat_bias 50 and level_shifter 37. The
+The run of e427847, the last, took ophmix 4859 CPU s, ophmix_core 1250,
+quad 141, if_load 139, lna 48, ptat_bias 58 and level_shifter 36. Against the
+run of 32175ce (ophmix 4316 CPU s), the transients that hold the whole
+signal path grew most: compression by about 70 % and the conversion at two
+LO swings by about 60 % in wall time, the latter partly from the shared
+cores. The run leaves about 8 CPU minutes of the 120. The
 figures and times in the sections below are from the run of 0596454,
 except where a section names the run of ecfcd3c. In that run ophmix took
 73.2 CPU minutes against 82.9 in the run of 0596454, on the same benches

@@ -16,8 +16,8 @@ Block diagram
 
                  +-----------------+          +------------------+
   rf_in ---+-----| lna             |--cmim--->| quad             |--+-- if_p
-           |     | CB npn13G2      |          | 4 x npn13G2      |  |
-     off-chip    | CE 3 x npn13G2  |--cmim--->| NMOS tails       |--+-- if_n
+           |     | CB 10 x npn13G2 |          | 4 x npn13G2      |  |
+     off-chip    | CE 5 x npn13G2  |--cmim--->| NMOS tails       |--+-- if_n
      choke       | rppd loads      |          | LO via cmim      |  |
                  +-----------------+          +------------------+  if_load:
                           ^                      ^        ^        rppd || cmim,
@@ -134,12 +134,17 @@ from their layouts and joined by the schematic's wiring, with the sequencer as i
 routed netlist; "whole macro extracted" means the assembled macro extracted
 from its own layout, every top-level wire and the sequencer's standard cells
 included. The figures marked ophmix and ophmix_core are from the last whole
-CI run, of ecfcd3c (``signoff run signoff/ophmix.toml`` and ``signoff run
-signoff/ophmix_core.toml``), on a clean clone. Those marked records come from
-``make records`` outside CI and are described in the model's notes
+CI run, of e427847 (``signoff run signoff/ophmix.toml`` and ``signoff run
+signoff/ophmix_core.toml``), on a clean clone. Those marked mismatch come
+from ``make mismatch``'s commands outside CI on the circuits of 1f49fc1, all
+five blocks extracted (doc/mismatch.rst). The minimum compression point is
+the mean minus three sigma of 20 mismatch samples at ss_cold, its lowest
+corner; without mismatch it is -22.6 dBm there. Those marked records come
+from ``make records`` outside CI and are described in the model's notes
 (doc/model.rst): the band at tt and ss_hot on 16631bf with all five blocks
 extracted, and the flicker corner from a record run before the bias cell,
-the IF load and the level shifter were drawn. The LO levels at
+the IF load and the level shifter were drawn. Both were made before the
+bias currents were built from unit devices. The LO levels at
 the RF port are power into the 50 ohm source.
 
 .. list-table::
@@ -153,33 +158,33 @@ the RF port are power into the 50 ohm source.
      - Unit
      - Source, run
    * - Conversion gain, IF differential over RF pin voltage
-     - 18.5
-     - 19.1
-     - 19.5
+     - 18.4
+     - 19.0
+     - 19.4
      - dB
      - leaf cells extracted, ophmix
    * - Conversion gain, whole macro extracted
      - 18.4
-     - 19.1
-     - 19.5
+     - 19.0
+     - 19.4
      - dB
      - whole macro extracted, ophmix_core
    * - Conversion gain at 0.3 and 0.8 V of LO, ss_cold and ss_hot
      - 18.0
      - 
-     - 18.6
+     - 18.5
      - dB
      - leaf cells extracted, ophmix
    * - Conversion gain, model
-     - 18.4
-     - 19.1
-     - 19.5
+     - 18.3
+     - 19.0
+     - 19.4
      - dB
      - model, ophmix
    * - Model against transistors, conversion gain
      - 0.03
      - 
-     - 0.10
+     - 0.09
      - dB
      - model and leaf cells extracted, ophmix
    * - Conversion gain over 0.7 to 3 GHz, tt
@@ -189,62 +194,62 @@ the RF port are power into the 50 ohm source.
      - dB
      - model, records
    * - S11, worst over 0.7 to 3 GHz
-     - -19.5
-     - -17.6
-     - -15.1
+     - -19.2
+     - -17.2
+     - -14.9
      - dB
      - leaf cells extracted, ophmix
    * - LNA noise figure at 2 GHz, from .noise
-     - 2.51
-     - 2.99
-     - 3.57
+     - 2.55
+     - 3.03
+     - 3.61
      - dB
      - leaf cells extracted, ophmix
    * - DSB noise figure at 20 MHz IF, estimate from .noise
-     - 3.81
-     - 4.44
-     - 5.19
+     - 3.86
+     - 4.50
+     - 5.26
      - dB
      - model, ophmix
    * - Input 1 dB compression point, available power
-     - -23.2
-     - -20.3
-     - -18.0
+     - -23.9
+     - -19.6
+     - -17.4
      - dBm
-     - leaf cells extracted, ophmix
+     - leaf cells extracted, ophmix; min from mismatch
    * - IIP3, two tones at 2.02 and 2.025 GHz, -35 dBm a tone
-     - -13.3
-     - -9.7
-     - -7.1
+     - -12.4
+     - -8.9
+     - -6.5
      - dBm
      - leaf cells extracted, ophmix
    * - IIP3, model
-     - -13.7
-     - -10.0
-     - -8.0
+     - -13.0
+     - -9.7
+     - -7.4
      - dBm
      - model, ophmix
    * - Input 1 dB compression point, model
-     - -23.6
-     - -20.8
-     - -18.7
+     - -23.1
+     - -20.3
+     - -18.2
      - dBm
      - model, ophmix
    * - LO at the RF port, 2 GHz, LO 0.5 / 0.8 V
-     - -102 / -97
-     - -99.6 / -95.2
-     - -97.2 / -92.9
+     - -102 / -98
+     - -99.8 / -95.4
+     - -97.4 / -93.1
      - dBm
      - leaf cells extracted, ophmix
    * - LO second harmonic at the RF port, 4 GHz, LO 0.5 / 0.8 V
-     - -60.4 / -57.1
-     - -59.4 / -55.9
-     - -58.7 / -55.1
+     - -60.3 / -56.9
+     - -59.3 / -55.8
+     - -58.6 / -54.9
      - dBm
      - leaf cells extracted, ophmix
    * - LO third harmonic at the RF port, 6 GHz, LO 0.5 / 0.8 V
      - -93.7 / -89.4
-     - -91.7 / -87.5
+     - -91.8 / -87.5
      - -90.1 / -85.9
      - dBm
      - leaf cells extracted, ophmix
@@ -256,7 +261,7 @@ the RF port are power into the 50 ohm source.
      - model, records
    * - Power, both supplies, LO drive excluded, tt
      - 
-     - 2.75
+     - 2.94
      - 
      - mW
      - leaf cells extracted, ophmix
@@ -275,7 +280,7 @@ the RF port are power into the 50 ohm source.
    * - Wake-up, enable to gain within 1 dB, count 5
      - 159
      - 160
-     - 162
+     - 161
      - ns
      - leaf cells extracted, ophmix
    * - Wake-up after an 8 ns enable pulse, ss_cold
@@ -285,38 +290,56 @@ the RF port are power into the 50 ohm source.
      - ns
      - leaf cells extracted, ophmix
    * - Bias start-up, from enable or a supply ramp
-     - 38
-     - 38
-     - 64
+     - 48
+     - 49
+     - 63
      - ns
      - leaf cells extracted, ophmix
    * - IF DC offset, untrimmed, sigma of 10 samples, tt
      - 
-     - 3.8
+     - 5.7
      - 
      - mV
      - leaf cells extracted, ophmix
    * - LO at the IF pins, untrimmed, sigma of 10 samples, tt
      - 
-     - 0.039
+     - 0.041
      - 
      - mV
      - leaf cells extracted, ophmix
+   * - CB bias current, sigma over mean, 30 mismatch samples, ss_hot
+     - 
+     - 8.5
+     - 
+     - %
+     - leaf cells extracted, mismatch
+   * - S11, mean plus three sigma, 30 mismatch samples, ss_hot
+     - 
+     - 
+     - -11.8
+     - dB
+     - leaf cells extracted, mismatch
 
-The IF offset and the LO feedthrough are untrimmed. With a sigma of 3.8 mV,
-three sigma (11 mV) is under 4 % of the 0.32 V peak differential IF range.
-The LO residue's three sigma (0.12 mV) lies about 69 dB under it. The drawn
-cells alone give an S11 of -17.3 dB at tt and -14.8 dB at ss_hot (lna), a
-conversion gain of 19.2 dB at tt and 18.6 dB at ss_hot (quad) and of 19.4
-and 18.8 dB (if_load), a bias start-up of 64 ns at ss_cold (ptat_bias) and a
+The IF offset and the LO feedthrough are untrimmed. With a sigma of 5.7 mV,
+three sigma (17 mV) is under 6 % of the 0.32 V peak differential IF range.
+The LO residue's three sigma (0.12 mV) lies about 68 dB under it. Over 100
+samples at tt the two sigmas are 4.96 mV and 0.052 mV. The drawn cells
+alone give an S11 of -16.9 dB at tt and -14.6 dB at ss_hot (lna), a
+conversion gain of 19.2 dB at tt and 18.6 dB at ss_hot (quad) and of 19.3
+and 18.8 dB (if_load), a bias start-up of 63 ns at ss_hot (ptat_bias) and a
 power-down current of 1.00 uA at ff_hot (level_shifter), each with the other
 blocks as schematics.
 
-The model's IIP3 lies within 0.45 dB of the transistor two-tone at tt and at
-ss_cold, where both read lowest, and within 0.9 dB at every corner; its
-compression point lies 0.4 to 0.7 dB under the compression bench's. The
+Over mismatch the CB bias current spreads by 8.5 % (sigma) at ss_hot, S11
+stays under -12.8 dB in every one of 30 samples, and the conversion gain
+stays between 17.6 and 19.4 dB. Every bias current is set by ratios of unit
+npn13G2 devices, so no trim is needed for the match.
+
+The model's IIP3 lies within 0.55 dB of the transistor two-tone at ss_cold,
+where both read lowest, 0.75 dB at tt and within 0.9 dB at every corner; its
+compression point lies 0.5 to 0.9 dB under the compression bench's. The
 transistor figures are the ones to design with. The whole macro extracted
-reads 0.05 to 0.06 dB less conversion gain than its leaf cells extracted at
+reads 0.04 to 0.06 dB less conversion gain than its leaf cells extracted at
 every corner, the cost of the top-level wiring.
 
 The sequencer meets its timing at the kit's slow (1.08 V, 125 C) and fast
@@ -330,10 +353,10 @@ Main curves
 
 The curves are drawn by ``make figures`` (scripts/plot_datasheet.py), each
 at tt and at the corner where its row reads worst. The S11, noise, wake-up
-and compression curves come from the CI run of ecfcd3c (``signoff run
+and compression curves come from the CI run of e427847 (``signoff run
 signoff/ophmix.toml``, leaf cells extracted), and the band and two-tone
 curves from ``make records`` on 16631bf (the model, and leaf cells
-extracted).
+extracted), before the bias currents were built from unit devices.
 
 .. figure:: figures/s11.png
 
@@ -405,11 +428,11 @@ on each RF net and each cell's supply drop.
    * - Cell
      - Drawn area
    * - lna
-     - 10,172 um² (127 x 80 um)
+     - 15,677 um² (196 x 80 um)
    * - quad
      - 12,507 um² (199 x 63 um)
    * - ptat_bias
-     - 8,127 um² (150 x 54 um)
+     - 7,676 um² (120 x 64 um)
    * - if_load
      - 3,055 um² (86 x 36 um)
    * - level_shifter

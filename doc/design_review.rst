@@ -19,7 +19,8 @@ three rows. Nothing in this table eases a limit of the specification.
        which gives an LNA noise figure of 4.2 to 4.5 dB at ss_hot.
      - high
      - The CE stage is three repeated Nx = 10 devices (no m=), with a
-       2.4 pF coupling capacitor.
+       2.4 pF coupling capacitor. It is now five Nx = 6 devices, for the
+       bias over mismatch (last section).
      - lna_noise (``nf_db``) at every corner on the extracted LNA. The
        first cut printed the CE rb + re from the operating point (5.2 ohm
        at ss_hot). Extraction merges the three parallel CE devices and
@@ -303,3 +304,71 @@ supply drop) from the second.
        at the kit's high-corner sheet and via resistances.
      - The drop table printed by scripts/draw_macro.py under ``make
        layout``, in the README's layout section.
+
+Review of the drawn cells and the sign-off within two cores
+-----------------------------------------------------------
+
+The landed drawn cells were read again, CI was run on a clean clone with an
+empty HOME, ``make typical`` was run on a fresh clone, a new draw of
+mismatch samples was simulated at the slow corners, and the project's
+readers were fed bad input. The first four rows come from that review and
+the last from the readers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One of 30 mismatch samples of the conversion at ss_hot failed its
+       operating point in a dummy npn13G2 of the bias cell with every
+       terminal on gnd, whose self-heating network takes NaN at zero
+       current. Every extracted cell holds such dummies.
+     - high
+     - Every npn13G2 with all four terminals on one net gets selft=0 in the
+       netlist that the rows simulate (scripts/merge_fingers.py), and every
+       working device stays as extracted. The dummies stay in the netlist,
+       so no other device's draw moves. LVS still judges the GDS.
+     - tests/test_merge_fingers.py (the step on hand-written netlists, and a
+       kit-model mirror between dummies whose operating point is the same
+       with and without it); ``make mismatch``, conversion and match over 30
+       samples at ss_hot, every sample simulated (:doc:`mismatch`).
+   * - Over those 30 samples the CB current spread by 15 % (sigma) and S11's
+       mean plus three sigma reached -8.6 dB. The CB and its replica, like
+       the core's 1x and 8x devices, were single instances, and the kit draws
+       one 10 % area factor per instance whatever its Nx.
+     - high
+     - The CB is ten Nx 1 units against three replica units at 52 uA each,
+       the CE replica four Nx 1 units between five Nx 6 CE devices, the core
+       two Nx 1 units against sixteen, each drawn interleaved and symmetric.
+       The bias line grows by 120 uA and rf_in by 8 fF of wiring.
+     - ``make mismatch``, rows cb_current_spread and s11_spread of
+       benches/records/records.toml: 8.5 % and -11.8 dB at ss_hot, commit
+       1f49fc1 (:doc:`mismatch`).
+   * - Compression at ss_cold over 12 samples spread to -24.1 dBm, and its
+       mean minus three sigma fell under the -24.6 dBm of the compression
+       row. Mismatch compression had been run only at ss_hot.
+     - medium
+     - The bias over mismatch above, and tails of 0.32 mA. ``make
+       mismatch`` draws 20 samples at ss_cold beside ss_hot, and the
+       datasheet's minimum compression point comes from ss_cold.
+     - ``make mismatch``, row p1db_spread: -23.87 dBm at ss_cold, commit
+       1f49fc1 (:doc:`mismatch`).
+   * - ``make typical`` printed nothing for the 7 minutes of its
+       simulations and then every figure at once.
+     - low
+     - scripts/typical.py runs the benches four at a time and prints each
+       one's figures as it ends, with the count left.
+     - tests/test_typical.py; ``make typical`` on a fresh clone.
+   * - The conversion reader, told 2.5 GHz on a record whose RF tone is at
+       2.02 GHz, read a gain of 67.6 dB and exited 0, so a deck whose RF
+       frequency moved away from its post command would pass.
+     - medium
+     - Each half of the window must hold the tone within 60 dB of its
+       port's level at both ports, and the halves must agree within 10 dB.
+       A tone 40 dB under a blocker still reads.
+     - tests/test_gain.py (wrong input and output frequency, a dead IF, a
+       tone 40 dB under a blocker, halves 20 dB apart) and
+       tests/test_cli.py (exit status and message).

@@ -91,17 +91,14 @@ Results of 100 samples
 
     signoff sim signoff/ophmix.toml lna_noise if_offset --corner tt --samples 100 --seed 1 -j 2 --out build/mismatch
 
-It takes about 10 minutes on two cores. The per-sample figures are in each
+It takes about 15 minutes on two cores. The per-sample figures are in each
 sample's ``run.log`` under ``build/mismatch/spec``. The figures below were
-made with the circuits of commit 0596454, all five analog blocks extracted
-with their parallel fingers merged, by the same command at ``-j 6``. The
+made with the circuits of commit 1f49fc1, all five analog blocks extracted
+with their parallel fingers merged, by the same command at ``-j 4``. The
 kit's MOS models scale the threshold and mobility mismatch of a merged
 device by 1/sqrt(m w l), the spread of its fingers' sum, but draw its 3 nm
 width and length mismatch once for the whole device, so these figures
 overstate that small term a little (doc/bench_times.rst, Merged fingers).
-The run of c4b6390 before them, on the schematics with estimated wire
-loads, gave a noise figure of 3.07 dB mean and 3.32 dB worst, an offset
-sigma of 3.60 mV and an LO sigma of 0.051 mV.
 
 .. list-table::
    :header-rows: 1
@@ -115,98 +112,186 @@ sigma of 3.60 mV and an LO sigma of 0.051 mV.
      - Within the limit
    * - LNA noise figure (dB)
      - at most 4
-     - 2.99
-     - 0.092
-     - 2.82
-     - 3.27
+     - 3.03
+     - 0.074
+     - 2.86
+     - 3.21
      - 100 of 100
    * - IF offset (mV)
      - sigma at most 10
-     - -1.35
-     - 4.77
-     - -10.39
-     - 10.27
+     - -0.74
+     - 4.96
+     - -12.05
+     - 12.30
      - 100 of 100 within 30 mV
    * - LO at the IF (mV)
      - sigma at most 0.3
-     - 0.28
-     - 0.055
-     - 0.19
-     - 0.46
+     - 0.25
+     - 0.052
+     - 0.17
+     - 0.43
      - 100 of 100 under 0.9 mV
    * - IF common-mode drop (mV)
      - none
-     - 162.4
-     - 11.4
-     - 127.8
-     - 188.4
+     - 171.0
+     - 9.0
+     - 146.7
+     - 194.0
      -
 
-The worst noise figure (3.27 dB) leaves 0.7 dB to the limit, and the mean
-plus three sigma is 3.26 dB. The worst LO sample is -66.7 dBV. The sigmas are
+The worst noise figure (3.21 dB) leaves 0.8 dB to the limit, and the mean
+plus three sigma is 3.25 dB. The worst LO sample is -67.4 dBV. The sigmas are
 taken with n - 1 in the denominator, as signoff takes them.
 
 The IF common-mode drop follows the quad's tail current. Its spread is
-7.0 % (sigma), more than twice the offset's 2.9 % of the same 162 mV, so
-most of it is common to both sides. It comes from the shared tail mirror and
-the bias cell, not from the loads. It moves the IF DC level by up to 35 mV,
-well inside the quad's headroom, but the datasheet should state it beside the offset.
+5.3 % (sigma), more than the offset's 2.9 % of the same 171 mV, so most of
+it is common to both sides. It comes from the shared tail mirror and the
+bias cell, not from the loads. It moves the IF DC level by up to 25 mV, well
+inside the quad's headroom, but the datasheet should state it beside the
+offset.
 
-Compression point over mismatch at ss_hot
------------------------------------------
+Bias over mismatch
+------------------
 
-The IF common mode spreads with the tail current, and at 85 C and 1.425 V it
-sits only about 30 mV over the 1.2 V that the quad's headroom asks for, so
-the compression point was drawn over mismatch there too. ``make mismatch``
-runs::
+The kit draws the npn13G2's emitter-area mismatch once per instance, 10 %
+one sigma whatever its Nx, so a current ratio between two single instances
+spreads by 14 %, however large they are. Every ratio that sets a bias
+current is therefore built from unit instances on each side, drawn
+interleaved and symmetric about a common centre:
 
-    signoff sim benches/records/records.toml compression --samples 20 --seed 1 -j 2 --out build/mismatch_compression
+.. list-table::
+   :header-rows: 1
 
-with all five analog blocks extracted and their parallel fingers merged
-(commit 0596454, run at ``-j 6``). The row p1db_mismatch in the records
-configuration holds every sample to the -24.6 dBm of the compression row.
+   * - Ratio
+     - Units
+     - Sigma of the ratio
+   * - CB against its replica
+     - ten Nx 1 against three Nx 1 at 52 uA each
+     - 6.6 %
+   * - CE against its replica
+     - five Nx 6 against four Nx 1 at 17 uA each
+     - 6.7 %
+   * - delta-Vbe core, 8:1
+     - sixteen Nx 1 against two Nx 1
+     - 7.5 %, which moves every output by 3.6 %
+
+The first cut had single instances in all three, and 30 samples at ss_hot
+gave a CB current sigma of 15 %. The cost is 104 uA more on ``ib_cb`` for
+the two extra replica units and 16 uA more on ``ib_ce``, and 23 fF more
+wiring on ``rf_in`` inside the LNA (17.1 fF before, 24.8 fF now).
+
+``make mismatch`` draws the CB current, the match and the conversion gain
+over 30 samples at ss_hot, where the match has least margin, with the rows
+of benches/records/records.toml::
+
+    signoff sim benches/records/records.toml conversion match --corner ss_hot --samples 30 --seed 11 -j 2 --out build/mismatch_input
+
+Every one of the 30 samples was simulated. The figures below are from the
+circuits of commit 1f49fc1, all five analog blocks extracted, run at
+``-j 4``. The CB current is read at the operating point as the current
+returned through the choke.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Nominal
-     - Lowest
-     - Highest
+     - Bound
      - Mean
      - Sigma
-   * - input 1 dB compression point (dBm)
-     - -18.74
-     - -20.01
-     - -17.94
-     - -18.81
-     - 0.57
-   * - IF common mode, small signal (V)
-     - 1.228
-     - 1.202
-     - 1.267
-     - 1.230
-     - 0.019
-   * - small-signal gain (dB)
-     - 18.47
-     - 16.43
-     - 21.07
-     - 18.39
+     - Least
+     - Greatest
+     - Result
+   * - CB current (mA)
+     - sigma at most 9 % of the mean
+     - 0.556
+     - 0.047 (8.5 %)
+     - 0.473
+     - 0.656
+     - met
+   * - worst S11, 0.7 to 3 GHz (dB)
+     - mean plus three sigma at most -10
+     - -15.01
      - 1.08
+     - -17.08
+     - -12.76
+     - met, -11.76
+   * - conversion gain (dB)
+     - at least 14
+     - 18.57
+     - 0.43
+     - 17.60
+     - 19.44
+     - every sample
 
-The lowest compression point leaves 4.6 dB to the -24.6 dBm of the row, and
-the lowest IF common mode (1.202 V) stays just over 1.2 V. The compression
-point is lowest at ss_cold without mismatch (-23.2 dBm), not at ss_hot, so
-the headroom at 85 C is not what sets it. Mismatch at ss_cold was not run.
+The ratio of the CB current to ``ib_cb`` spreads by 7.6 % over these
+samples, and ``ib_cb`` itself by 3.4 %, close to the 6.6 % and 3.6 % that
+the unit counts predict. The first cut's gain spread of 16.9 to 19.6 dB
+came from the same single-instance ratios.
 
-The small-signal gain spreads from 16.43 to 21.07 dB over the 20 samples
-(sigma 1.08 dB), far more than the corners move it. The same command and
-seed on the netlists with the fingers as drawn (commit cb9a148) gave a
-spread from 17.31 to 19.97 dB. The samples differ between the two, since
-there are fewer devices to draw for, and the one term that the merge
-enlarges (width and length, at most 0.3 % of a device's current) is far too
-small for a 4.6 dB spread, so
-the two are taken as two small samples of one wide spread. Its source was
-not traced to devices here. Every sample still lies more than 2.4 dB over
-the 14 dB of the conversion-gain row, but the spread deserves a look before
-the gain's margin is spent elsewhere.
+Compression point over mismatch
+-------------------------------
+
+The compression point moves with the tails and the LNA currents. It is
+lowest at ss_cold, and the quad's headroom is least at ss_hot, so ``make
+mismatch`` draws 20 samples at both::
+
+    signoff sim benches/records/records.toml compression --samples 20 --seed 11 -j 2 --out build/mismatch_compression
+
+The row p1db_spread holds the mean minus three sigma at each corner to the
+-24.6 dBm of the compression row, and p1db_mismatch holds every sample at
+ss_hot to it. The figures are from the circuits of commit 1f49fc1, all five
+analog blocks extracted, run at ``-j 4`` (92 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Nominal
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean minus three sigma
+   * - input 1 dB compression point (dBm)
+     - ss_cold
+     - -22.56
+     - -22.50
+     - 0.46
+     - -23.47
+     - -21.56
+     - -23.87
+   * - input 1 dB compression point (dBm)
+     - ss_hot
+     - -18.12
+     - -18.08
+     - 0.34
+     - -18.76
+     - -17.44
+     - -19.10
+   * - small-signal gain (dB)
+     - ss_cold
+     - 18.51
+     - 18.51
+     - 0.46
+     - 17.60
+     - 19.47
+     -
+   * - IF common mode, small signal (V)
+     - ss_hot
+     - 1.218
+     - 1.216
+     - 0.010
+     - 1.198
+     - 1.232
+     -
+
+At ss_cold the mean minus three sigma (-23.87 dBm) leaves 0.7 dB to the row,
+and the datasheet's minimum compression point is taken from it. The quad's
+tail reference is 32 uA (tails of 0.32 mA), the nearest whole count of the
+bias mirror's 8 um fingers to 30 uA, which raised the nominal compression
+point at ss_cold from -23.2 to -22.6 dBm. The same 7 % more tail current
+lowers the IF common mode at ss_hot by 10 mV, and two samples of 20 sit at
+1.198 and 1.199 V, up to 2.3 mV under the 1.2 V that the quad's headroom plan
+asks for. Their compression points (-17.44 and -18.02 dBm) are among the
+highest at ss_hot, so the headroom is not what limits them.

@@ -2,8 +2,8 @@
 """Merge a drawn cell's parallel MOS fingers into one instance each, with m set to their count.
 
 Magic writes every gate finger of a drawn cell as its own instance: the bias cell's mirrors,
-drawn finger by finger with dummies at the row ends, come out as 152 devices where the
-schematic has 22. Fingers that share all four nets, the model and every size are in parallel
+drawn finger by finger with dummies at the row ends, come out as 113 MOS instances where the
+schematic has 18. Fingers that share all four nets, the model and every size are in parallel
 and alike, so one instance with m equal to their count carries the same current and charge.
 The kit's MOS subcircuits pass m to the model as its multiplier and scale the threshold and
 mobility mismatch by 1/sqrt(m w l), the spread of the fingers' sum. Their 3 nm width and

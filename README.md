@@ -14,8 +14,8 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ```
                  +-----------------+  out_cb  +------------------+
   rf_in ---+-----| lna             |--cmim--->| quad             |--+-- if_p
-           |     | CB npn13G2      |          | 4 x npn13G2      |  |
-     off-chip    | CE 3 x npn13G2  |--cmim--->| NMOS tails       |--+-- if_n
+           |     | CB 10 x npn13G2 |          | 4 x npn13G2      |  |
+     off-chip    | CE 5 x npn13G2  |--cmim--->| NMOS tails       |--+-- if_n
      choke       | rppd loads      |  out_ce  | LO via cmim      |  |
                  +-----------------+          +------------------+  if_load:
                           ^                      ^        ^        rppd || cmim,
@@ -34,7 +34,8 @@ SystemVerilog sequencer wakes it on a count of reference-clock cycles.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-of ecfcd3c (8 cores, 20.1 minutes and 103.0 CPU minutes; see
+of e427847 (8 cores, 23.1 minutes and 111.9 CPU minutes beside a `make
+typical` on four of them; see
 [doc/bench_times.rst](doc/bench_times.rst)). Most rows are from `signoff run
 signoff/ophmix.toml`, which simulates all five analog blocks from their
 extracted layouts (capacitance only) joined by the schematic's wiring, with
@@ -49,34 +50,34 @@ extracted and the other blocks as schematics. The
 
 | Row | Limit | tt | Worst (corner) | Source, run |
 |---|---|---|---|---|
-| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.1 dB | 18.5 dB (ss_hot) | leaf cells extracted, ophmix |
-| Conversion gain, whole macro extracted | at least 14 dB | 19.05 dB | 18.41 dB (ss_hot) | whole macro extracted, ophmix_core |
+| Conversion gain, RF 2.02 GHz, LO 2 GHz | at least 14 dB | 19.0 dB | 18.4 dB (ss_hot) | leaf cells extracted, ophmix |
+| Conversion gain, whole macro extracted | at least 14 dB | 18.97 dB | 18.39 dB (ss_hot) | whole macro extracted, ophmix_core |
 | Conversion gain at 0.3 and 0.8 V of LO | at least 14 dB | | 18.0 dB (ss_hot, 0.3 V) | leaf cells extracted, ophmix |
 | Conversion gain, quad alone extracted | at least 14 dB | 19.2 dB | 18.6 dB (ss_hot) | quad extracted, quad |
-| Conversion gain, IF load alone extracted | at least 14 dB | 19.4 dB | 18.8 dB (ss_hot) | IF load extracted, if_load |
-| S11, 0.7 to 3 GHz | at most -8 dB | -17.6 dB | -15.1 dB (ss_hot) | leaf cells extracted, ophmix |
-| S11, LNA alone extracted | at most -8 dB | -17.3 dB | -14.8 dB (ss_hot) | LNA extracted, lna |
-| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 2.99 dB | 3.57 dB (ss_hot) | leaf cells extracted, ophmix |
-| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.06 dB (tt) | leaf cells extracted, ophmix |
-| DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.44 dB | 5.19 dB (ss_hot) | model, ophmix |
-| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.10 dB (ss_hot) | model and leaf cells extracted, ophmix |
-| IIP3 (stretch) | at least -15 dBm | -10.0 dBm | | model, ophmix |
-| Model IIP3 against the transistor two-tone (own record) | | 0.37 dB | 0.88 dB (ff_hot), 0.45 dB (ss_cold) | model and leaf cells extracted, ophmix |
-| Model compression point against the compression bench (own record) | | 0.53 dB under | 0.72 dB under (ff_hot) | model and leaf cells extracted, ophmix |
-| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -9.7 dBm | -13.3 dBm (ss_cold) | leaf cells extracted, ophmix |
-| Input 1 dB compression point (own) | at least -24.6 dBm | -20.3 dBm | -23.2 dBm (ss_cold) | leaf cells extracted, ophmix |
-| LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.9 dBm | -55.1 dBm (ff_hot, 0.8 V) | leaf cells extracted, ophmix |
-| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.6 dB | | leaf cells extracted, ophmix |
-| Power, both supplies, LO drive excluded | at most 10 mW | 2.75 mW | | leaf cells extracted, ophmix |
+| Conversion gain, IF load alone extracted | at least 14 dB | 19.3 dB | 18.8 dB (ss_hot) | IF load extracted, if_load |
+| S11, 0.7 to 3 GHz | at most -8 dB | -17.2 dB | -14.9 dB (ss_hot) | leaf cells extracted, ophmix |
+| S11, LNA alone extracted | at most -8 dB | -16.9 dB | -14.6 dB (ss_hot) | LNA extracted, lna |
+| LNA noise figure at 2 GHz (.noise) | at most 4 dB | 3.03 dB | 3.61 dB (ss_hot) | leaf cells extracted, ophmix |
+| LNA noise figure, 10 mismatch samples | at most 4 dB | | 3.10 dB (tt) | leaf cells extracted, ophmix |
+| DSB noise figure at 20 MHz IF (estimate from .noise) | at most 7.5 dB | 4.50 dB | 5.26 dB (ss_hot) | model, ophmix |
+| Model against transistor conversion gain | at most 1 dB apart | 0.04 dB | 0.09 dB (ss_hot) | model and leaf cells extracted, ophmix |
+| IIP3 (stretch) | at least -15 dBm | -9.7 dBm | | model, ophmix |
+| Model IIP3 against the transistor two-tone (own record) | | 0.75 dB | 0.85 dB (ff_hot), 0.55 dB (ss_cold) | model and leaf cells extracted, ophmix |
+| Model compression point against the compression bench (own record) | | 0.70 dB under | 0.87 dB under (ff_hot) | model and leaf cells extracted, ophmix |
+| IIP3, transistor two-tone at -35 dBm a tone (stretch, own) | at least -15 dBm | -8.9 dBm | -12.4 dBm (ss_cold) | leaf cells extracted, ophmix |
+| Input 1 dB compression point (own) | at least -24.6 dBm | -19.6 dBm | -22.6 dBm (ss_cold) | leaf cells extracted, ophmix |
+| LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.8 dBm | -54.9 dBm (ff_hot, 0.8 V) | leaf cells extracted, ophmix |
+| Noise figure drop from cancellation (stretch) | at least 2 dB | 7.7 dB | | leaf cells extracted, ophmix |
+| Power, both supplies, LO drive excluded | at most 10 mW | 2.94 mW | | leaf cells extracted, ophmix |
 | Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | leaf cells extracted, ophmix |
 | Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | level shifter extracted, level_shifter |
 | vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.027 uA (ff_hot) | leaf cells extracted, ophmix |
-| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 162 ns (ss_cold) | leaf cells extracted, ophmix |
+| Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 161 ns (ss_cold) | leaf cells extracted, ophmix |
 | Wake-up after an 8 ns enable pulse (ready and clamp fall) (own) | at most 200 ns | | 159 ns (ss_cold) | leaf cells extracted, ophmix |
-| Bias start-up | at most 100 ns | 38 ns | 64 ns (ss_cold) | leaf cells extracted, ophmix; bias cell extracted, ptat_bias |
-| Bias loop gain, peak | at most -3 dB | -9.3 dB | -9.2 dB (ss_cold) | leaf cells extracted, ophmix |
-| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 3.8 mV | | leaf cells extracted, ophmix |
-| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.039 mV | | leaf cells extracted, ophmix |
+| Bias start-up | at most 100 ns | 49 ns | 63 ns (ss_hot) | leaf cells extracted, ophmix; bias cell extracted, ptat_bias |
+| Bias loop gain, peak | at most -3 dB | -9.5 dB | -9.5 dB (ss_cold) | leaf cells extracted, ophmix |
+| IF offset, sigma of 10 samples, untrimmed (stretch, own) | at most 10 mV | 5.7 mV | | leaf cells extracted, ophmix |
+| LO at the IF, sigma of 10 samples, untrimmed (stretch, own) | at most 0.3 mV | 0.041 mV | | leaf cells extracted, ophmix |
 | Sequencer testbench failures, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Unknown outputs after reset, RTL and routed netlist | 0 | 0 | | Icarus, ophmix |
 | Routing and antenna violations after the stock flow | 0 | 0 | | OpenROAD, ophmix |
@@ -102,7 +103,7 @@ level, because it makes their figures. Wake-up reads the gain over one IF
 period slid along the record in 1 ns steps, and gives the end of the earliest
 window from which every later one is within 1 dB of the final gain. The clamp
 is released about 118.5 ns after enable, and the gain has settled 159 to
-162 ns after enable, so the row has 38 ns of margin. The whole macro's
+161 ns after enable, so the row has 39 ns of margin. The whole macro's
 conversion row holds enable high from the operating point with a count of 2,
 so the bias is awake at once and the sequencer releases the clamp 60.5 to
 60.8 ns into the run at every corner; the bench prints that time and ready
@@ -112,34 +113,46 @@ logic supply at ff_hot), above the 0.7 uA share that the power-down budget
 gives the logic, but within the limit.
 
 The compression point is lowest at ss_cold, where the transistor two-tone
-also reads lowest (-13.3 dBm), and the two lie 10.0 dB apart, near the
-9.6 dB of a cubic. The model's IIP3 reads -13.7 dBm there and -10.0 dBm at
-tt, within 0.45 dB of the transistors at both and within 0.9 dB at every
+also reads lowest (-12.4 dBm), and the two lie 10.1 dB apart, near the
+9.6 dB of a cubic. The model's IIP3 reads -13.0 dBm there and -9.7 dBm at
+tt, within 0.55 and 0.75 dB of the transistors, and within 0.9 dB at every
 corner. The term that it had left out is the quad's AM-PM: the pairs' phase
-turns with RF level (0.35 degrees at tt, 0.87 at ss_cold), and the LNA's
+turns with RF level (0.33 degrees at tt, 0.79 at ss_cold), and the LNA's
 expansion cancels most of the quad's in-phase compression, so the quadrature
 part is what remains ([doc/model.rst](doc/model.rst)). The LO reaching the RF port is
 almost all its second harmonic, which is common mode at the quad emitters
-and does not cancel. The bias cell starts in 64 ns at ss_cold once drawn,
+and does not cancel. The bias cell starts in 63 ns at ss_hot once drawn,
 over the 60 ns that its budget allows but well inside the 100 ns limit
 ([doc/failures.rst](doc/failures.rst)).
 
 Outside CI, each block's shortest benches were run at four crossings of the
 specification's ranges, and both power-down decks at ss_cold
-([doc/crossings.rst](doc/crossings.rst)). One hundred mismatch samples at tt,
-with all five blocks extracted and their fingers merged (`make mismatch` on
-0596454), gave every LNA noise figure under 4 dB (worst 3.27 dB), an IF
-offset sigma of 4.8 mV and an LO feedthrough sigma of 0.055 mV. Twenty
-samples at ss_hot put the compression point at -20.0 dBm at worst, and
-spread the small-signal gain from 16.4 to 21.1 dB, a spread not yet traced
-to its devices ([doc/mismatch.rst](doc/mismatch.rst)). The model's
+([doc/crossings.rst](doc/crossings.rst)); those runs predate the bias over
+mismatch below. Every current ratio of the bias is built from unit npn13G2
+instances on each side, because the kit draws one 10 % area factor per
+instance whatever its Nx. With all five blocks extracted and their fingers
+merged, `make mismatch`'s commands on the circuits of 1f49fc1 gave:
+
+| Figure, mismatch samples | Bound | Result |
+|---|---|---|
+| CB current, 30 at ss_hot | sigma at most 9 % | 8.5 % (0.47 to 0.66 mA), every sample simulated |
+| Worst S11, 30 at ss_hot | mean plus three sigma at most -10 dB | -11.8 dB (worst sample -12.8 dB) |
+| Conversion gain, 30 at ss_hot | at least 14 dB | 17.6 to 19.4 dB |
+| Compression point, 20 at ss_cold | mean minus three sigma at least -24.6 dBm | -23.9 dBm (worst sample -23.5 dBm) |
+| Compression point, 20 at ss_hot | every sample at least -24.6 dBm | -18.8 dBm worst |
+| LNA noise figure, 100 at tt | every sample at most 4 dB | 3.21 dB worst |
+| IF offset and LO at the IF, 100 at tt | sigma at most 10 mV and 0.3 mV | 4.96 mV and 0.052 mV |
+
+The first cut, with single instances, spread the CB current by 15 % and
+the gain from 16.9 to 19.6 dB at ss_hot ([doc/mismatch.rst](doc/mismatch.rst)). The model's
 records over the band, over the IF and over 100 mismatch samples are in
-[doc/model.rst](doc/model.rst). The top-level wiring costs 0.05 to 0.06 dB
-of conversion gain at every corner (whole macro against leaf cells
-extracted, in the CI run above). `make records` runs the wake-up, S11 and
-LNA noise figure on the whole macro too, at tt and at each row's worst
-corner: the wake-up reads the same 160 and 162 ns, S11 is at most 0.05 dB
-worse and the noise figure 0.001 dB better
+[doc/model.rst](doc/model.rst); they were made on the circuits before the
+bias over mismatch. The top-level wiring costs 0.04 to 0.06 dB of conversion
+gain at every corner (whole macro against leaf cells extracted, in the CI
+run above). `make records` runs the wake-up, S11 and LNA noise figure on the
+whole macro too, at tt and at each row's worst corner; on the circuits
+before the bias over mismatch the wake-up read the same 160 and 162 ns, S11
+at most 0.05 dB worse and the noise figure 0.001 dB better
 ([doc/macro_records.rst](doc/macro_records.rst)). Each bench's time per corner is in
 [doc/bench_times.rst](doc/bench_times.rst).
 
@@ -162,23 +175,23 @@ the LEF, and conversion gain at every corner on the whole macro extracted.
 
 The LNA sits over rf_in, the quad above it on the same axis and the IF load
 above the quad. out_cb and out_ce climb to TopMetal1 and run to the quad's
-coupling plates as mirror images about its axis, 97 um each. lo_p and lo_n
-each go round their own side of the quad to the south edge, also mirror
-images, 264 um each. if_p and if_n leave the IF load 6 um apart and run
+coupling plates as mirror images about its axis, about 103 um each. lo_p and
+lo_n each go round their own side of the quad to the south edge, also mirror
+images, about 278 um each. if_p and if_n leave the IF load 6 um apart and run
 straight to the north edge. The bias cell, the two level shifters and the
 sequencer, the latter two turned half a turn, fill the east side, and the
 bias currents run on Metal4 rows under the channel between the LNA and the
-quad. signoff's extraction gives the whole macro 1,946 fF of wiring
-capacitance (CI run of ecfcd3c). The top-level wiring on each RF net is
-Magic's extraction of the macro (`signoff extract` under `make layout`, in
-that run) less each cell's own extraction of the same net, capacitance only:
+quad. signoff's extraction gives the whole macro 1,927 fF of wiring
+capacitance (`make layout` on e427847). The top-level wiring on each RF net
+is Magic's extraction of the macro (`signoff extract` under `make layout`)
+less each cell's own extraction of the same net, capacitance only:
 
 | Net | Top-level wiring | Note |
 |---|---|---|
-| out_cb, out_ce | 10.9 and 11.2 fF | LNA to quad, within 3 % of each other |
-| lo_p, lo_n | 27.9 and 25.3 fF | edge to quad; the supply straps under each return differ |
+| out_cb, out_ce | 10.7 and 11.0 fF | LNA to quad, within 3 % of each other |
+| lo_p, lo_n | 28.6 and 25.6 fF | edge to quad; the supply straps under each return differ |
 | if_p, if_n | 8.5 and 12.1 fF | quad to IF load to edge; if_n climbs to Metal5 over the quad's emitter cross-overs |
-| rf_in | 4.0 fF | edge to the CE coupling plate |
+| rf_in | 4.2 fF | edge to the LNA's rf_in strap over the CB units |
 
 Each cell takes vcc and gnd from the nearest pin of that net on the edge,
 over wide metal and large via arrays, and each net's pieces are also joined
@@ -187,17 +200,17 @@ resistance, so the layout script computes each cell's supply path from its
 drawn squares and cut counts at the kit's high-corner sheet resistance
 (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm/sq) and cut
 resistance (9 ohm a via, 2.2 ohm a TopVia1). At the 2.5 mA that the macro
-draws at ff_hot, every drop is under 5 mV:
+draws at ff_hot, every drop is under 5 mV (`make layout` on e427847):
 
 | Cell | vcc path | gnd path | Worst drop at 2.5 mA |
 |---|---|---|---|
-| lna | 1.29 ohm, west pin | 0.02 ohm, south pins | 3.2 mV |
-| quad | none (no device on its vcc) | 0.36 ohm, west pin | 0.9 mV |
+| lna | 1.32 ohm, west pin | 0.02 ohm, south pins | 3.3 mV |
+| quad | none (no device on its vcc) | 0.34 ohm, west pin | 0.9 mV |
 | if_load | 0.02 ohm, north pin | 0.08 ohm, north pin | 0.2 mV |
 | ptat_bias | 0.48 ohm, east pin | 0.16 ohm, east pin | 1.2 mV |
-| level_shifter (bias) | 1.28 ohm, east pin | 0.56 ohm, east pin | 3.2 mV |
-| level_shifter (clamp) | 1.49 ohm, east pin | 1.23 ohm, east pin | 3.7 mV |
-| wake_sequencer | none | 1.40 ohm, east pin | 3.5 mV |
+| level_shifter (bias) | 1.21 ohm, east pin | 0.44 ohm, east pin | 3.0 mV |
+| level_shifter (clamp) | 1.42 ohm, east pin | 1.11 ohm, east pin | 3.6 mV |
+| wake_sequencer | none | 1.45 ohm, east pin | 3.6 mV |
 
 The drawn cells below are each signed off alone too. Each passes the kit's
 DRC with zero errors and matches its schematic in LVS in its own
@@ -207,22 +220,22 @@ rows in signoff/ophmix.toml simulate all five extracted netlists
 extracted" below). Every row simulates Magic's extraction (written by
 `signoff extract`) with alike parallel MOS fingers merged into one instance
 with m set to their count (scripts/merge_fingers.py, into build/merged under
-`make layout`): the bias cell's 146 MOS fingers become 20 instances. A
+`make layout`): the bias cell's 113 MOS fingers become 20 instances. A
 steady-state transient of the macro then takes about half the CPU and one
 with the sequencer about three quarters, for the same figures
 (doc/failures.rst, doc/bench_times.rst). The whole macro's netlist also
 moves its wiring capacitors under 0.1 fF between two nets to ground, which
 the sequencer's standard cells give it by the thousand. Each net keeps its
 capacitance, and the conversion runs in a third of the time. The areas and
-wiring capacitances below are signoff's figures from the CI run of 0596454
+wiring capacitances below are signoff's figures from the CI run of e427847
 (the wiring capacitance is the same before and after the merge, which keeps
 every capacitor). The pictures are made by `make pictures`.
 
 | Cell | Drawn area | Wiring capacitance | Arrangement |
 |---|---|---|---|
-| lna | 10,172 um² (127 x 80 um) | 169 fF | one npn13G2 row: dummy, CE replica, three CE devices, CB device, CB replica, dummy; identical loads side by side with rppd dummies; the coupling and decoupling MIMs below |
+| lna | 15,677 um² (196 x 80 um) | 220 fF | one npn13G2 row: a dummy, the five Nx 6 CE devices with the four CE replica units between them, the ten CB units with the three CB replica units at the 3rd, 7th and 11th places, a dummy; rf_in on TopMetal1 over the CB emitters; identical loads side by side with rppd dummies; the coupling and decoupling MIMs below |
 | quad | 12,507 um² (199 x 63 um) | 211 fF | switches as a cross-quad with each emitter pair on a diagonal and dummies at the row ends; tails interleaved finger by finger with the mirror diode at the centre; coupling MIMs mirrored about the axis |
-| ptat_bias | 8,127 um² (150 x 54 um) | 623 fF | PMOS mirror in two rows of single 8 um fingers, the diode and the loop device alternating about a common centre with the four output mirrors either side and a dummy finger at each row end; below them xq1 beside the eight-emitter xq8 with a dummy at each end, and the start-up devices, in one substrate ring |
+| ptat_bias | 7,676 um² (120 x 64 um) | 533 fF | PMOS mirror in two rows of single 8 um fingers, the diode and the loop device alternating about a common centre with the four output mirrors either side and a dummy finger at each row end; below them a row of eighteen Nx 1 core units with the two xq1 units at the 5th and 14th places, a dummy at each end, and the start-up devices under it, in one substrate ring |
 | if_load | 3,055 um² (86 x 36 um) | 83 fF (29.1 and 29.3 fF on if_p and if_n) | the two 1.5 pF MIMs mirrored either side of the IF axis; the two loads between rppd dummies, and the clamp PMOS on the axis as two six-finger halves, if_p tapping its strips on one side and if_n on the other |
 | level_shifter | 927 um² (41 x 23 um) | 58 fF | NMOS and PMOS rows facing a channel of Metal2 tracks; the latch pairs and the out and out_b stages mirrored about one axis; the vdd inverters in their own n-well 2 um from the vcc well; one cell serves both channels |
 
@@ -256,19 +269,19 @@ the pin shape's along the edge.
 
 | Pin | Dir | Domain | Side | Position (um) | Width (um) | Description |
 |---|---|---|---|---|---|---|
-| rf_in | in | RF | south | x = 114.75 | 6.0 | single-ended 50 ohm input, DC return through the off-chip choke (68 nH), fed through a DC block |
+| rf_in | in | RF | south | x = 125.8 | 6.0 | single-ended 50 ohm input, DC return through the off-chip choke (68 nH), fed through a DC block |
 | lo_p | in | RF | south | x = 6.0 | 2.0 | LO, differential, AC-coupled on chip, high impedance (about 2 kohm a side); 0.3 to 0.8 V peak to peak differential at the pins, 0.5 V nominal |
-| lo_n | in | RF | south | x = 218.0 | 2.0 | the other LO pin |
-| if_p | out | 1.5 V | north | x = 109.0 | 1.64 | differential IF, for a next stage of 10 kohm in parallel with 1 pF |
-| if_n | out | 1.5 V | north | x = 115.0 | 1.64 | the other IF pin |
+| lo_n | in | RF | south | x = 234.0 | 2.0 | the other LO pin |
+| if_p | out | 1.5 V | north | x = 117.0 | 1.64 | differential IF, for a next stage of 10 kohm in parallel with 1 pF |
+| if_n | out | 1.5 V | north | x = 123.0 | 1.64 | the other IF pin |
 | ref_clk | in | 1.2 V | east | y = 202.0 | 1.64 | 50 MHz reference |
 | rst_n | in | 1.2 V | east | y = 206.2 | 1.64 | reset, low forces sleep, asynchronous |
 | enable | in | 1.2 V | east | y = 211.0 | 1.64 | wake request, high to run, asynchronous |
 | ready | out | 1.2 V | east | y = 214.5 | 1.64 | high once the IF clamp is released |
 | count0, count1, count3, count2 | in | 1.2 V | east | y = 218.0, 221.5, 225.0, 228.5 | 1.64 | wake-up count in reference cycles, static while enabled; 0 and 1 run as 2 |
-| vcc | supply | 1.5 V | west, north, east | y = 97.4; x = 87.5; y = 136.5 | 5.2, 25, 9 | analog supply, for the LNA, the IF load, and the bias cell and shifters |
+| vcc | supply | 1.5 V | west, north, east | y = 97.4; x = 95.5; y = 126.9 | 5.2, 25, 9 | analog supply, for the LNA, the IF load, and the bias cell and shifters |
 | vdd | supply | 1.2 V | north | x = 360.0 | 10 | logic supply |
-| gnd | supply | | south (two), west, north, east | x = 59.0, 167.5; y = 114.5; x = 137.0; y = 157.0 | 100, 95, 7, 32, 24 | common ground; the south pins flank rf_in and the north pin sits beside the IF pins |
+| gnd | supply | | south (two), west, north, east | x = 65.0, 181.0; y = 114.5; x = 145.0; y = 157.0 | 112, 100, 7, 32, 24 | common ground; the south pins flank rf_in and the north pin sits beside the IF pins |
 
 rtl/ophmix_core.sv is the macro's black box for the chip's netlist, with the
 same ports one bit each.
@@ -294,8 +307,8 @@ Two commands, from the project's root on a fresh clone, each building what it
 needs first (the venv in build/venv, the routed sequencer netlist and the
 layout):
 
-    make typical     # the whole macro at the typical corner, every bench and the model, then the assembled macro's conversion, figures printed
-    make test        # the tests of the gain extractor, the model, the raw-file, two-tone and compression readers, the finger merge, the black box's ports and the bench scripts (pytest)
+    make typical     # every bench and the model at the typical corner, and the assembled macro's conversion, four at a time; each bench's figures print as it ends, with the count left
+    make test        # the tests of the gain extractor, the model, the raw-file, two-tone and compression readers, the finger merge and inert dummies, the black box's ports, make typical's runner and the bench scripts (pytest)
 
 Other targets:
 
@@ -307,7 +320,7 @@ Other targets:
 | `make flow` | the sequencer's flow again, with its violations and slack printed |
 | `make pictures` | the layout PNGs in doc/figures from the GDS (scripts/plot_layout.py); the PNGs are committed |
 | `make crossings` | each block's shortest benches at four crossings of the specification's ranges, and both power-down decks at ss_cold, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
-| `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt, and 20 of compression at ss_hot, seed 1, outside CI ([doc/mismatch.rst](doc/mismatch.rst)) |
+| `make mismatch` | 100 mismatch samples of lna_noise and if_offset at tt (seed 1); 30 of conversion and match at ss_hot with the CB current's spread and S11's mean plus three sigma, and 20 of compression at ss_cold and ss_hot with its mean minus three sigma (seed 11); outside CI, about 2.5 CPU hours ([doc/mismatch.rst](doc/mismatch.rst)) |
 | `make records` | the model over the band and the IF, its LO feedthrough over 100 mismatch samples, the transistor two-tone at three levels, and the wake-up, S11 and LNA noise figure of the whole macro extracted beside the leaf cells extracted, outside CI ([doc/model.rst](doc/model.rst), [doc/macro_records.rst](doc/macro_records.rst)) |
 | `make figures` | the datasheet's curves in doc/figures (scripts/plot_datasheet.py), from the last `signoff run signoff/ophmix.toml` and `make records`; the PNGs are committed |
 
@@ -335,7 +348,7 @@ at the end.
 |---|---|
 | circuits/ | one SPICE subcircuit a block: ptat_bias, lna, quad, if_load, level_shifter, and the analog top ophmix_core |
 | rtl/ | the wake-up sequencer in SystemVerilog, the macro's black box (ophmix_core.sv), and in rtl/tb the sequencer's self-checking testbench and reset test |
-| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout scripts (draw_core.py with one draw_CELL.py a drawn cell, and draw_macro.py for the macro, with macro_lef.tcl for its LEF), the finger merge for the extracted netlists, the two-tone reader, the pictures and the bench time table |
+| scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout scripts (draw_core.py with one draw_CELL.py a drawn cell, and draw_macro.py for the macro, with macro_lef.tcl for its LEF), the finger merge for the extracted netlists, the two-tone reader, make typical's runner (typical.py), the pictures and the bench time table |
 | benches/ | ngspice decks, one a figure group, the board parts they share, awake_core (the blocks wired as ophmix_core wires them, started awake without the sequencer), the model's block decks (benches/model), and the crossings and records configurations |
 | ophmix/ | the gain extractor and the compression reader, which read ngspice waveform files, and the model with its bench and records |
 | tests/ | the tests, tests/cases with the case generator, tests/faults with the planted faults |
