@@ -19,8 +19,8 @@ written by `signoff extract -D merged= signoff/CELL.toml CELL`; the output is ge
 lives in build/merged and is not committed.
 
 An npn13g2 with all four terminals on one net is a dummy, and it is given selft=0. With the
-kit's self-heating on, a dummy at zero bias hands ngspice's temperature limiter a NaN, which
-stops the Newton solve of the operating point until gmin stepping recovers it. The dummies stay
+kit's self-heating on, a dummy at zero bias can take NaN in its thermal network, and in some
+mismatch draws the operating point then fails (one of 30 samples at ss_hot did). The dummies stay
 in the netlist because ngspice draws mismatch per instance in netlist order, and deleting one
 would move the draws of the devices after it.
 """

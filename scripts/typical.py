@@ -6,11 +6,19 @@ import shlex
 import subprocess
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
-# The leaf-cell benches, longest first as in signoff/ophmix.toml
-BENCHES = ("model", "wakeup", "enable_pulse", "powerdown", "powerdown_novdd", "power", "compression",
-           "two_tone", "conversion", "lo_leakage", "lna_noise", "match", "startup", "bias_loop", "flow", "logic")
+LEAF_CONFIG = "signoff/ophmix.toml"
+
+
+def leaf_benches(config=LEAF_CONFIG):
+    """The names of the configuration's benches, in its order."""
+    with open(config, "rb") as handle:
+        names = [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
+    if not names:
+        raise SystemExit(f"typical: {config} lists no bench")
+    return names
 
 
 def runs(signoff, out):
@@ -20,8 +28,8 @@ def runs(signoff, out):
     found = [("ophmix_core_conversion",
               [*program, "sim", "signoff/ophmix_core.toml", "conversion", "--corner", "tt",
                "-j", "1", "--out", f"{out}/ophmix_core_conversion"])]
-    for bench in BENCHES:
-        found.append((bench, [*program, "sim", "signoff/ophmix.toml", bench, "--corner", "tt", "--samples", "0",
+    for bench in leaf_benches():
+        found.append((bench, [*program, "sim", LEAF_CONFIG, bench, "--corner", "tt", "--samples", "0",
                               "-j", "1", "--out", f"{out}/{bench}"]))
     return found
 

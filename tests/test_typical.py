@@ -88,7 +88,7 @@ def test_no_more_than_jobs_run_at_once():
 def test_a_failed_bench_fails_the_whole_run(tmp_path, capsys, monkeypatch):
     stand_in = tmp_path / "stand_in.py"
     stand_in.write_text(STAND_IN)
-    monkeypatch.setattr(typical, "BENCHES", ("startup", "broken", "bias_loop"))
+    monkeypatch.setattr(typical, "leaf_benches", lambda: ["startup", "broken", "bias_loop"])
     status = typical.main(["--jobs", "1", "--out", str(tmp_path / "runs"), "--signoff", f"{sys.executable} {stand_in}"])
     printed = capsys.readouterr().out.splitlines()
     assert status == 1
@@ -106,7 +106,8 @@ def test_a_failed_bench_fails_the_whole_run(tmp_path, capsys, monkeypatch):
 
 def test_each_bench_runs_alone_at_tt_in_its_own_folder():
     planned = dict(typical.runs("signoff", "build/typical"))
-    assert len(planned) == 17
+    assert list(planned)[1:] == typical.leaf_benches()
+    assert {"model", "wakeup", "cancellation", "if_offset", "logic", "flow"} <= set(planned)
     assert list(planned)[0] == "ophmix_core_conversion"
     assert planned["ophmix_core_conversion"] == [
         "signoff", "sim", "signoff/ophmix_core.toml", "conversion", "--corner", "tt",
