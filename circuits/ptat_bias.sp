@@ -6,23 +6,23 @@
 * Two unit devices against sixteen, because the kit draws area mismatch once per instance.
 * Their ratio then spreads by 7.5 %, which moves every output by 3.6 %.
 xq1a base base gnd gnd npn13G2 Nx=1 $ 20 uA each, sets the common base
-xq1b base base gnd gnd npn13G2 Nx=1
+xq1b base base gnd gnd npn13G2 Nx=1 $ as xq1a
 xq8a pgate base emit gnd npn13G2 Nx=1 $ eight times the area of xq1 for Vt ln(8)
-xq8b pgate base emit gnd npn13G2 Nx=1
-xq8c pgate base emit gnd npn13G2 Nx=1
-xq8d pgate base emit gnd npn13G2 Nx=1
-xq8e pgate base emit gnd npn13G2 Nx=1
-xq8f pgate base emit gnd npn13G2 Nx=1
-xq8g pgate base emit gnd npn13G2 Nx=1
-xq8h pgate base emit gnd npn13G2 Nx=1
-xq8i pgate base emit gnd npn13G2 Nx=1
-xq8j pgate base emit gnd npn13G2 Nx=1
-xq8k pgate base emit gnd npn13G2 Nx=1
-xq8l pgate base emit gnd npn13G2 Nx=1
-xq8m pgate base emit gnd npn13G2 Nx=1
-xq8n pgate base emit gnd npn13G2 Nx=1
-xq8o pgate base emit gnd npn13G2 Nx=1
-xq8p pgate base emit gnd npn13G2 Nx=1
+xq8b pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8c pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8d pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8e pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8f pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8g pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8h pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8i pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8j pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8k pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8l pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8m pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8n pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8o pgate base emit gnd npn13G2 Nx=1 $ as xq8a
+xq8p pgate base emit gnd npn13G2 Nx=1 $ as xq8a
 xr1 emit gnd gnd rppd w=2u l=10.55u b=0 $ about 1.35 kohm, trimmed for 52 uA a CB replica unit
 
 * mirror diode and loop device
