@@ -158,8 +158,9 @@ Bias start-up slower once drawn
 Bias over mismatch
 ------------------
 
-The figures in this section come from ``signoff sim signoff/ophmix.toml match
---corner ss_hot --samples 30 --seed 11``, on the schematic or on the leaf
+The spreads in this section come from ``signoff sim signoff/ophmix.toml match
+--corner ss_hot --samples 30 --seed 11`` and the start-up times from
+``signoff sim signoff/ophmix.toml startup``, on the schematic or on the leaf
 cells extracted as named.
 
 CB current spread of 15 % over mismatch (ss_hot)
@@ -181,7 +182,8 @@ Start-up of 74 ns with three CB replica units (ss_hot, schematic)
    times as wide put about 40 % more gate on pgate, whose pole sets the slow
    tail of start-up. The mirror now runs at twice the current density (every
    device half as wide), which still holds each output within 3 % down to
-   vcc - 0.22 V at ss_cold. Start-up is 63 ns at ss_hot, extracted. The
+   vcc - 0.22 V at ss_cold (a DC sweep of one diode and output pair at
+   28 uA, kit models, run by hand). Start-up is 63 ns at ss_hot, extracted. The
    quad's tail reference became 32 uA, the nearest whole count of 8 um
    fingers to 30 uA.
 
