@@ -118,14 +118,18 @@ mismatch: all
 	signoff sim benches/records/records.toml compression --samples 20 --seed 11 -j 2 --out build/mismatch_compression
 
 # records too long for CI: the model over the band at tt and ss_hot and over the IF, the
-# model's LO feedthrough over 100 mismatch samples, the transistor two-tone at tt and ss_cold,
-# and the wake-up, S11 and LNA noise figure with the leaf cells extracted beside the whole
-# macro extracted
+# model's LO feedthrough over 100 mismatch samples, the transistor two-tone at tt and ss_cold in both gain modes,
+# blocking in both gain modes at tt and ss_cold, the model against a low-gain transistor
+# conversion at every corner, and the wake-up, S11 and LNA noise figure with the leaf cells
+# extracted beside the whole macro extracted
 records: all
 	signoff sim benches/records/records.toml band --corner tt,ss_hot -j 2 --out build/records
 	signoff sim benches/records/records.toml if_noise --corner tt -j 2 --out build/records_if_noise
 	signoff sim benches/records/records.toml lo_mismatch --corner tt --samples 100 --seed 1 -j 2 --out build/records_mismatch
 	signoff sim benches/records/records.toml two_tone --corner tt,ss_cold --at pin_dbm=-40,-35,-30 -j 2 --out build/records_two_tone
+	signoff sim benches/records/records.toml two_tone --corner tt,ss_cold --at gain_mode=1 --at pin_dbm=-28 --at check_dbm=-24 -j 2 --out build/records_two_tone_low
+	signoff sim benches/records/records.toml blocking --corner tt,ss_cold -j 2 --out build/records_blocking
+	signoff sim benches/records/records.toml model_low -j 2 --out build/records_model_low
 	signoff sim signoff/ophmix.toml wakeup --corner tt,ss_cold --samples 0 -j 2 --out build/records_leaf_wakeup
 	signoff sim signoff/ophmix.toml match lna_noise --corner tt,ss_hot --samples 0 -j 2 --out build/records_leaf_input
 	signoff sim benches/records/macro.toml wakeup --corner tt,ss_cold --samples 0 -j 2 --out build/records_macro_wakeup
@@ -134,7 +138,7 @@ records: all
 # datasheet curves from the last whole run of signoff/ophmix.toml and the records, committed
 figures:
 	$(PYTHON) scripts/plot_datasheet.py --runs build/signoff/ophmix/spec --records build/records/spec \
-		--two-tone build/records_two_tone/spec
+		--two-tone build/records_two_tone/spec --blocking build/records_blocking/spec
 
 clean:
 	rm -rf build

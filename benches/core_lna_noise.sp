@@ -10,6 +10,7 @@
 
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
+.param gain_mode=0
 
 vrf src 0 dc 0 ac 1
 xrf src port rf_in 0 rf_board
@@ -24,7 +25,10 @@ vc1 count1 0 0
 vc2 count2 0 {vlogic}
 vc3 count3 0 0
 
-xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+* gain mode, 0 high gain and 1 low gain
+vgain gain_low 0 {gain_mode*vlogic}
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 gain_low ready vcc vdd 0 ophmix_core
 
 * CE input to ground for the cancellation check; 1 aF while measuring the LNA itself
 cground xcore.xlna_bce 0 1e-18

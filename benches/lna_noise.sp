@@ -1,4 +1,4 @@
-* Ophmix LNA noise figure at 2 GHz, and the drop that cancellation gives
+* Ophmix LNA noise figure at 2 GHz in both gain modes, and the drop that cancellation gives
 .include circuits/ptat_bias.sp
 .include circuits/lna.sp
 .include circuits/quad.sp
@@ -10,6 +10,7 @@
 
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
+.param gain_mode=0
 
 vrf src 0 dc 0 ac 1
 xrf src port rf_in 0 rf_board
@@ -24,7 +25,10 @@ vc1 count1 0 0
 vc2 count2 0 {vlogic}
 vc3 count3 0 0
 
-xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+* gain mode, 0 high gain and 1 low gain
+vgain gain_low 0 {gain_mode*vlogic}
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 gain_low ready vcc vdd 0 ophmix_core
 
 * CE input to ground for the cancellation check; 1 aF while measuring the LNA itself
 cground xcore.xlna.bce 0 1e-18
@@ -65,5 +69,21 @@ setplot noise1
 let s_switch_band = onoise_q.xcore.xquad.xq1.qnpn13g2^2 + onoise_q.xcore.xquad.xq2.qnpn13g2^2 + onoise_q.xcore.xquad.xq3.qnpn13g2^2 + onoise_q.xcore.xquad.xq4.qnpn13g2^2
 let nf_band = 10*log10((onoise_spectrum^2 - s_switch_band)/onoise_r.xrf.rsrc^2)
 wrdata lna_nf_band.txt nf_band
+
+* low gain
+destroy all
+alterparam gain_mode=1
+reset
+noise v(xcore.out_cb,xcore.out_ce) vrf lin 24 0.7G 3G 1
+setplot noise1
+let s_switch_low = onoise_q.xcore.xquad.xq1.qnpn13g2^2 + onoise_q.xcore.xquad.xq2.qnpn13g2^2 + onoise_q.xcore.xquad.xq3.qnpn13g2^2 + onoise_q.xcore.xquad.xq4.qnpn13g2^2
+let nf_low_band = 10*log10((onoise_spectrum^2 - s_switch_low)/onoise_r.xrf.rsrc^2)
+wrdata lna_nf_low_band.txt nf_low_band
+destroy all
+noise v(xcore.out_cb,xcore.out_ce) vrf lin 1 2G 2G 1
+setplot noise1
+let s_switch_low = onoise_q.xcore.xquad.xq1.qnpn13g2^2 + onoise_q.xcore.xquad.xq2.qnpn13g2^2 + onoise_q.xcore.xquad.xq3.qnpn13g2^2 + onoise_q.xcore.xquad.xq4.qnpn13g2^2
+let nf_low = 10*log10((onoise_spectrum^2 - s_switch_low)/onoise_r.xrf.rsrc^2)
+echo "nf_low_db = $&nf_low"
 .endc
 .end

@@ -9,6 +9,7 @@
 
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
+.param gain_mode=0
 
 .param lo_vpp=0.5
 
@@ -17,7 +18,10 @@ xrf src port rf_in 0 rf_board
 xlo lo_p lo_n 0 lo_drive freq=2e9 vpp={lo_vpp}
 xnext if_p if_n if_next
 
-xcore rf_in lo_p lo_n if_p if_n vcc vdd 0 awake_core
+* gain mode, 0 high gain and 1 low gain
+vgain gain_low 0 {gain_mode*vlogic}
+
+xcore rf_in lo_p lo_n if_p if_n gain_low vcc vdd 0 awake_core
 
 .control
 save v(port)

@@ -10,6 +10,7 @@
 
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
+.param gain_mode=0
 
 vrf src 0 dc 0 ac 1
 xrf src port rf_in 0 rf_board
@@ -25,7 +26,10 @@ vc1 count1 0 0
 vc2 count2 0 {vlogic}
 vc3 count3 0 0
 
-xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+* gain mode, 0 high gain and 1 low gain
+vgain gain_low 0 {gain_mode*vlogic}
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 gain_low ready vcc vdd 0 ophmix_core
 
 .control
 op
@@ -35,9 +39,17 @@ echo "cb_current_ma = $&cb_ma"
 
 ac lin 231 0.7G 3G
 let s11 = 2*v(port) - 1
-let s11_mag = mag(s11)
 let s11_db = vecmax(db(s11))
 echo "s11_db = $&s11_db"
+
+* rf_in's own shunt capacitance at 3 GHz, the choke and its loss taken off
+let w_top = 2*pi*3G
+let y_port = (1 - s11[230])/(1 + s11[230])/50
+let z_in = 1/y_port - 1/(j(w_top)*100p)
+let y_board = 1/(j(w_top)*68n + 0.5) + 1/17k
+let y_chip = 1/z_in - y_board
+let rf_in_pf = imag(y_chip)/w_top*1e12
+echo "rf_in_pf = $&rf_in_pf"
 
 * Touchstone copy of the sweep
 echo "! Ophmix S11 at rf_in, choke and DC block included" > match.s1p
@@ -51,5 +63,16 @@ while index < count
   echo "$&f_now $&s_re $&s_im" >> match.s1p
   let index = index + 1
 end
+
+* low gain
+alterparam gain_mode=1
+reset
+op
+let cb_low_ma = v(xrf.choke_mid)/0.5*1e3
+echo "cb_current_low_ma = $&cb_low_ma"
+ac lin 231 0.7G 3G
+let s11_low = 2*v(port) - 1
+let s11_low_db = vecmax(db(s11_low))
+echo "s11_low_db = $&s11_low_db"
 .endc
 .end

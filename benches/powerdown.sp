@@ -27,11 +27,15 @@ vc1 count1 0 0
 vc2 count2 0 {vlogic}
 vc3 count3 0 0
 
-xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+* gain_low rises at 500 ns, asleep all the while
+vgain gain_src 0 pwl(0 0 500n 0 500.1n {vlogic})
+rgain gain_src gain_low 50
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 gain_low ready vcc vdd 0 ophmix_core
 
 .control
 save i(vsupply) i(vlogic)
-tran 10p 500n 0 5n
+tran 10p 800n 0 5n
 
 * ten reference cycles once settled
 meas tran i_analog avg i(vsupply) from=300n to=500n
@@ -42,5 +46,11 @@ let logic_ua = -i_logic*1e6
 echo "current_ua = $&current"
 echo "analog_current_ua = $&analog_ua"
 echo "logic_current_ua = $&logic_ua"
+
+* the same ten cycles with gain_low high
+meas tran i_analog_low avg i(vsupply) from=600n to=800n
+meas tran i_logic_low avg i(vlogic) from=600n to=800n
+let current_low = -(i_analog_low + i_logic_low)*1e6
+echo "current_gain_low_ua = $&current_low"
 .endc
 .end

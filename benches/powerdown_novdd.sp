@@ -19,7 +19,7 @@ rlop lo_p 0 50
 rlon lo_n 0 50
 xnext if_p if_n if_next
 
-xcore rf_in lo_p lo_n if_p if_n 0 0 0 0 0 0 0 ready vcc vdd 0 ophmix_core
+xcore rf_in lo_p lo_n if_p if_n 0 0 0 0 0 0 0 0 ready vcc vdd 0 ophmix_core
 
 .control
 save i(vsupply) v(xcore.en) v(xcore.clamp_off)

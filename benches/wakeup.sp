@@ -10,6 +10,7 @@
 
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
+.param gain_mode=0
 
 vrf src 0 sin(0 6.32m 1.02G)
 xrf src port rf_in 0 rf_board
@@ -26,7 +27,10 @@ vc1 count1 0 0
 vc2 count2 0 {vlogic}
 vc3 count3 0 0
 
-xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 ready vcc vdd 0 ophmix_core
+* gain mode, 0 high gain and 1 low gain
+vgain gain_low 0 {gain_mode*vlogic}
+
+xcore rf_in lo_p lo_n if_p if_n ref_clk enable rst_n count0 count1 count2 count3 gain_low ready vcc vdd 0 ophmix_core
 
 .control
 save v(if_p) v(if_n) v(rf_in) v(ready)

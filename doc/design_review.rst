@@ -372,3 +372,64 @@ the last from the readers.
      - tests/test_gain.py (wrong input and output frequency, a dead IF, a
        tone 40 dB under a blocker, halves 20 dB apart) and
        tests/test_cli.py (exit status and message).
+
+Review of the plan for the low-gain mode
+----------------------------------------
+
+The plan for a low-gain mode for strong signals was read by a reviewer with no
+part in it, against the specification and the landed circuits, looking for
+faults at the limits, at mode changes and between the budgets. Nothing was
+simulated in the review. Four cases were found, and the mode was built with
+their fixes. The runs named are the CI run of @COMMIT@ (``signoff run
+signoff/ophmix.toml``, every analog block extracted) and the records named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A mode that lowers the CB's gm through its bias and holds 50 ohm with
+       a shunt meets the gain step and the low-gain S11, but still
+       compresses near -20 dBm at ss_cold. The quad's tails clip first, and a
+       CB whose gm falls with its bias keeps a clip voltage of about Vt.
+     - high
+     - Low gain uses a degenerated CB and CE of their own, each about
+       185 ohm at 0.78 mA, so the RF current into each pair per volt at the
+       pin falls to 0.32 of high gain's at ss_cold, and the CB branch clips
+       near 100 mV. Each is biased by a replica unit that carries its
+       emitter resistor.
+     - Rows pair_current_ratio and p1db_low; the compression bench prints
+       each mode's CB current and each pair's RF current at -15 dBm.
+   * - With the CE taken out, the IF loads' and tails' noise is referred
+       through the CB side alone at the lower gain, and the low-gain noise
+       figure reaches about 13 dB with nothing left.
+     - high
+     - The CE stays in, degenerated and balanced against the CB branch, with
+       its own replica.
+     - Row lna_nf_low at ss_hot.
+   * - The input's capacitance budget was 0.6 pF, but over mismatch S11's
+       mean plus three sigma reaches -10 dB near 0.42 pF, and a low-gain
+       switch in the RF path would use more than all of it.
+     - high
+     - The low-gain devices are selected at their bias feeds by steering
+       switches, with no switch in series with rf_in, bce or an emitter, and
+       the shunt's switch sits at its ground end. rf_in is held to 0.42 pF at
+       3 GHz in high gain. Fewer, denser low-gain units keep their share near
+       65 fF in the schematic.
+     - Row rf_in_capacitance at ss_hot; 30 mismatch samples of the match at
+       ss_hot with the low-gain devices drawn (:doc:`mismatch`).
+   * - The mode's rows as first written would have added about 40 CPU
+       minutes to CI, and the benches could not read them: compression
+       stopped at -16 dBm, and low-gain IM3 at -35 dBm a tone lands near
+       -107 dBm at the IF.
+     - medium
+     - p1db_low at ss_cold and tt, the fault on a tt-only gain_step_typical
+       row, both modes' power in one record, compression to -9 dBm. The
+       low-gain IIP3 at -28 dBm a tone with its slope checked against
+       -24 dBm, the blocking record and the model's low-gain agreement run
+       under ``make records``.
+     - The CPU time per configuration that .ci/run prints
+       (:doc:`bench_times`).

@@ -202,6 +202,37 @@ Bias loop read by device name
    extracted cell. It now takes the core current from the supply current
    less the four outputs.
 
+Low-gain mode
+-------------
+
+The figures in this section come from ``signoff sim signoff/ophmix.toml`` runs
+of the named bench on the schematic, while the mode was being sized.
+
+Pair current per volt over a third of high gain's (tt)
+   The first cut ran each low-gain branch at 0.52 mA with 110 ohm of emitter
+   resistance, a branch of 161 ohm against the CB's 51 ohm, which should have
+   given 0.32. The compression bench read 0.355 on the CB side, because the
+   high-gain CB delivers less of its current into the pair than the
+   degenerated branch does (0.72 of 1/r_e against 0.81). Its compression
+   point was -12 dBm at tt, set by the branch's clip at 81 mV. Each branch
+   now runs at 0.78 mA with 150 ohm, a ratio of 0.31 at tt and 0.32 at
+   ss_cold, and -11.3 dBm at tt.
+
+Low-gain CE 12 % weaker than its CB (tt)
+   A 0.29 pF coupling capacitor made a divider with the CE units' input
+   capacitance, so the CE output read 4.39 mS per volt against the CB's
+   5.01 mS. The capacitor is now 1 pF. Idle, rf_in sees the off units'
+   junctions in series with it, about the same whatever its size.
+
+Low-gain devices took 128 fF at rf_in (tt)
+   Ten CB units at 52 uA and eleven CE units at 68 uA, with a 60 um shunt
+   switch, raised rf_in's capacitance at 3 GHz from 0.237 to 0.365 pF
+   (``match``). Each off unit puts 2.8 fF on its emitter and 4.6 fF on its
+   base. The low-gain CB is now five units at 156 uA and the CE four units at
+   187 uA, whose replica runs at the CE line's 68 uA with its resistor
+   carrying Vt ln(187/68) beside the units' drop, and the shunt switch is
+   48 um. The low-gain devices now take 65 fF at tt.
+
 Assembled macro
 ---------------
 

@@ -107,49 +107,158 @@ def read_level(time, if_p, if_n, rf_in, source, start=START, periods=PERIODS, f_
 def _load(path):
     plots = read_plots(path)
     names = ("time", "v(if_p)", "v(if_n)", "v(rf_in)", "v(src)")
-    return [[plot[name] for name in names] for plot in plots]
+    return plots, [[plot[name] for name in names] for plot in plots]
+
+
+# The LNA side of each pair: its output, the emitter node behind the input capacitor
+PAIRS = (("p", "v(xcore.out_cb)", "v(xcore.xquad.ep)"), ("n", "v(xcore.out_ce)", "v(xcore.xquad.en)"))
+CAPACITOR_COPY = "i(vcopy)"
+CAPACITOR_COPY_VOLTS = 0.1
+CHOKE = "v(xrf.choke_mid)"
+CHOKE_OHMS = 0.5
+
+
+@dataclass(frozen=True)
+class Currents:
+    cb_ma: float
+    pair_p_ma: float
+    pair_n_ma: float
+    pin_v: float
+
+
+def read_currents(plot, start=START, periods=PERIODS, f_in=F_IN, f_out=F_OUT):
+    """CB branch DC current, each pair's RF current and the pin amplitude over the window.
+
+    A pair's current is the voltage across its input capacitor times the admittance of a
+    copy of that capacitor, which the deck drives with CAPACITOR_COPY_VOLTS at f_in.
+    """
+    time = np.asarray(plot["time"], dtype=np.float64)
+    rf_periods = round(periods * f_in / f_out)
+    stop = start + periods / f_out
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise CompressionError(f"the record ends before the window from {start * 1e9:.6g} ns")
+
+    copy = tone_amplitude(time, np.asarray(plot[CAPACITOR_COPY], dtype=np.float64), f_in, start, rf_periods, f_in)
+    if not copy > 0:
+        raise CompressionError("the input capacitor's copy carries no current")
+    admittance = copy / CAPACITOR_COPY_VOLTS
+
+    pair = {}
+    for side, output, emitter in PAIRS:
+        across = np.asarray(plot[output], dtype=np.float64) - np.asarray(plot[emitter], dtype=np.float64)
+        pair[side] = tone_amplitude(time, across, f_in, start, rf_periods, f_in) * admittance
+
+    choke = np.asarray(plot[CHOKE], dtype=np.float64)[inside]
+    cb = float(np.trapezoid(choke, time[inside]) / (time[inside][-1] - time[inside][0])) / CHOKE_OHMS
+    pin = tone_amplitude(time, np.asarray(plot["v(rf_in)"], dtype=np.float64), f_in, start, rf_periods, f_in)
+    return Currents(cb_ma=cb * 1e3, pair_p_ma=pair["p"] * 1e3, pair_n_ma=pair["n"] * 1e3, pin_v=pin)
+
+
+def _level_at(levels, dbm, mode):
+    for index, level in enumerate(levels):
+        if abs(level.available_dbm - dbm) < 0.05:
+            return index
+    raise CompressionError(f"the {mode} record holds no level at {dbm:g} dBm")
+
+
+def _mode_lines(prefix, levels):
+    lines = []
+    for number, level in enumerate(levels, start=1):
+        lines.append(f"{prefix}level{number}_dbm = {level.available_dbm:.6g}")
+        lines.append(f"{prefix}level{number}_gain_db = {level.gain_db:.6g}")
+        lines.append(f"{prefix}level{number}_if_common_v = {level.if_common_v:.6g}")
+    return lines
+
+
+# the level at which each mode's currents are printed
+CURRENT_LEVEL_DBM = -15.0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ophmix.compression",
         description="Print the gain and IF common mode at each RF level and the input 1 dB "
-        "compression point (dBm available at the source) from a raw file of one plot a level.",
+        "compression point (dBm available at the source) from a raw file of one plot a level. "
+        "With --low-levels, the last plots are the low-gain mode's, and the gain step, the "
+        "IF common-mode step and each mode's currents are printed too.",
     )
     parser.add_argument("--raw", metavar="PATH", help="raw file (default $SIGNOFF_DIR/compression.raw)")
     parser.add_argument("--start", type=float, metavar="S", default=START, help=f"window start in s (default {START:g})")
     parser.add_argument("--periods", type=int, metavar="N", default=PERIODS, help=f"IF periods read (default {PERIODS})")
     parser.add_argument("--levels", type=int, metavar="N",
-                        help="levels that the deck steps; a record of another number fails")
+                        help="levels that the deck steps (in high gain, with --low-levels); a record of another number fails")
+    parser.add_argument("--low-levels", type=int, metavar="N",
+                        help="levels that the deck steps in low gain, after the high-gain ones")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.low_levels is not None and (arguments.levels is None or arguments.low_levels < 2):
+            raise CompressionError("--low-levels needs --levels and at least two low-gain levels")
         path = arguments.raw
         if path is None:
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise CompressionError("SIGNOFF_DIR is not set and no --raw file was given")
             path = os.path.join(folder, "compression.raw")
-        levels = [read_level(*vectors, start=arguments.start, periods=arguments.periods) for vectors in _load(path)]
+        plots, records = _load(path)
+        levels = [read_level(*vectors, start=arguments.start, periods=arguments.periods) for vectors in records]
         if not levels:
             raise CompressionError(f"{path} holds no plot")
 
         # A record cut at a plot boundary is a valid raw file with fewer levels
-        if arguments.levels is not None and len(levels) != arguments.levels:
-            raise CompressionError(f"{path} holds {len(levels)} levels where the deck steps {arguments.levels}")
-        levels.sort(key=lambda level: level.available_dbm)
-        point = compression_point([level.available_dbm for level in levels], [level.transfer_db for level in levels])
+        expected = None if arguments.levels is None else arguments.levels + (arguments.low_levels or 0)
+        if expected is not None and len(levels) != expected:
+            raise CompressionError(f"{path} holds {len(levels)} levels where the deck steps {expected}")
+
+        high = levels[:arguments.levels] if arguments.low_levels else levels
+        high_order = sorted(range(len(high)), key=lambda index: high[index].available_dbm)
+        high = [high[index] for index in high_order]
+        point = compression_point([level.available_dbm for level in high], [level.transfer_db for level in high])
+        lines = _mode_lines("", high)
+        lines.append(f"small_signal_gain_db = {high[0].gain_db:.6g}")
+        lines.append(f"p1db_dbm = {point:.6g}")
+
+        if arguments.low_levels:
+            low_plots = plots[arguments.levels:]
+            low = levels[arguments.levels:]
+            low_order = sorted(range(len(low)), key=lambda index: low[index].available_dbm)
+            low = [low[index] for index in low_order]
+            low_plots = [low_plots[index] for index in low_order]
+            high_plots = [plots[:arguments.levels][index] for index in high_order]
+            lines += _mode_lines("low_", low)
+            lines.append(f"small_signal_gain_low_db = {low[0].gain_db:.6g}")
+            lines.append(f"gain_step_db = {high[0].gain_db - low[0].gain_db:.6g}")
+            lines.append(f"if_common_step_mv = {abs(high[0].if_common_v - low[0].if_common_v) * 1e3:.6g}")
+
+            # Each pair's RF current per volt at the pin, small-signal, low gain over high
+            small = {mode: read_currents(mode_plots[0], arguments.start, arguments.periods)
+                     for mode, mode_plots in (("high", high_plots), ("low", low_plots))}
+            ratios = [getattr(small["low"], side) / small["low"].pin_v / (getattr(small["high"], side) / small["high"].pin_v)
+                      for side in ("pair_p_ma", "pair_n_ma")]
+            lines.append(f"pair_current_ratio = {max(ratios):.6g}")
+
+            for mode, mode_levels, mode_plots, suffix in (("high-gain", high, high_plots, ""),
+                                                           ("low-gain", low, low_plots, "_low")):
+                quiet = small["high" if suffix == "" else "low"]
+                strong = read_currents(mode_plots[_level_at(mode_levels, CURRENT_LEVEL_DBM, mode)],
+                                       arguments.start, arguments.periods)
+                lines.append(f"cb_current{suffix}_ma = {quiet.cb_ma:.6g}")
+                lines.append(f"cb_current{suffix}_15dbm_ma = {strong.cb_ma:.6g}")
+                lines.append(f"pair_p{suffix}_15dbm_ma = {strong.pair_p_ma:.6g}")
+                lines.append(f"pair_n{suffix}_15dbm_ma = {strong.pair_n_ma:.6g}")
+
+            # Low gain is read for its compression point where the rows ask for it; elsewhere
+            # it may still be short of 1 dB at the top level, which is printed and not a failure.
+            try:
+                low_point = compression_point([level.available_dbm for level in low], [level.transfer_db for level in low])
+                lines.append(f"p1db_low_dbm = {low_point:.6g}")
+            except CompressionError as error:
+                print(f"compression: low gain: {error}", file=sys.stderr)
     except (GainError, RawFileError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
 
-    lines = []
-    for number, level in enumerate(levels, start=1):
-        lines.append(f"level{number}_dbm = {level.available_dbm:.6g}")
-        lines.append(f"level{number}_gain_db = {level.gain_db:.6g}")
-        lines.append(f"level{number}_if_common_v = {level.if_common_v:.6g}")
-    lines.append(f"small_signal_gain_db = {levels[0].gain_db:.6g}")
-    lines.append(f"p1db_dbm = {point:.6g}")
     print("\n".join(lines))
     return 0
 

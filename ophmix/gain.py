@@ -375,6 +375,40 @@ def _run_conversion(arguments):
     ]
 
 
+def mode_change(time, if_p, if_n, rf_in, to_low, to_high, f_in=F_IN_WAKEUP, f_out=F_OUT):
+    """Settling times of the gain after the mode moves to low gain at to_low and back at to_high.
+
+    Each change is read as a wake-up from its own edge, over the record up to the next edge
+    or the end, so its final value is the gain just before the next change.
+    """
+    time = np.asarray(time, dtype=np.float64)
+    _check_number(to_low, "low-gain edge")
+    _check_number(to_high, "high-gain edge")
+    if not to_low < to_high:
+        raise GainError(f"the low-gain edge at {to_low * 1e9:.6g} ns is not before the high-gain one at {to_high * 1e9:.6g} ns")
+    if to_high > time[-1]:
+        raise GainError(f"the record ends before the high-gain edge at {to_high * 1e9:.6g} ns")
+    first = time <= to_high
+    second = time >= to_high
+    vectors = [np.asarray(vector, dtype=np.float64) for vector in (if_p, if_n, rf_in)]
+    down = wakeup(time[first], *[vector[first] for vector in vectors], f_in, f_out, to_low)
+    up = wakeup(time[second], *[vector[second] for vector in vectors], f_in, f_out, to_high)
+    return down, up
+
+
+def _run_mode_change(arguments):
+    time, if_p, if_n, rf_in = _load(arguments, "mode_change.raw")
+    down, up = mode_change(time, if_p, if_n, rf_in, arguments.to_low, arguments.to_high, arguments.f_in, arguments.f_out)
+    return [
+        _figure("to_low_ns", down.wake_ns),
+        _figure("to_high_ns", up.wake_ns),
+        _figure("mode_change_ns", max(down.wake_ns, up.wake_ns)),
+        _figure("low_gain_db", down.final_gain_db),
+        _figure("high_gain_db", up.final_gain_db),
+        _figure("gain_step_db", up.final_gain_db - down.final_gain_db),
+    ]
+
+
 def _run_wakeup(arguments):
     time, if_p, if_n, rf_in = _load(arguments, "wakeup.raw")
     result = wakeup(time, if_p, if_n, rf_in, arguments.f_in, arguments.f_out, arguments.enable)
@@ -390,17 +424,20 @@ def _run_wakeup(arguments):
 def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m ophmix.gain",
-        description="Read conversion gain or wake-up time from an ngspice raw file.",
+        description="Read conversion gain, wake-up time or gain-mode settling from an ngspice raw file.",
     )
     commands = parser.add_subparsers(dest="command", required=True)
 
-    for name, default_f_in in (("conversion", F_IN_CONVERSION), ("wakeup", F_IN_WAKEUP)):
+    for name, default_f_in in (("conversion", F_IN_CONVERSION), ("wakeup", F_IN_WAKEUP), ("mode_change", F_IN_WAKEUP)):
         command = commands.add_parser(name)
         command.add_argument("--raw", metavar="PATH", help=f"raw file (default $SIGNOFF_DIR/{name}.raw)")
         command.add_argument("--f-in", type=float, metavar="HZ", default=default_f_in, help=f"RF tone in Hz (default {default_f_in:g})")
         command.add_argument("--f-out", type=float, metavar="HZ", default=F_OUT, help=f"IF tone in Hz (default {F_OUT:g})")
         if name == "conversion":
             command.add_argument("--start", type=float, metavar="S", help="window start in s (default: the record start)")
+        elif name == "mode_change":
+            command.add_argument("--to-low", type=float, metavar="S", required=True, help="time of gain_low's rising edge in s")
+            command.add_argument("--to-high", type=float, metavar="S", required=True, help="time of its falling edge in s")
         else:
             command.add_argument("--enable", type=float, metavar="S", default=0.0, help="enable time in s (default 0)")
     return parser
@@ -408,7 +445,7 @@ def _parser():
 
 def main(argv=None):
     arguments = _parser().parse_args(argv)
-    run = _run_conversion if arguments.command == "conversion" else _run_wakeup
+    run = {"conversion": _run_conversion, "wakeup": _run_wakeup, "mode_change": _run_mode_change}[arguments.command]
     try:
         lines = run(arguments)
     except (GainError, RawFileError, OSError) as error:

@@ -235,19 +235,30 @@ def transfer_turn_deg(cubic, low, high):
 # Bench
 
 
-def characterise(folder, header, netlist, f_lo=F_LO, distortion=True, extra=None):
+def characterise(folder, header, netlist, f_lo=F_LO, distortion=True, extra=None, low_gain=False):
     """Block parameters at one LO frequency, with the RF one IF above it.
 
     The block decks, and extra (a name and a function of no arguments) where given, run
-    side by side, one ngspice each, so the bench takes as long as its longest deck.
+    side by side, one ngspice each, so the bench takes as long as its longest deck. With
+    low_gain, the LNA's decks run a second time with gain_low high.
     """
     f_rf = f_lo + F_IF
     both = {"f_rf": f_rf, "f_lo": f_lo}
     decks = {"lna_block": both, "quad_block": both, "quad_lo": {"f_lo": f_lo}}
     if distortion:
         decks.update({"lna_large": {"f_rf": f_rf}, "quad_large": both})
+    if low_gain:
+        decks["lna_block_low"] = {**both, "gain_mode": 1}
+        if distortion:
+            decks["lna_large_low"] = {"f_rf": f_rf, "gain_mode": 1}
+
+    # the low-gain decks write raw files of the same names, so they run in a folder of their own
+    low_folder = folder / "low_gain"
 
     def run(name, parameters):
+        if name.endswith("_low"):
+            return run_deck(name[:-len("_low")], f"benches/model/{name[:-len('_low')]}.sp", low_folder, header, netlist,
+                            parameters)
         return run_deck(name, f"benches/model/{name}.sp", folder, header, netlist, parameters)
 
     with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
@@ -266,13 +277,17 @@ def characterise(folder, header, netlist, f_lo=F_LO, distortion=True, extra=None
     if distortion:
         blocks["lna_cubic"] = lna_cubic(folder / "lna_large.raw", f_rf)
         blocks["quad_cubic"] = quad_cubic(folder / "quad_large.raw", f_rf)
+    if low_gain:
+        blocks["lna_low"] = lna_parameters(outputs["lna_block_low"], "lna_block_low")
+        if distortion:
+            blocks["lna_cubic_low"] = lna_cubic(low_folder / "lna_large.raw", f_rf)
     if extra is not None:
         blocks[extra[0]] = outputs[extra[0]]
     return blocks
 
 
-def transistor_conversion(folder, header, netlist):
-    run_deck("conversion", "benches/conversion.sp", folder, header, netlist)
+def transistor_conversion(folder, header, netlist, gain_mode=0):
+    run_deck("conversion", "benches/conversion.sp", folder, header, netlist, {"gain_mode": gain_mode})
     plot = read_raw(folder / "conversion.raw")
     result = conversion(plot["time"], plot["v(if_p)"], plot["v(if_n)"], plot["v(rf_in)"], F_RF, F_IF, CONVERSION_START)
     return result.gain_db
@@ -323,9 +338,22 @@ def evaluate(blocks):
     return figures
 
 
+def evaluate_low(blocks):
+    """The low-gain mode's figures: the high-gain blocks with the LNA's low-gain parameters."""
+    low = dict(blocks)
+    low["lna"] = blocks["lna_low"]
+    if "lna_cubic_low" in blocks:
+        low["lna_cubic"] = blocks["lna_cubic_low"]
+    else:
+        low.pop("lna_cubic", None)
+    return evaluate(low)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ophmix.model_bench", description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--low-conversion", action="store_true",
+                        help="run the transistor conversion with gain_low high as well, in a folder of its own")
+    arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
         missing = [name for name in names if not os.environ.get(name)]
@@ -336,15 +364,27 @@ def main(argv=None):
         models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
         (folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
 
-        blocks = characterise(
-            folder, header, netlist, extra=("transistor_db", lambda: transistor_conversion(folder, header, netlist))
-        )
+        low_folder = folder / "low_gain"
+        low_folder.mkdir(exist_ok=True)
+        (low_folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
+        conversion_folder = folder / "low_gain_conversion"
+        if arguments.low_conversion:
+            conversion_folder.mkdir(exist_ok=True)
+            (conversion_folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
+
+        def transistors():
+            high = transistor_conversion(folder, header, netlist)
+            low = transistor_conversion(conversion_folder, header, netlist, gain_mode=1) if arguments.low_conversion else None
+            return high, low
+
+        blocks = characterise(folder, header, netlist, extra=("transistor_db", transistors), low_gain=True)
         figures = evaluate(blocks)
+        low_figures = evaluate_low(blocks)
     except (BenchError, model.ModelError, GainError, RawFileError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    transistor_db = blocks["transistor_db"]
+    transistor_db, transistor_low_db = blocks["transistor_db"]
     print(f"model_gain_db = {figures['gain_db']:.4f}")
     print(f"transistor_gain_db = {transistor_db:.4f}")
     print(f"gain_error_db = {abs(figures['gain_db'] - transistor_db):.4f}")
@@ -361,6 +401,20 @@ def main(argv=None):
         print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
     else:
         print(f"model_bench: no compression point: {figures['p1db_missing']}", file=sys.stderr)
+
+    # low gain
+    print(f"model_gain_low_db = {low_figures['gain_db']:.4f}")
+    print(f"model_gain_step_db = {figures['gain_db'] - low_figures['gain_db']:.4f}")
+    print(f"dsb_nf_low_db = {model.noise_figure_db(low_figures['nf_factor']):.4f}")
+    print(f"lna_iip3_low_dbm = {low_figures['lna_iip3_dbm']:.3f}")
+    print(f"iip3_low_dbm = {low_figures['iip3_dbm']:.3f}")
+    if "p1db_dbm" in low_figures:
+        print(f"p1db_low_dbm = {low_figures['p1db_dbm']:.3f}")
+    else:
+        print(f"model_bench: no low-gain compression point: {low_figures['p1db_missing']}", file=sys.stderr)
+    if transistor_low_db is not None:
+        print(f"transistor_gain_low_db = {transistor_low_db:.4f}")
+        print(f"gain_error_low_db = {abs(low_figures['gain_db'] - transistor_low_db):.4f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Model records too long for CI: gain, noise and IIP3 over the band, noise over IF, LO feedthrough."""
+"""Model records too long for CI: gain, noise and IIP3 over the band in both gain modes, noise over IF, LO feedthrough."""
 
 import argparse
 import math
@@ -10,7 +10,7 @@ import numpy as np
 
 from . import model
 from .gain import GainError
-from .model_bench import F_IF, SPICEINIT, BenchError, characterise, evaluate, quad_parameters, rows, run_deck
+from .model_bench import F_IF, SPICEINIT, BenchError, characterise, evaluate, evaluate_low, quad_parameters, rows, run_deck
 from .rawfile import RawFileError
 
 # LO from 0.68 to 2.98 GHz, so that the RF runs from 0.7 to 3 GHz
@@ -38,12 +38,16 @@ def band(folder, header, netlist):
         place = folder / label(f_lo + F_IF)
         place.mkdir(exist_ok=True)
         (place / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        figures = evaluate(characterise(place, header, netlist, f_lo))
+        blocks = characterise(place, header, netlist, f_lo, low_gain=True)
+        figures, low = evaluate(blocks), evaluate_low(blocks)
         name = label(f_lo + F_IF)
         lines += [
             f"gain_{name}_db = {figures['gain_db']:.4f}",
             f"dsb_nf_{name}_db = {model.noise_figure_db(figures['nf_factor']):.4f}",
             f"iip3_{name}_dbm = {figures['iip3_dbm']:.3f}",
+            f"gain_low_{name}_db = {low['gain_db']:.4f}",
+            f"dsb_nf_low_{name}_db = {model.noise_figure_db(low['nf_factor']):.4f}",
+            f"iip3_low_{name}_dbm = {low['iip3_dbm']:.3f}",
         ]
     return lines
 

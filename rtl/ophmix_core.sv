@@ -19,6 +19,7 @@ module ophmix_core (
     input  wire count1,
     input  wire count2,
     input  wire count3,
+    input  wire gain_low,
     output wire ready,
 
     // supplies

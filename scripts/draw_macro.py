@@ -24,7 +24,21 @@ PLACEMENT = {
     "ptat_bias": (372.83, 130.4, 2, False),
     "lsclamp": (264.0, 171.0, 0, False),
     "lsbias": (296.0, 171.0, 0, True),
+    "lsgain": (280.0, 224.0, 2, False),
     "wake_sequencer": (385.895, 236.895, 2, False),
+}
+
+# the LNA's ring's right edge, in its own coordinates
+LNA_RIGHT_LIMIT = 267.0
+
+# LNA ports that the macro's wires end on, in the LNA's own coordinates: Metal2 stubs up
+# from its south edge
+LNA_PORTS = {
+    "gl": (197.0, -61.0),
+    "ib_cb": (201.4, -61.0),
+    "en_b": (212.0, -61.0),
+    "gl_b": (214.5, -61.0),
+    "ib_ce": (223.4, -61.0),
 }
 
 # Pin layer and pin datatype
@@ -55,6 +69,7 @@ class Macro(Drawing):
         super().__init__("ophmix_core")
         self.pins = []
         self.drops = {}
+        self.lengths = {}
 
     def add_cell(self, name, path):
         source = pya.Layout()
@@ -143,8 +158,8 @@ def draw(macro):
     for name in ("lna", "quad", "if_load", "ptat_bias"):
         macro.place_cell(name, macro.add_cell(name, f"build/gds/{name}.gds"))
     shifter = macro.add_cell("level_shifter", "build/gds/level_shifter.gds")
-    macro.place_cell("lsclamp", shifter)
-    macro.place_cell("lsbias", shifter)
+    for name in ("lsclamp", "lsbias", "lsgain"):
+        macro.place_cell(name, shifter)
     macro.place_cell("wake_sequencer", macro.add_cell("wake_sequencer", SEQUENCER_GDS))
     strip_labels(macro.layout, ("lna", "quad", "if_load", "ptat_bias", "level_shifter", "wake_sequencer"))
 
@@ -167,12 +182,27 @@ def draw(macro):
         wire("TopMetal1", [(x, y), (x, rf_y), (plate, rf_y), (plate, 120.55)], 2.0)
 
     # LO pins, each pair member around its own side of the quad. The returns run 114 um
-    # out from the axis, so that lo_p clears the LNA's west ring.
+    # out from the axis, so that lo_p clears the LNA's west ring. lo_n passes between the
+    # LNA and the bias cell and comes down just east of the LNA's ring.
     lo_y = 185.0
+    lo_n_y = 96.65
+    lo_n_x = at("lna", LNA_RIGHT_LIMIT, 0)[0] + 5.0
+
+    # lo_p takes a hairpin up the free corner west of the IF load, as long as lo_n's run
+    # east of the quad's mirror image, so that the pair stays equal in length
+    hairpin_x = 12.0
+    hairpin_y = lo_y + (lo_n_x - axis - 114.0) / 2
     for name, local_x, edge_x in (("lo_p", -28.5, axis - 114.0), ("lo_n", 28.5, axis + 114.0)):
         x, y = at("quad", local_x, 57.0)
-        wire("TopMetal1", [(x, y), (x, lo_y), (edge_x, lo_y), (edge_x, 1.0)], 2.0)
+        if name == "lo_p":
+            points = [(x, y), (x, lo_y), (hairpin_x, lo_y), (hairpin_x, hairpin_y), (edge_x, hairpin_y)]
+        else:
+            points = [(x, y), (x, lo_y), (edge_x, lo_y), (edge_x, lo_n_y), (lo_n_x, lo_n_y)]
+            edge_x = lo_n_x
+        points.append((edge_x, 1.0))
+        wire("TopMetal1", points, 2.0)
         macro.pin(name, edge_x - 1.0, 0.0, edge_x + 1.0, 3.0)
+        macro.lengths[name] = sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
 
     # IF, quad collectors to the load and on to the north edge as a pair. The emitter
     # cross-overs fill Metal3 and Metal4 under the if_n bus, so if_n climbs to Metal5.
@@ -189,27 +219,12 @@ def draw(macro):
         box("TopMetal1", load_x - 0.82, HEIGHT - 3.0, load_x + 0.82, HEIGHT)
         macro.pin(name, load_x - 0.82, HEIGHT - 2.0, load_x + 0.82, HEIGHT)
 
-    # Bias currents. Each runs on Metal4 along its own row under the LNA-to-quad channel
-    # and on over the bias cell's output tracks, where it drops on Metal3 at its own x.
+    # Bias currents, each on its own Metal4 row along the bias cell's output tracks, where it
+    # drops on Metal3 at its own x. The quad's rows come along the LNA-to-quad channel.
     row = {"ib_ce": 101.5, "ib_tail": 102.5, "en_b": 103.5, "ib_lo": 104.5, "ib_cb": 105.5}
     drop = {"ib_ce": 276.0, "ib_tail": 280.0, "ib_lo": 284.0, "ib_cb": 288.0}
     line = {"ib_tail": 31.4, "ib_lo": 30.6, "ib_ce": 29.8, "ib_cb": 29.0}
     spine = axis + 119.0
-
-    # The LNA's emitter ground fills Metal3 along its west edge, so ib_ce climbs there on
-    # Metal4 instead.
-    x, y = at("lna", -5.1, -40.0)
-    stack("Metal2", "Metal4", x, y, 1, 1)
-    wire("Metal4", [(x, y), (x, row["ib_ce"]), (drop["ib_ce"], row["ib_ce"])], 0.4)
-
-    # ib_cb leaves the LNA's east side on Metal2
-    x, y = at("lna", 184.15, -40.0)
-    out_x = at("lna", 190.35, 0)[0]
-    wire("Metal2", [(x, y), (out_x, y)], 0.8)
-    stack("Metal2", "Metal3", out_x, y, 1, 1)
-    wire("Metal3", [(out_x, y), (out_x, row["ib_cb"])], 0.4)
-    stack("Metal3", "Metal4", out_x, row["ib_cb"], 1, 1)
-    wire("Metal4", [(out_x, row["ib_cb"]), (drop["ib_cb"], row["ib_cb"])], 0.4)
 
     # quad bias feeds and its sleep pull-down, straight down out of its centre column
     for name, local_x, local_y, layer in (("ib_tail", 0.49, 26.5, "Metal1"), ("en_b", 4.0, 19.35, "Metal2"),
@@ -233,12 +248,8 @@ def draw(macro):
     stack("Metal2", "Metal3", gate_x, loop_y, 1, 1)
     wire("Metal3", [(gate_x, gate_y), (gate_x, loop_y)], 0.4)
 
-    # en_b: a Metal3 spine east of the LO return, with the LNA's, the quad's and the
-    # shifter's branches
-    lna_en_x, lna_en_y = at("lna", 173.23, -59.435)
-    wire("Metal2", [(lna_en_x, lna_en_y), (lna_en_x, 12.5)], 0.4)
-    stack("Metal2", "Metal3", lna_en_x, 12.5, 1, 1)
-    wire("Metal3", [(lna_en_x, 12.5), (spine, 12.5), (spine, 166.0)], 0.4)
+    # en_b: a Metal3 spine east of the LO return, with the quad's and the shifter's branches
+    wire("Metal3", [(spine, row["en_b"]), (spine, 166.0)], 0.4)
     stack("Metal3", "Metal4", spine, row["en_b"], 1, 1)
     stack("Metal3", "Metal4", spine, 166.0, 1, 1)
 
@@ -253,6 +264,44 @@ def draw(macro):
         wire("Metal4", [start, (start[0], lane), (target[0], lane), target], 0.4)
         stack("Metal2", "Metal4", *target, 1, 1)
     wire("Metal4", [(en_b_x, 166.0), (spine, 166.0)], 0.4)
+
+    # The LNA's feeds from the east. Each runs on its own Metal4 row over the bias cell,
+    # down its own Metal5 column past the cell's east side, and back west on a Metal3 row
+    # under the LNA's south edge to a Metal2 riser onto its port.
+    feeds = {"ib_cb": (row["ib_cb"], 378.0, 12.5), "gl_b": (145.0, 379.5, 11.5), "gl": (147.0, 381.0, 10.5),
+             "en_b": (149.0, 382.5, 9.5)}
+    starts = {"ib_cb": (drop["ib_cb"], row["ib_cb"]), "en_b": bias_en_b}
+
+    # gl and gl_b from the gain shifter, down between the other two on Metal5
+    gap = {"gl": 281.5, "gl_b": 276.5}
+    for name, local_x in (("gl", -9.18), ("gl_b", 9.18)):
+        x, y = at("lsgain", local_x, 14.0)
+        stack("Metal2", "Metal5", x, y, 1, 1)
+        starts[name] = (gap[name], feeds[name][0])
+        wire("Metal5", [(x, y), (gap[name], y), starts[name]], 0.4)
+        stack("Metal4", "Metal5", *starts[name], 1, 1)
+
+    for name, (row_y, column_x, south_y) in feeds.items():
+        start = starts[name]
+        wire("Metal4", [start, (start[0], row_y), (column_x, row_y)], 0.4)
+        stack("Metal4", "Metal5", column_x, row_y, 1, 1)
+        wire("Metal5", [(column_x, row_y), (column_x, south_y)], 0.4)
+        stack("Metal3", "Metal5", column_x, south_y, 1, 1)
+        port_x, port_y = at("lna", *LNA_PORTS[name])
+        wire("Metal3", [(column_x, south_y), (port_x, south_y)], 0.4)
+        stack("Metal2", "Metal3", port_x, south_y, 1, 1)
+        wire("Metal2", [(port_x, south_y), (port_x, port_y)], 0.4)
+
+    # ib_ce comes straight down the LNA's east side on Metal4, between its ring and the
+    # lo_n return, and along the top of the other feeds' rows to its port
+    ce_x = at("lna", LNA_RIGHT_LIMIT, 0)[0] + 1.35
+    ce_y = 13.5
+    port_x, port_y = at("lna", *LNA_PORTS["ib_ce"])
+    wire("Metal4", [(drop["ib_ce"], row["ib_ce"]), (ce_x, row["ib_ce"]), (ce_x, ce_y)], 0.4)
+    stack("Metal3", "Metal4", ce_x, ce_y, 1, 1)
+    wire("Metal3", [(ce_x, ce_y), (port_x, ce_y)], 0.4)
+    stack("Metal2", "Metal3", port_x, ce_y, 1, 1)
+    wire("Metal2", [(port_x, ce_y), (port_x, port_y)], 0.4)
 
     # clamp_off from its shifter to the IF load
     clamp_x, clamp_y = at("lsclamp", -9.18, 14.0)
@@ -285,6 +334,15 @@ def draw(macro):
         box("TopMetal1", edge_pad - 0.82, y - 0.82, WIDTH, y + 0.82)
         macro.pin(name, WIDTH - 1.64, y - 0.82, WIDTH, y + 0.82)
 
+    # gain_low under ref_clk, on Metal5 under the sequencer's TopMetal1 to its shifter
+    gain_y = 198.2
+    gain_in = at("lsgain", -16.0, 8.8)
+    stack("Metal5", "TopMetal1", edge_pad, gain_y, 1, 1)
+    box("TopMetal1", edge_pad - 0.82, gain_y - 0.82, WIDTH, gain_y + 0.82)
+    macro.pin("gain_low", WIDTH - 1.64, gain_y - 0.82, WIDTH, gain_y + 0.82)
+    wire("Metal5", [(edge_pad, gain_y), (gain_in[0], gain_y), gain_in], 0.4)
+    stack("Metal2", "Metal5", *gain_in, 1, 1)
+
     # bias_en back over the sequencer on TopMetal1 to its shifter
     x, y = sequencer_pin(0.36, 38.22)
     lane = 196.0
@@ -314,14 +372,16 @@ def draw(macro):
     label = macro.label
     for name, local_x in (("out_ce", 98.6), ("out_cb", 104.1)):
         label("TopMetal1", name, at("lna", local_x, 0)[0], rf_y)
-    label("Metal3", "en_b", spine, 50.0)
+    label("Metal3", "en_b", spine, 130.0)
     label("Metal4", "en", 310.0, 166.5)
     label("Metal3", "bias_en", shifter_in[0], 188.0)
     label("Metal4", "clamp_off", 200.0, load_clamp[1])
     label("Metal3", "pgate", gate_x, (gate_y + loop_y) / 2)
-    for name, y in row.items():
-        if name != "en_b":
-            label("Metal4", name, 212.0, y)
+    for name in ("ib_tail", "ib_lo"):
+        label("Metal4", name, 212.0, row[name])
+    label("Metal4", "ib_ce", ce_x, 50.0)
+    for name in ("ib_cb", "gl", "gl_b"):
+        label("Metal4", name, 330.0, feeds[name][0])
 
     supplies(macro)
     return macro
@@ -380,7 +440,7 @@ def supplies(macro):
     macro.pin("gnd", 129.0, HEIGHT - 3.0, 161.0, HEIGHT)
 
     # gnd east, for the bias cell, the shifters and the sequencer
-    box("Metal1", 224.0, 162.3, WIDTH, 171.3)
+    box("Metal1", 219.0, 162.3, WIDTH, 171.3)
     box("Metal1", 375.5, 145.0, WIDTH, 171.3)
     east = farm(macro, "Metal1", "TopMetal1", 386.0, 145.0, WIDTH, 169.0)
     box("TopMetal1", 385.0, 145.0, WIDTH, 169.0)
@@ -400,14 +460,21 @@ def supplies(macro):
     shared = [("TopMetal1", 51.0, 8.0), *stacked(strap, "Metal1", 36, 9)]
     drops[("lsbias", "gnd")] = shared + [("Metal1", 336.0 - at("lsbias", -26.77, 0)[0], 9.0)]
     drops[("lsclamp", "gnd")] = shared + [("Metal1", 336.0 - at("lsclamp", 14.17, 0)[0], 9.0)]
+    # The gain shifter's ring is reached on a Metal1 strip between the other two, over
+    # their facing ring sides.
+    strip_left, strip_right = at("lsclamp", 13.1, 0)[0], at("lsbias", 13.1, 0)[0]
+    gain_ring = at("lsgain", 0.0, 21.7)[1]
+    box("Metal1", strip_left, 170.0, strip_right, gain_ring)
+    drops[("lsgain", "gnd")] = shared + [("Metal1", 336.0 - strip_right, 9.0),
+                                         ("Metal1", gain_ring - 171.3, strip_right - strip_left)]
     drops[("wake_sequencer", "gnd")] = shared + [
         ("Metal1", 9.5, 9.0), *stacked(column, "Metal1", 36, 0, "Metal3"), ("Metal3", 22.0, 4.5),
         ("Metal3", 5.0, 8.0), ("Via3", 36)]
 
-    # gnd joined around the west side, on the LNA's ring, and along the south to the east
+    # gnd joined around the west side on the LNA's ring, and to the east plate through the
+    # quad's ring. Nothing joins them east of the LNA, where ib_ce and lo_n come down.
     box("Metal1", 9.0, 1.0, 10.43, 236.5)
     box("Metal1", 9.0, 231.0, 77.5, 236.5)
-    box("Metal1", 224.0, 1.0, 227.0, 171.3)
 
     # vcc west, for the LNA: the west end of its Metal2 strip, beside out_ce, lifted to
     # TopMetal1 and out under lo_p
@@ -445,11 +512,21 @@ def supplies(macro):
     box("TopMetal1", 241.0, 189.0, 245.0, 198.5)
     # clamp_off climbs past the clamp shifter's rail at x = -9.18
     rails = (-14.0, -4.0, 1.0, 6.0, 10.0)
-    for name in ("lsclamp", "lsbias"):
+    pair_rail = [("TopMetal1", 76.0, 9.0), ("TopMetal1", 64.0, 8.0)]
+    for name in ("lsclamp", "lsbias", "lsgain"):
         for local_x in rails:
             stack("Metal1", "TopMetal1", *at(name, local_x, 19.6), 6, 2)
-        drops[(name, "vcc")] = [("TopMetal1", 76.0, 9.0), ("TopMetal1", 64.0, 8.0),
-                                ("TopMetal1", 314.0 - at(name, 0.0, 0)[0], 3.2), *stacked(len(rails), "Metal1", 12, 3)]
+    for name in ("lsclamp", "lsbias"):
+        drops[(name, "vcc")] = pair_rail + [("TopMetal1", 314.0 - at(name, 0.0, 0)[0], 3.2),
+                                            *stacked(len(rails), "Metal1", 12, 3)]
+
+    # The gain shifter is turned over, so its rail faces the pair's. A strap of its own
+    # comes up from the pair's rail west of the bias_en lane.
+    gain_x, gain_rail = at("lsgain", 0.0, 19.6)
+    box("TopMetal1", 300.0, 189.0, 306.0, gain_rail + 1.6)
+    box("TopMetal1", at("lsgain", 12.0, 0)[0], gain_rail - 1.6, 306.0, gain_rail + 1.6)
+    drops[("lsgain", "vcc")] = pair_rail + [("TopMetal1", 314.0 - 303.0, 3.2), ("TopMetal1", gain_rail - 190.6, 6.0),
+                                            ("TopMetal1", 303.0 - gain_x, 3.2), *stacked(len(rails), "Metal1", 12, 3)]
 
     # vcc west joined to the north on a Metal3 link
     macro.wire("Metal3", [(1.7, 97.4), (1.7, 240.0), (95.0, 240.0)], 2.0)
@@ -463,6 +540,10 @@ def supplies(macro):
         macro.wire("Metal3", [(x, y), (x, 194.5)], 1.0)
         stack("Metal3", "Metal4", x, 194.5, 2, 2)
     macro.wire("Metal4", [(at("lsclamp", -22.5, 0)[0], 194.5), (328.6, 194.5)], 1.0)
+    # the gain shifter's vdd comes down on Metal4, across the ready line
+    x, y = at("lsgain", -22.5, 19.6)
+    stack("Metal1", "Metal4", x, y, 4, 2)
+    macro.wire("Metal4", [(x, y), (x, 194.5)], 1.0)
     for x in (357.0, 360.0, 363.0):
         stack("Metal5", "TopMetal1", x, 233.8, 1, 1)
     box("TopMetal1", 355.0, 232.9, 365.0, HEIGHT)
@@ -477,6 +558,8 @@ def main():
     print(path)
     for name, x1, y1, x2, y2 in macro.pins:
         print(f"pin {name} {x1:.2f} {y1:.2f} {x2:.2f} {y2:.2f}")
+    for name, length in macro.lengths.items():
+        print(f"length {name} {length:.2f} um")
 
     # Supply drop from the nearest pin of the net to each cell, at the 2.5 mA that the
     # macro draws at ff_hot, from the kit's high-corner sheet and via resistances

@@ -24,7 +24,8 @@ SIZE = (5.0, 3.2)
 DPI = 100
 
 # Each curve is drawn at tt and at the corner where its row reads worst in sign-off
-WORST = {"s11": "ss_hot", "lna_nf": "ss_hot", "wakeup": "ss_cold", "band": "ss_hot", "two_tone": "ss_cold"}
+WORST = {"s11": "ss_hot", "lna_nf": "ss_hot", "wakeup": "ss_cold", "band": "ss_hot", "two_tone": "ss_cold",
+         "compression": "ss_cold", "blocking": "ss_cold"}
 
 
 def figures_of(path):
@@ -99,19 +100,21 @@ def band(records, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, color in (("tt", "C0"), (WORST["band"], "C1")):
         found = figures_of(need(records / "band" / corner / "command.log"))
-        points = sorted(
-            (float(match.group(1).replace("p", ".")), value)
-            for name, value in found.items()
-            if (match := re.fullmatch(r"gain_(\d+p\d+)ghz_db", name))
-        )
-        if not points:
-            raise SystemExit(f"plot_datasheet: the band record at {corner} holds no gain figures")
-        frequency, gain = zip(*points)
-        axes.plot(frequency, gain, marker="o", color=color, label=corner)
+        for mode, style in (("", "o-"), ("low_", "s--")):
+            points = sorted(
+                (float(match.group(1).replace("p", ".")), value)
+                for name, value in found.items()
+                if (match := re.fullmatch(rf"gain_{mode}(\d+p\d+)ghz_db", name))
+            )
+            if not points:
+                raise SystemExit(f"plot_datasheet: the band record at {corner} holds no {mode}gain figures")
+            frequency, gain = zip(*points)
+            axes.plot(frequency, gain, style, color=color, markersize=4,
+                      label=f"{corner}, {'low' if mode else 'high'} gain")
     axes.axhline(14, color="C3", linestyle="--", linewidth=1, label="limit, 14 dB")
     axes.set(xlabel="RF frequency (GHz), IF 20 MHz", ylabel="conversion gain (dB)", title="Conversion gain, model")
-    axes.set_ylim(10, 22)
-    axes.legend(loc="lower right")
+    axes.set_ylim(0, 22)
+    axes.legend(loc="lower right", fontsize=7)
     axes.grid(alpha=0.3)
     save(figure, "conversion_band.png", out)
 
@@ -151,21 +154,46 @@ def two_tone(records, out):
 
 def compression(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, color in (("tt", "C0"), ("ss_cold", "C1"), ("ss_hot", "C2"), ("ff_hot", "C3")):
+    for corner, color in (("tt", "C0"), (WORST["compression"], "C1")):
         found = figures_of(need(runs / "compression" / corner / "post.log"))
-        count = len([name for name in found if re.fullmatch(r"level\d+_dbm", name)])
-        if count < 3:
-            raise SystemExit(f"plot_datasheet: fewer than three compression levels at {corner}")
-        level = [found[f"level{number}_dbm"] for number in range(1, count + 1)]
-        gain = [found[f"level{number}_gain_db"] for number in range(1, count + 1)]
-        axes.plot(level, gain, "o-", color=color, markersize=3,
-                  label=f"{corner}, P1dB {found['p1db_dbm']:.1f} dBm")
+        for mode, style, point in (("", "o-", "p1db_dbm"), ("low_", "s--", "p1db_low_dbm")):
+            count = len([name for name in found if re.fullmatch(rf"{mode}level\d+_dbm", name)])
+            if count < 3:
+                raise SystemExit(f"plot_datasheet: fewer than three {mode}compression levels at {corner}")
+            level = [found[f"{mode}level{number}_dbm"] for number in range(1, count + 1)]
+            gain = [found[f"{mode}level{number}_gain_db"] for number in range(1, count + 1)]
+            if point not in found:
+                raise SystemExit(f"plot_datasheet: no {point} at {corner}")
+            axes.plot(level, gain, style, color=color, markersize=3,
+                      label=f"{corner}, {'low' if mode else 'high'} gain, P1dB {found[point]:.1f} dBm")
     axes.axvline(-24.6, color="k", linestyle="--", linewidth=1, label="least P1dB, -24.6 dBm")
+    axes.axvline(-15, color="k", linestyle=":", linewidth=1, label="least low-gain P1dB, -15 dBm")
     axes.set(xlabel="RF power, available (dBm)", ylabel="conversion gain (dB)",
              title="Compression at 2.02 GHz, transistors")
-    axes.legend(loc="lower left", fontsize=7)
+    axes.legend(loc="lower left", fontsize=6)
     axes.grid(alpha=0.3)
     save(figure, "compression.png", out)
+
+
+def blocking(records, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, color in (("tt", "C0"), (WORST["blocking"], "C1")):
+        found = figures_of(need(records / "blocking" / corner / "post.log"))
+        for mode, style in (("", "o-"), ("low_", "s--")):
+            count = len([name for name in found if re.fullmatch(rf"{mode}blocker\d+_dbm", name)])
+            if count < 2:
+                raise SystemExit(f"plot_datasheet: fewer than two {mode}blocking levels at {corner}")
+            level = [found[f"{mode}blocker{number}_dbm"] for number in range(1, count + 1)]
+            change = [found[f"{mode}blocker{number}_change_db"] for number in range(1, count + 1)]
+            axes.plot(level, change, style, color=color, markersize=3,
+                      label=f"{corner}, {'low' if mode else 'high'} gain")
+    for bound in (-1, 1):
+        axes.axhline(bound, color="k", linestyle="--", linewidth=1)
+    axes.set(xlabel="blocker at 2.12 GHz, available (dBm)", ylabel="wanted gain change (dB)",
+             title="Blocking, -50 dBm wanted at 2.02 GHz, transistors")
+    axes.legend(loc="lower left", fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, "blocking.png", out)
 
 
 def main(argv=None):
@@ -173,6 +201,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, required=True, help="spec folder of a signoff run or sim of signoff/ophmix.toml")
     parser.add_argument("--records", type=Path, required=True, help="spec folder of the model band record")
     parser.add_argument("--two-tone", type=Path, required=True, help="spec folder of the two-tone record")
+    parser.add_argument("--blocking", type=Path, required=True, help="spec folder of the blocking record")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")
     arguments = parser.parse_args(argv)
     arguments.out.mkdir(parents=True, exist_ok=True)
@@ -180,6 +209,7 @@ def main(argv=None):
         plot(arguments.runs, arguments.out)
     band(arguments.records, arguments.out)
     two_tone(arguments.two_tone, arguments.out)
+    blocking(arguments.blocking, arguments.out)
     return 0
 
 

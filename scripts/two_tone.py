@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ophmix.gain import GainError, tone_amplitude  # noqa: E402
 from ophmix.model import available_power_dbm  # noqa: E402
-from ophmix.rawfile import RawFileError, read_raw  # noqa: E402
+from ophmix.rawfile import RawFileError, read_plots  # noqa: E402
 
 RF_LOW = 2.02e9
 RF_HIGH = 2.025e9
@@ -132,11 +132,28 @@ def _figures(result):
     return [f"{name} = {value:.6g}" for name, value in rows]
 
 
+def slope_figures(first, second):
+    """Third-order slope between two levels, in dB of product per dB of tone, with its worst
+    distance from the 3 of a cubic."""
+    step = second.tone_dbm - first.tone_dbm
+    if abs(step) < 1.0:
+        raise GainError(f"the two levels are {abs(step):.3g} dB apart, too close for a slope")
+    slopes = [(second.im3_low_dbm - first.im3_low_dbm) / step, (second.im3_high_dbm - first.im3_high_dbm) / step]
+    return [
+        f"check_tone_dbm = {second.tone_dbm:.6g}",
+        f"check_iip3_dbm = {second.iip3_dbm:.6g}",
+        f"im3_slope_15mhz = {slopes[0]:.6g}",
+        f"im3_slope_30mhz = {slopes[1]:.6g}",
+        f"im3_slope_error = {max(abs(slope - 3) for slope in slopes):.6g}",
+    ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 scripts/two_tone.py",
         description="Print the IF fundamental and third-order levels (dBm in 10 kohm) and IIP3 "
-        "(dBm available at the source, per tone) from a two-tone raw file.",
+        "(dBm available at the source, per tone) from a two-tone raw file. A second record in "
+        "the file, at another level, gives the third-order slope between the two.",
     )
     parser.add_argument("--raw", metavar="PATH", help="raw file (default $SIGNOFF_DIR/two_tone.raw)")
     parser.add_argument("--start", type=float, metavar="S", default=START, help=f"window start in s (default {START:g})")
@@ -149,14 +166,19 @@ def main(argv=None):
             if not folder:
                 raise GainError("SIGNOFF_DIR is not set and no --raw file was given")
             path = os.path.join(folder, "two_tone.raw")
-        plot = read_raw(path)
-        vectors = [plot[name] for name in ("time", "v(if_p)", "v(if_n)", "v(src)")]
-        result = two_tone(*vectors, start=arguments.start)
+        plots = read_plots(path)
+        if len(plots) > 2:
+            raise GainError(f"{path} holds {len(plots)} records, where a run writes one or two")
+        results = [two_tone(*[plot[name] for name in ("time", "v(if_p)", "v(if_n)", "v(src)")], start=arguments.start)
+                   for plot in plots]
+        lines = _figures(results[0])
+        if len(results) == 2:
+            lines += slope_figures(*results)
     except (GainError, RawFileError, OSError) as error:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
 
-    print("\n".join(_figures(result)))
+    print("\n".join(lines))
     return 0
 
 

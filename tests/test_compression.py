@@ -181,3 +181,98 @@ def test_record_cut_at_a_plot_boundary(tmp_path):
     assert f"holds {len(LEVELS_DBM) - 2} levels where the deck steps {len(LEVELS_DBM)}" in short.stderr
     whole = run(["--raw", str(write_record(tmp_path / "whole.raw", LEVELS_DBM)), "--levels", str(len(LEVELS_DBM))])
     assert whole.returncode == 0, whole.stderr
+
+
+# Two modes in one record: the low-gain mode 10 dB down with its own, weaker cubic
+MODE_NAMES = NAMES + ["v(xcore.out_cb)", "v(xcore.xquad.ep)", "v(xcore.out_ce)", "v(xcore.xquad.en)",
+                      "v(xrf.choke_mid)", "i(vcopy)"]
+COPY_SIEMENS = 2 * np.pi * 2.02e9 * 5e-12
+HIGH_DBM = [-40, -24, -21, -18, -15]
+LOW_DBM = [-40, -15, -12, -9]
+LOW_SCALE = 10 ** (-10 / 20)
+LOW_K3 = K3 / 8
+
+
+def mode_columns(dbm, seed, low, pair_siemens, cb_amps, common=1.3):
+    time = ngspice_like_times(120e-9, 10e-12, seed)
+    source_amplitude = emf(dbm)
+    pin = 0.52 * source_amplitude * np.sin(2 * np.pi * 2.02e9 * time)
+    source = source_amplitude * np.sin(2 * np.pi * 2.02e9 * time + 0.2)
+    gain, k3 = (GAIN * LOW_SCALE, LOW_K3) if low else (GAIN, K3)
+    if_amplitude = gain * (source_amplitude - k3 * source_amplitude**3)
+    difference = if_amplitude * np.sin(2 * np.pi * 20e6 * time + 0.4)
+    # each pair's capacitor carries pair_siemens per volt at the pin, the n side 5 % less
+    across_p = pair_siemens * 0.52 * source_amplitude / COPY_SIEMENS * np.sin(2 * np.pi * 2.02e9 * time + 1.0)
+    across_n = 0.95 * across_p
+    copy = COPY_SIEMENS * 0.1 * np.sin(2 * np.pi * 2.02e9 * time + 0.3)
+    return [time, common + difference / 2, common - difference / 2, pin, source,
+            0.9 + across_p, 0.2 + 0 * time, 0.9 + across_n, 0.2 + 0 * time, 0.5 * cb_amps + 0 * time, copy]
+
+
+def write_mode_record(path, high_common=1.3, low_common=1.29):
+    plots = [mode_columns(level, index + 3, False, 14e-3, 0.51e-3, high_common) for index, level in enumerate(HIGH_DBM)]
+    plots += [mode_columns(level, index + 30, True, 4.2e-3, 0.76e-3, low_common) for index, level in enumerate(LOW_DBM)]
+    path.write_bytes(b"".join(raw_bytes(MODE_NAMES, columns) for columns in plots))
+    return path
+
+
+def low_cubic_point_dbm():
+    squared = (1 - 10 ** (-1 / 20)) / LOW_K3
+    return 10 * math.log10(squared / (8 * 50 * 1e-3))
+
+
+def test_two_modes_give_the_step_the_currents_and_both_points(tmp_path):
+    path = write_mode_record(tmp_path / "compression.raw")
+    result = run(["--raw", str(path), "--levels", "5", "--low-levels", "4"])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_step_db"] == pytest.approx(10.0, abs=0.02)
+    assert values["p1db_dbm"] == pytest.approx(cubic_point_dbm(), abs=0.15)
+    assert values["p1db_low_dbm"] == pytest.approx(low_cubic_point_dbm(), abs=0.15)
+    assert values["if_common_step_mv"] == pytest.approx(10.0, abs=0.05)
+    assert values["pair_current_ratio"] == pytest.approx(4.2 / 14, rel=1e-3)
+    assert values["cb_current_ma"] == pytest.approx(0.51, rel=1e-3)
+    assert values["cb_current_low_ma"] == pytest.approx(0.76, rel=1e-3)
+    assert values["pair_p_15dbm_ma"] == pytest.approx(14 * 0.52 * emf(-15), rel=1e-3)
+    assert values["pair_n_low_15dbm_ma"] == pytest.approx(0.95 * 4.2 * 0.52 * emf(-15), rel=1e-3)
+    assert values["low_level4_dbm"] == pytest.approx(-9, abs=0.01)
+
+
+def test_common_step_either_way(tmp_path):
+    up = figures(run(["--raw", str(write_mode_record(tmp_path / "up.raw", 1.28, 1.31)), "--levels", "5",
+                      "--low-levels", "4"]).stdout)
+    assert up["if_common_step_mv"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_low_gain_short_of_compression_is_left_out(tmp_path):
+    plots = [mode_columns(level, index + 3, False, 14e-3, 0.51e-3) for index, level in enumerate(HIGH_DBM)]
+    plots += [mode_columns(level, index + 30, True, 4.2e-3, 0.76e-3) for index, level in enumerate([-40, -30, -25, -15])]
+    path = tmp_path / "compression.raw"
+    path.write_bytes(b"".join(raw_bytes(MODE_NAMES, columns) for columns in plots))
+    result = run(["--raw", str(path), "--levels", "5", "--low-levels", "4"])
+    assert result.returncode == 0, result.stderr
+    assert "p1db_low_dbm" not in figures(result.stdout)
+    assert "low gain" in result.stderr and "never falls" in result.stderr
+
+
+def test_two_modes_without_the_current_level_fail(tmp_path):
+    plots = [mode_columns(level, index + 3, False, 14e-3, 0.51e-3) for index, level in enumerate([-40, -24, -21, -18, -16])]
+    plots += [mode_columns(level, index + 30, True, 4.2e-3, 0.76e-3) for index, level in enumerate(LOW_DBM)]
+    path = tmp_path / "compression.raw"
+    path.write_bytes(b"".join(raw_bytes(MODE_NAMES, columns) for columns in plots))
+    result = run(["--raw", str(path), "--levels", "5", "--low-levels", "4"])
+    assert result.returncode != 0
+    assert "no level at -15 dBm" in result.stderr
+
+
+def test_two_modes_without_the_pair_vectors_fail(tmp_path):
+    path = write_record(tmp_path / "compression.raw", [-40, -20, -18, -16, -14, -40, -15, -12, -9])
+    result = run(["--raw", str(path), "--levels", "5", "--low-levels", "4"])
+    assert result.returncode != 0
+    assert "no vector" in result.stderr
+
+
+def test_low_levels_need_the_high_count(tmp_path):
+    result = run(["--raw", str(write_mode_record(tmp_path / "compression.raw")), "--low-levels", "4"])
+    assert result.returncode != 0
+    assert "--low-levels needs --levels" in result.stderr

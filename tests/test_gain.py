@@ -16,7 +16,7 @@ from make_cases import (
     ringing_record,
     step_settle_time,
 )
-from ophmix.gain import GainError, conversion, tone_amplitude, wakeup, window_gain, worst_gain
+from ophmix.gain import GainError, conversion, mode_change, tone_amplitude, wakeup, window_gain, worst_gain
 from ophmix.rawfile import read_raw
 
 LO = 2e9
@@ -544,3 +544,43 @@ def test_wakeup_settled_only_in_last_slid_window_fails():
 def test_wakeup_step_must_be_positive():
     with pytest.raises(GainError, match="window step"):
         wakeup(*stepped_record(5e-3, 50e-3, 100e-9, 0.0, 4 * PERIOD), enable=ENABLE, step=0.0)
+
+
+# gain-mode changes while awake
+
+TO_LOW, TO_HIGH = 20e-9, 270e-9
+
+
+def mode_record(low_from, high_from, seed=21):
+    """IF amplitude 50 mV in high gain and 15 mV in low gain, each mode taking hold at the given times."""
+    time = times(520e-9, seed, max_step=50e-12, breakpoints=[TO_LOW, TO_HIGH, low_from, high_from])
+    amplitude = np.where((time >= low_from) & (time < high_from), 15e-3, 50e-3)
+    half = amplitude / 2 * np.sin(2 * np.pi * F_OUT * time)
+    return time, 1.2 + half, 1.2 - half, sine(time, 10e-3, F_IN_WAKEUP)
+
+
+def test_mode_change_reads_both_ways_and_the_step():
+    down, up = mode_change(*mode_record(TO_LOW, TO_HIGH), TO_LOW, TO_HIGH)
+    assert down.wake_ns <= 50.0
+    assert up.wake_ns <= 50.0
+    assert down.final_gain_db == pytest.approx(db(1.5), abs=0.05)
+    assert up.final_gain_db - down.final_gain_db == pytest.approx(db(50 / 15), abs=0.05)
+
+
+@pytest.mark.parametrize("late_low, late_high", [(100e-9, 0.0), (0.0, 100e-9)])
+def test_mode_change_late_side_reads_late(late_low, late_high):
+    down, up = mode_change(*mode_record(TO_LOW + late_low, TO_HIGH + late_high), TO_LOW, TO_HIGH)
+    slow, fast = (down, up) if late_low else (up, down)
+    assert 100.0 <= slow.wake_ns <= 150.0
+    assert fast.wake_ns <= 50.0
+
+
+def test_mode_change_edges_out_of_order_fail():
+    with pytest.raises(GainError, match="is not before"):
+        mode_change(*mode_record(TO_LOW, TO_HIGH), TO_HIGH, TO_LOW)
+
+
+def test_mode_change_record_ending_early_fails():
+    time, if_p, if_n, rf_in = mode_record(TO_LOW, TO_HIGH)
+    with pytest.raises(GainError, match="ends before"):
+        mode_change(time, if_p, if_n, rf_in, TO_LOW, 600e-9)

@@ -215,3 +215,45 @@ def test_absent_product(tmp_path):
 
     assert result.returncode != 0
     assert "no tone" in result.stderr
+
+
+# a second record at another level gives the third-order slope
+
+def scaled_record(scale, order=3, seed=34):
+    """The record of a 4 dB louder run where the products grow as scale**order."""
+    time, if_p, if_n, source = record(seed=seed)
+    tones = (if_p - if_n)
+    fundamentals = (FUNDAMENTAL_20 * np.sin(2 * np.pi * 20e6 * time + 0.3)
+                    + FUNDAMENTAL_25 * np.sin(2 * np.pi * 25e6 * time + 1.1))
+    products = tones - fundamentals
+    scaled = np.where(time < 15e-9, 0.1, 1.0) * (scale * fundamentals) + scale**order * products
+    return time, 1.3 + scaled / 2, 1.3 - scaled / 2, scale * source
+
+
+@pytest.mark.parametrize("order, error", [(3, 0.0), (2.5, 0.5)])
+def test_second_level_gives_the_slope(tmp_path, order, error):
+    scale = 10 ** (4 / 20)
+    path = tmp_path / "two_tone.raw"
+    path.write_bytes(raw_bytes(NAMES, record()) + raw_bytes(NAMES, scaled_record(scale, order)))
+    result = run(["--raw", str(path)])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["iip3_dbm"] == pytest.approx(EXPECTED["iip3_dbm"], abs=0.1)
+    assert values["check_tone_dbm"] == pytest.approx(TONE_DBM + 4, abs=0.01)
+    assert values["im3_slope_error"] == pytest.approx(error, abs=0.05)
+
+
+def test_levels_too_close_for_a_slope(tmp_path):
+    path = tmp_path / "two_tone.raw"
+    path.write_bytes(raw_bytes(NAMES, record()) + raw_bytes(NAMES, record(seed=35)))
+    result = run(["--raw", str(path)])
+    assert result.returncode != 0
+    assert "too close for a slope" in result.stderr
+
+
+def test_three_records_fail(tmp_path):
+    path = tmp_path / "two_tone.raw"
+    path.write_bytes(b"".join(raw_bytes(NAMES, record(seed=seed)) for seed in (36, 37, 38)))
+    result = run(["--raw", str(path)])
+    assert result.returncode != 0
+    assert "holds 3 records" in result.stderr

@@ -36,7 +36,7 @@ def test_black_box_matches_the_analog_top(tmp_path):
 def test_black_box_directions(tmp_path):
     _attributes, ports = black_box_ports(tmp_path)
     directions = {name: port["direction"] for name, port in ports.items()}
-    logic_in = ["ref_clk", "enable", "rst_n", "count0", "count1", "count2", "count3"]
+    logic_in = ["ref_clk", "enable", "rst_n", "count0", "count1", "count2", "count3", "gain_low"]
     assert all(directions[name] == "input" for name in logic_in)
     assert directions["ready"] == "output"
     analog = ["rf_in", "lo_p", "lo_n", "if_p", "if_n", "vcc", "vdd", "gnd"]

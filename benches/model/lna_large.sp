@@ -6,6 +6,7 @@
 
 vsupply vcc 0 {vdd}
 vlogic vdd 0 {vlogic}
+.param gain_mode=0
 
 .param f_rf=2.02G
 .csparam f_rf={f_rf}
@@ -19,7 +20,11 @@ vbias_en bias_en_src 0 {vlogic}
 rbias_en bias_en_src bias_en 1k
 xlsbias bias_en en en_b vcc vdd 0 level_shifter
 xbias vcc 0 en en_b pgate pgate ib_cb ib_ce ib_tail ib_lo ptat_bias
-xlna rf_in out_cb out_ce ib_cb ib_ce en_b vcc 0 lna
+
+* gain mode, 0 high gain and 1 low gain
+vgain gain_low 0 {gain_mode*vlogic}
+xlsgain gain_low gl gl_b vcc vdd 0 level_shifter
+xlna rf_in out_cb out_ce ib_cb ib_ce en_b gl gl_b vcc 0 lna
 
 * outputs into an RF short, as the quad's low emitter impedance would take them
 cshort_cb out_cb short_cb 1u
