@@ -8,11 +8,13 @@ if_load and level_shifter). ``.ci/run`` prints each configuration's wall
 time and its CPU time, the user and system time of signoff and every process
 under it, and the same for the whole script.
 
-The last whole run of ``.ci/run`` on a clean clone of ecfcd3c, with shared/
-beside it and an empty HOME, took 20.1 minutes and 103.0 CPU minutes on
-8 cores, and every configuration ended in SIGNOFF PASS. That is within the
-budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
-52 minutes of the two hours that CI allows. The runs before it:
+The last whole run of ``.ci/run`` on a clean clone of 794d913, with shared/
+beside it and an empty HOME, took 43.7 minutes and 261 CPU minutes on
+8 cores, and every configuration ended in SIGNOFF PASS. That is over the
+budget of 25 minutes and 120 CPU minutes, and a two-core machine would need
+about 130 minutes, over the two hours that CI allows. The budget is not met.
+The section "Low-gain mode" below gives the cause. The run of ecfcd3c, with
+20.1 minutes and 103.0 CPU minutes, was within it. The runs before the last:
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +62,13 @@ budget of 25 minutes and 120 CPU minutes, so a two-core machine needs about
      - the bias over mismatch: unit npn13G2 devices in the LNA and the bias
        cell (24 and 20 HBTs where there were 8 and 4), the macro drawn
        again; run beside a ``make typical`` on four of the eight cores
+   * - 794d913
+     - 43.7
+     - 261.3
+     - the low-gain mode: 11 HBTs, 17 rppd and 11 MOS more in the LNA, a
+       third level shifter, and the mode's rows; alone on the machine
 
-The run of e427847, the last, took ophmix 4859 CPU s, ophmix_core 1250,
+The run of e427847 took ophmix 4859 CPU s, ophmix_core 1250,
 quad 141, if_load 139, lna 48, ptat_bias 58 and level_shifter 36. Against the
 run of 32175ce (ophmix 4316 CPU s), the transients that hold the whole
 signal path grew most: compression by about 70 % and the conversion at two
@@ -536,3 +543,31 @@ the path between the two nets. The bench reads two IF periods from 70 ns,
 ten IF time constants after the clamp's release at about 61 ns; read from
 80 ns it gave the same gain within 0.001 dB at tt and ss_cold (19.0515
 against 19.052 dB, 18.5319 against 18.533 dB) for about 6 % more time.
+
+Low-gain mode
+-------------
+
+The run of 794d913 took ophmix 11909 CPU s, ophmix_core 2518, if_load 373,
+quad 313, lna 130, ptat_bias 82 and level_shifter 75, and the whole script
+15679. Against the run of e427847, every transient that holds the signal
+path takes 2.1 to 2.8 times as long per run, on the rows that were there
+before as much as on the new ones: conversion at tt 285 s against 103 s,
+wakeup at tt 736 s against 344 s, the macro's conversions 2518 CPU s
+against 1242. The mode's own rows add less: four low-gain compression levels
+at each corner, the low-gain runs of match and lna_noise, the mode-change
+run at ss_cold (240 s), 100 ns more of the power run, and the planted fault's
+compression run at tt.
+
+The cost is the circuit's size. The LNA deck's lo_leakage run at tt on the
+schematic, run alone, takes 34 s against 15 s before the mode, with the same
+10,486 time points, 25 % more Newton iterations and 1486 circuit equations
+against 1035; loading the devices' models takes 74 % of the time. Taking
+parts out of the same run, one at a time: the shunt (a 20 ohm rppd and its
+switch) saves 9 s, the low-gain CB 6 s, the third level shifter 4 s, and
+the low-gain LNA and the shifter together 19 s. So moving the mode's own
+rows to ``make records`` would save at most about 45 CPU minutes, and the
+rows of the specification alone, which cannot move, already need about
+195 CPU minutes. Meeting the budget needs a cheaper simulation of the same
+circuit, for example a netlist for the corner runs in which alike unit
+devices in parallel are merged (as the MOS fingers already are), with the
+per-instance netlist kept for the mismatch runs.

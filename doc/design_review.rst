@@ -380,7 +380,7 @@ The plan for a low-gain mode for strong signals was read by a reviewer with no
 part in it, against the specification and the landed circuits, looking for
 faults at the limits, at mode changes and between the budgets. Nothing was
 simulated in the review. Four cases were found, and the mode was built with
-their fixes. The runs named are the CI run of @COMMIT@ (``signoff run
+their fixes. The runs named are the CI run of 794d913 (``signoff run
 signoff/ophmix.toml``, every analog block extracted) and the records named.
 
 .. list-table::
@@ -398,10 +398,10 @@ signoff/ophmix.toml``, every analog block extracted) and the records named.
      - high
      - Low gain uses a degenerated CB and CE of their own, each about
        185 ohm at 0.78 mA, so the RF current into each pair per volt at the
-       pin falls to 0.32 of high gain's at ss_cold, and the CB branch clips
+       pin falls to 0.32 of high gain's at ss_cold and ss_hot, and the CB branch clips
        near 100 mV. Each is biased by a replica unit that carries its
        emitter resistor.
-     - Rows pair_current_ratio and p1db_low; the compression bench prints
+     - Rows pair_current_ratio (every corner) and p1db_low; the compression bench prints
        each mode's CB current and each pair's RF current at -15 dBm.
    * - With the CE taken out, the IF loads' and tails' noise is referred
        through the CB side alone at the lower gain, and the low-gain noise
@@ -409,7 +409,7 @@ signoff/ophmix.toml``, every analog block extracted) and the records named.
      - high
      - The CE stays in, degenerated and balanced against the CB branch, with
        its own replica.
-     - Row lna_nf_low at ss_hot.
+     - Row lna_nf_low at every corner (worst at ff_hot).
    * - The input's capacitance budget was 0.6 pF, but over mismatch S11's
        mean plus three sigma reaches -10 dB near 0.42 pF, and a low-gain
        switch in the RF path would use more than all of it.
@@ -419,8 +419,8 @@ signoff/ophmix.toml``, every analog block extracted) and the records named.
        the shunt's switch sits at its ground end. rf_in is held to 0.42 pF at
        3 GHz in high gain. Fewer, denser low-gain units keep their share near
        65 fF in the schematic.
-     - Row rf_in_capacitance at ss_hot; 30 mismatch samples of the match at
-       ss_hot with the low-gain devices drawn (:doc:`mismatch`).
+     - Row rf_in_capacitance at every corner; 30 mismatch samples of the
+       match at ss_hot with the low-gain devices drawn (:doc:`mismatch`).
    * - The mode's rows as first written would have added about 40 CPU
        minutes to CI, and the benches could not read them: compression
        stopped at -16 dBm, and low-gain IM3 at -35 dBm a tone lands near

@@ -295,3 +295,37 @@ lowers the IF common mode at ss_hot by 10 mV, and two samples of 20 sit at
 1.198 and 1.199 V, up to 2.3 mV under the 1.2 V that the quad's headroom plan
 asks for. Their compression points (-17.44 and -18.02 dBm) are among the
 highest at ss_hot, so the headroom is not what limits them.
+
+With the low-gain devices drawn
+-------------------------------
+
+The low-gain mode adds about 100 fF to rf_in in high gain, so the input's
+spread was drawn again with them in place: ``signoff sim
+benches/records/records.toml match --corner ss_hot --samples 30 --seed 11``
+on the circuits of 794d913, all five blocks extracted, gain_low low. Every
+sample was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 samples at ss_hot
+     - Bound
+     - Result
+   * - CB current, sigma over mean
+     - at most 9 %
+     - 6.2 % (0.49 to 0.63 mA)
+   * - Worst S11, mean plus three sigma
+     - at most -10 dB
+     - -11.8 dB (samples from -14.5 to -12.4 dB)
+   * - rf_in shunt capacitance at 3 GHz
+     - 
+     - 0.383 to 0.439 pF
+   * - Worst S11 with gain_low high
+     - 
+     - -13.0 to -12.5 dB
+
+The capacitance spreads with the CB current, because most of it is the CB
+units' own base-emitter charge. The CB current's spread is smaller than in
+the run of 1f49fc1 (8.5 %) on the same seed, whose draw covered a netlist
+with fewer devices. The conversion gain and the compression point were not
+drawn again.

@@ -119,7 +119,7 @@ bench in doc/mismatch.rst.
 Results at the sign-off corners
 -------------------------------
 
-The gain and noise figures are from the CI run of 0596454 (``signoff run
+The gain and noise figures are from the CI run of 794d913 (``signoff run
 signoff/ophmix.toml``), with all five analog blocks extracted and their
 parallel fingers merged. The transistor gain is the model bench's own
 conversion, started awake.
@@ -133,25 +133,25 @@ conversion, started awake.
      - Difference (dB)
      - DSB NF (dB, estimate)
    * - tt
-     - 19.06
-     - 19.10
-     - 0.04
-     - 4.44
+     - 18.85
+     - 18.90
+     - 0.05
+     - 4.58
    * - ss_cold
-     - 18.56
-     - 18.59
-     - 0.03
-     - 3.81
-   * - ss_hot
+     - 18.32
      - 18.37
-     - 18.47
-     - 0.10
-     - 5.19
+     - 0.04
+     - 3.94
+   * - ss_hot
+     - 18.18
+     - 18.29
+     - 0.11
+     - 5.37
    * - ff_hot
-     - 19.47
-     - 19.54
-     - 0.07
-     - 4.94
+     - 19.26
+     - 19.34
+     - 0.08
+     - 5.09
 
 Linearity
 ---------
@@ -303,6 +303,65 @@ rough calculation agrees with the model: the two 600 ohm loads give about
 sidebands), so the load term is near 0.5. The model's figure replaces the
 estimate, which still meets the limit with 2.3 dB to spare at ss_hot.
 
+Low-gain mode
+-------------
+
+The model takes the mode as a parameter. The model bench runs the LNA's two
+block decks a second time with gain_low high (``gain_mode = 1``) in a folder
+of its own, and the low-gain figures use those LNA parameters with the same
+quad, LO and IF load. No other equation changes: the low-gain LNA is again a
+pair of short-circuit transadmittances behind their output impedances. The
+figures below are from the CI run of 794d913; the transistor gain beside
+them is the compression bench's small-signal level in low gain, at the same
+2.02 GHz and -40 dBm, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain, low (dB)
+     - Transistor gain, low (dB)
+     - Gain step, model / transistors (dB)
+     - DSB NF, low (dB, estimate)
+     - IIP3, low, model (dBm)
+   * - tt
+     - 8.49
+     - 8.51
+     - 10.36 / 10.39
+     - 12.86
+     - -1.10
+   * - ss_cold
+     - 8.06
+     - 8.05
+     - 10.27 / 10.32
+     - 12.10
+     - -4.33
+   * - ss_hot
+     - 8.04
+     - 8.12
+     - 10.14 / 10.17
+     - 13.32
+     - -0.06
+   * - ff_hot
+     - 8.79
+     - 8.86
+     - 10.47 / 10.48
+     - 13.35
+     - 1.29
+
+The low-gain model agrees with the transistors within 0.08 dB at every
+corner. ``make records`` also runs the model bench with its own transistor
+conversion in low gain (``python3 -m ophmix.model_bench --low-conversion``,
+bench model_low of benches/records/records.toml, row model_agreement_low):
+on 794d913 with all five blocks extracted, the model's low-gain conversion
+gain is within 0.025, 0.011, 0.073 and 0.067 dB of that conversion at tt,
+ss_cold, ss_hot and ff_hot.
+
+The low-gain IIP3 of the model sits beside the transistor two-tone at -28 dBm
+a tone, which ``make records`` runs at tt and ss_cold: on 794d913 the transistors read -1.5 dBm at tt and -4.3 dBm at ss_cold,
+against the model's -1.1 and -4.3 dBm, 0.4 and 0.02 dB apart. The
+transistor products' slope against -24 dBm a tone is 3.20 and 3.22 there.
+
 Records outside CI
 ------------------
 
@@ -311,52 +370,73 @@ noise over the IF and the LO feedthrough below are from ``signoff sim
 benches/records/records.toml if_noise`` and ``lo_mismatch --samples 100
 --seed 1`` at tt, with the LNA and quad extracted; they were run before the
 bias cell, the IF load and the level shifter were drawn, and not again
-since. The band record (tt and ss_hot) and the two-tone record (tt and ss_cold)
-were run on 16631bf, with all five blocks extracted.
+since. The band record (tt and ss_hot) was run on 794d913 and the high-gain
+two-tone record (tt and ss_cold) on 16631bf, with all five blocks extracted.
 
 **Over the band.** The model at six RF frequencies, the LO 20 MHz below
-each, at tt and at ss_hot, where the gain and the noise figure read worst
-(``signoff sim benches/records/records.toml band --corner tt,ss_hot`` on
-16631bf, all five blocks extracted):
+each, at tt and at ss_hot, where the gain and the noise figure read worst,
+in both gain modes (``signoff sim benches/records/records.toml band --corner
+tt,ss_hot`` on 794d913, all five blocks extracted):
 
 .. list-table::
    :header-rows: 1
 
    * - RF (GHz)
      - Gain, tt / ss_hot (dB)
+     - Gain, low, tt / ss_hot (dB)
      - DSB NF, tt / ss_hot (dB, estimate)
+     - DSB NF, low (dB, estimate)
      - IIP3, tt / ss_hot (dBm)
+     - IIP3, low (dBm)
    * - 0.70
-     - 19.36 / 18.78
-     - 4.70 / 5.36
-     - -9.6 / -7.5
+     - 19.21 / 18.66
+     - 8.78 / 8.45
+     - 4.85 / 5.52
+     - 13.06 / 13.36
+     - -8.8 / -6.9
+     - -0.5 / 0.5
    * - 1.02
-     - 19.34 / 18.74
-     - 4.53 / 5.21
-     - -9.5 / -7.2
+     - 19.17 / 18.60
+     - 8.76 / 8.42
+     - 4.65 / 5.34
+     - 12.87 / 13.21
+     - -8.7 / -6.6
+     - -0.5 / 0.5
    * - 1.52
-     - 19.23 / 18.59
-     - 4.45 / 5.16
-     - -9.8 / -7.5
+     - 19.03 / 18.42
+     - 8.65 / 8.26
+     - 4.57 / 5.31
+     - 12.81 / 13.21
+     - -9.1 / -6.7
+     - -0.9 / 0.1
    * - 2.02
-     - 19.06 / 18.37
-     - 4.44 / 5.19
-     - -10.0 / -8.0
+     - 18.85 / 18.18
+     - 8.49 / 8.04
+     - 4.58 / 5.37
+     - 12.86 / 13.32
+     - -9.6 / -7.3
+     - -1.1 / -0.1
    * - 2.52
-     - 18.86 / 18.11
-     - 4.48 / 5.28
-     - -10.1 / -8.2
+     - 18.62 / 17.89
+     - 8.28 / 7.77
+     - 4.64 / 5.50
+     - 12.96 / 13.49
+     - -9.8 / -7.5
+     - -1.4 / -0.4
    * - 3.00
-     - 18.64 / 17.83
-     - 4.54 / 5.40
-     - -10.3 / -8.8
+     - 18.37 / 17.57
+     - 8.06 / 7.48
+     - 4.74 / 5.67
+     - 13.11 / 13.71
+     - -9.9 / -8.0
+     - -1.5 / -0.6
 
-The gain falls by 0.7 dB from 0.7 to 3 GHz at tt and by 0.9 dB at ss_hot,
-and the noise figure is lowest near 1.5 to 2 GHz. The IIP3 stays within
-0.9 dB over the band at tt and 1.6 dB at ss_hot, where the magnitude-only
-cascade read -9.5 to -6.5 dBm at tt. Which block parameter moves
-each figure was not broken down, and the two-tone was run at 2.02 GHz
-only.
+In high gain the gain falls by 0.8 dB from 0.7 to 3 GHz at tt and by 1.1 dB
+at ss_hot, and the noise figure is lowest near 1.5 to 2 GHz. The IIP3 stays
+within 1.2 dB over the band at tt and 1.4 dB at ss_hot. In low gain the gain
+falls by 0.7 and 1.0 dB, and the step between the modes stays between 10.3
+and 10.4 dB at tt. Which block parameter moves each figure was not broken
+down, and the two-tone was run at 2.02 GHz only.
 
 **Over the IF.** The DSB noise figure at 2 GHz with the IF-side noise and
 ``Z_IF`` taken at each IF frequency from 1 kHz to 178 MHz. Its floor is

@@ -254,6 +254,9 @@ def characterise(folder, header, netlist, f_lo=F_LO, distortion=True, extra=None
 
     # the low-gain decks write raw files of the same names, so they run in a folder of their own
     low_folder = folder / "low_gain"
+    if low_gain:
+        low_folder.mkdir(exist_ok=True)
+        (low_folder / ".spiceinit").write_text((folder / ".spiceinit").read_text())
 
     def run(name, parameters):
         if name.endswith("_low"):
@@ -364,9 +367,6 @@ def main(argv=None):
         models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
         (folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
 
-        low_folder = folder / "low_gain"
-        low_folder.mkdir(exist_ok=True)
-        (low_folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
         conversion_folder = folder / "low_gain_conversion"
         if arguments.low_conversion:
             conversion_folder.mkdir(exist_ok=True)
