@@ -8,11 +8,14 @@ if_load and level_shifter). ``.ci/run`` prints each configuration's wall
 time and its CPU time, the user and system time of signoff and every process
 under it, and the same for the whole script.
 
-The last whole run of ``.ci/run`` on a clean clone of 794d913, with shared/
-beside it and an empty HOME, took 43.7 minutes and 261 CPU minutes on
-8 cores, and every configuration ended in SIGNOFF PASS. That is over the
-budget of 25 minutes and 120 CPU minutes, and a two-core machine would need
-about 130 minutes, over the two hours that CI allows. The budget is not met.
+The last whole run of ``.ci/run`` on a clean clone of 31353d9, with shared/
+beside it and an empty HOME and nothing else running on the machine, took
+32.6 minutes and 196 CPU minutes on 8 cores, and every configuration ended
+in SIGNOFF PASS. That is over the budget of 25 minutes and 120 CPU minutes,
+and a two-core machine would need about 100 minutes of the two hours that CI
+allows. The budget is not met. The run of 794d913 before it, with the same
+figures, took 43.7 minutes and 261 CPU minutes beside other simulations on
+the same cores.
 The section "Low-gain mode" below gives the cause. The run of ecfcd3c, with
 20.1 minutes and 103.0 CPU minutes, was within it. The runs before the last:
 
@@ -66,7 +69,12 @@ The section "Low-gain mode" below gives the cause. The run of ecfcd3c, with
      - 43.7
      - 261.3
      - the low-gain mode: 11 HBTs, 17 rppd and 11 MOS more in the LNA, a
-       third level shifter, and the mode's rows; alone on the machine
+       third level shifter, and the mode's rows; beside other simulations
+   * - 31353d9
+     - 32.6
+     - 196.2
+     - three of the mode's rows at every corner, documents; every row's
+       figure equal to the run of 794d913; alone on the machine
 
 The run of e427847 took ophmix 4859 CPU s, ophmix_core 1250,
 quad 141, if_load 139, lna 48, ptat_bias 58 and level_shifter 36. Against the
@@ -547,13 +555,13 @@ against 19.052 dB, 18.5319 against 18.533 dB) for about 6 % more time.
 Low-gain mode
 -------------
 
-The run of 794d913 took ophmix 11909 CPU s, ophmix_core 2518, if_load 373,
-quad 313, lna 130, ptat_bias 82 and level_shifter 75, and the whole script
-15679. Against the run of e427847, every transient that holds the signal
-path takes 2.1 to 2.8 times as long per run, on the rows that were there
-before as much as on the new ones: conversion at tt 285 s against 103 s,
-wakeup at tt 736 s against 344 s, the macro's conversions 2518 CPU s
-against 1242. The mode's own rows add less: four low-gain compression levels
+The run of 31353d9 took ophmix 8950 CPU s, ophmix_core 1859, if_load 284,
+quad 237, lna 98, ptat_bias 66 and level_shifter 56, and the whole script
+11774. Against the run of e427847, every transient that holds the signal
+path takes about twice as long per run, on the rows that were there before
+as much as on the new ones: conversion at tt 215 s against 103 s, wakeup at
+tt 547 s against 344 s, lo_leakage at tt 43 s against 22 s, the macro's
+conversions 1859 CPU s against 1242. The mode's own rows add less: four low-gain compression levels
 at each corner, the low-gain runs of match and lna_noise, the mode-change
 run at ss_cold (240 s), 100 ns more of the power run, and the planted fault's
 compression run at tt.
@@ -565,9 +573,9 @@ against 1035; loading the devices' models takes 74 % of the time. Taking
 parts out of the same run, one at a time: the shunt (a 20 ohm rppd and its
 switch) saves 9 s, the low-gain CB 6 s, the third level shifter 4 s, and
 the low-gain LNA and the shifter together 19 s. So moving the mode's own
-rows to ``make records`` would save at most about 45 CPU minutes, and the
+rows to ``make records`` would save at most about 35 CPU minutes, and the
 rows of the specification alone, which cannot move, already need about
-195 CPU minutes. Meeting the budget needs a cheaper simulation of the same
+145 CPU minutes. Meeting the budget needs a cheaper simulation of the same
 circuit, for example a netlist for the corner runs in which alike unit
 devices in parallel are merged (as the MOS fingers already are), with the
 per-instance netlist kept for the mismatch runs.

@@ -398,9 +398,9 @@ signoff/ophmix.toml``, every analog block extracted) and the records named.
      - high
      - Low gain uses a degenerated CB and CE of their own, each about
        185 ohm at 0.78 mA, so the RF current into each pair per volt at the
-       pin falls to 0.32 of high gain's at ss_cold and ss_hot, and the CB branch clips
-       near 100 mV. Each is biased by a replica unit that carries its
-       emitter resistor.
+       pin falls to 0.32 of high gain's at ss_cold and ss_hot, and the CB
+       branch clips near an estimated 100 mV. Each is biased by a replica
+       unit that carries its emitter resistor.
      - Rows pair_current_ratio (every corner) and p1db_low; the compression bench prints
        each mode's CB current and each pair's RF current at -15 dBm.
    * - With the CE taken out, the IF loads' and tails' noise is referred

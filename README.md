@@ -39,9 +39,9 @@ with the 50 ohm match kept.
 ## Results
 
 The figures below come from the last whole run of `.ci/run` on a clean clone
-of 794d913 (8 cores, 43.7 minutes and 261 CPU minutes, over the 25 minutes
-and 120 CPU minutes that CI is meant to take; see
-[doc/bench_times.rst](doc/bench_times.rst)). Most rows are from `signoff run
+of 794d913. The run of 31353d9, alone on 8 cores, gave the same figures in
+32.6 minutes and 196 CPU minutes, over the 25 minutes and 120 CPU minutes
+that CI is meant to take ([doc/bench_times.rst](doc/bench_times.rst)). Most rows are from `signoff run
 signoff/ophmix.toml`, which simulates all five analog blocks from their
 extracted layouts (capacitance only) joined by the schematic's wiring, with
 the sequencer as the routed netlist of the stock OpenROAD flow ("leaf cells
@@ -179,8 +179,8 @@ emitter resistor to rf_in, at 156 uA a unit. The low-gain CE is four Nx 1
 units with 596 ohm each, at 187 uA a unit, driven from rf_in through its own
 1 pF coupling capacitor. Each branch is then about 185 ohm at 0.78 mA, so the
 current per volt into each pair falls to 0.31 of high gain's at tt and 0.32
-at ss_cold, and the CB branch clips near 100 mV at ss_cold instead of Vt.
-The CE stays in, degenerated and balanced against the CB branch, so the
+at ss_cold. The CB branch clips near an estimated 100 mV at ss_cold (its DC
+current times about 185 ohm) instead of Vt. The CE stays in, degenerated and balanced against the CB branch, so the
 outputs stay antiphase and equal, and the IF load's and tails' noise is
 still referred through both branches. A shunt of 20 ohm of rppd and a
 narrow 48 um NMOS switch at its ground end (about 60 ohm on) restores
@@ -449,7 +449,7 @@ at the end.
 | rtl/ | the wake-up sequencer in SystemVerilog, the macro's black box (ophmix_core.sv), and in rtl/tb the sequencer's self-checking testbench and reset test |
 | scripts/ | synthesis of the sequencer, its OpenROAD flow (flow_sequencer.py with its settings in scripts/flow), the SPICE netlist writer, the logic bench, the layout scripts (draw_core.py with one draw_CELL.py a drawn cell, and draw_macro.py for the macro, with macro_lef.tcl for its LEF), the finger merge for the extracted netlists, the two-tone reader, make typical's runner (typical.py), the pictures and the bench time table |
 | benches/ | ngspice decks, one a figure group, the board parts they share, awake_core (the blocks wired as ophmix_core wires them, started awake without the sequencer), the model's block decks (benches/model), and the crossings and records configurations |
-| ophmix/ | the gain extractor and the compression reader, which read ngspice waveform files, and the model with its bench and records |
+| ophmix/ | the gain extractor (with its wake-up and mode-change readers), the compression and blocking readers, which read ngspice waveform files, and the model with its bench and records |
 | tests/ | the tests, tests/cases with the case generator, tests/faults with the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, model, design review, design failures, DSB noise estimate, crossings, mismatch, bench times, figures |
