@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from .gain import F_OUT, GainError, tone_amplitude, window_gain
 from .model import available_power_dbm
-from .rawfile import RawFileError, read_plots
+from .rawfile import RawFileError, read_plots, record_path
 
 F_WANTED = 2.02e9
 F_BLOCKER = 2.12e9
@@ -77,12 +76,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        path = arguments.raw
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise BlockingError("SIGNOFF_DIR is not set and no --raw file was given")
-            path = os.path.join(folder, "blocking.raw")
+        path = record_path(arguments.raw, "blocking.raw")
         plots = read_plots(path)
         expected = arguments.levels + arguments.low_levels
         if len(plots) != expected:

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from .gain import F_OUT, GainError, tone_amplitude, window_gain
 from .model import available_power_dbm
-from .rawfile import RawFileError, read_plots
+from .rawfile import RawFileError, read_plots, record_path
 
 F_IN = 2.02e9
 START = 20e-9
@@ -195,12 +194,7 @@ def main(argv=None):
     try:
         if arguments.low_levels is not None and (arguments.levels is None or arguments.low_levels < 2):
             raise CompressionError("--low-levels needs --levels and at least two low-gain levels")
-        path = arguments.raw
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise CompressionError("SIGNOFF_DIR is not set and no --raw file was given")
-            path = os.path.join(folder, "compression.raw")
+        path = record_path(arguments.raw, "compression.raw")
         plots, records = _load(path)
         levels = [read_level(*vectors, start=arguments.start, periods=arguments.periods) for vectors in records]
         if not levels:

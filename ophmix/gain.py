@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from ophmix.rawfile import RawFileError, read_raw
+from ophmix.rawfile import RawFileError, read_raw, record_path
 
 F_OUT = 20e6
 F_IN_CONVERSION = 2.02e9
@@ -351,15 +350,7 @@ def _figure(name, value):
 
 
 def _load(arguments, default_name):
-    if arguments.raw:
-        path = arguments.raw
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise GainError("SIGNOFF_DIR is not set and no --raw file was given")
-        path = os.path.join(folder, default_name)
-
-    plot = read_raw(path)
+    plot = read_raw(record_path(arguments.raw, default_name))
     return [plot[name] for name in ("time", "v(if_p)", "v(if_n)", "v(rf_in)")]
 
 

@@ -352,6 +352,14 @@ def evaluate_low(blocks):
     return evaluate(low)
 
 
+def print_point(figures, name, what):
+    """The compression point, or why a circuit that never compresses has none."""
+    if "p1db_dbm" in figures:
+        print(f"{name} = {figures['p1db_dbm']:.3f}")
+    else:
+        print(f"model_bench: no {what}: {figures['p1db_missing']}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ophmix.model_bench", description=__doc__)
     parser.add_argument("--low-conversion", action="store_true",
@@ -397,10 +405,7 @@ def main(argv=None):
     print(f"lna_iip3_dbm = {figures['lna_iip3_dbm']:.3f}")
     print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
     print(f"quad_turn_deg = {figures['quad_turn_deg']:.3f}")
-    if "p1db_dbm" in figures:
-        print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
-    else:
-        print(f"model_bench: no compression point: {figures['p1db_missing']}", file=sys.stderr)
+    print_point(figures, "p1db_dbm", "compression point")
 
     # low gain
     print(f"model_gain_low_db = {low_figures['gain_db']:.4f}")
@@ -408,10 +413,7 @@ def main(argv=None):
     print(f"dsb_nf_low_db = {model.noise_figure_db(low_figures['nf_factor']):.4f}")
     print(f"lna_iip3_low_dbm = {low_figures['lna_iip3_dbm']:.3f}")
     print(f"iip3_low_dbm = {low_figures['iip3_dbm']:.3f}")
-    if "p1db_dbm" in low_figures:
-        print(f"p1db_low_dbm = {low_figures['p1db_dbm']:.3f}")
-    else:
-        print(f"model_bench: no low-gain compression point: {low_figures['p1db_missing']}", file=sys.stderr)
+    print_point(low_figures, "p1db_low_dbm", "low-gain compression point")
     if transistor_low_db is not None:
         print(f"transistor_gain_low_db = {transistor_low_db:.4f}")
         print(f"gain_error_low_db = {abs(low_figures['gain_db'] - transistor_low_db):.4f}")

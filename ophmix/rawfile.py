@@ -1,5 +1,6 @@
 """ngspice raw files read through spicelib, real data only, binary or ASCII."""
 
+import os
 from collections.abc import Mapping
 from pathlib import Path
 
@@ -47,6 +48,16 @@ class RawPlot(Mapping):
     @property
     def points(self):
         return len(self._vectors[self.names[0].lower()])
+
+
+def record_path(raw, default_name):
+    """The raw file a reader was given, or default_name in $SIGNOFF_DIR, where signoff runs it."""
+    if raw:
+        return raw
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RawFileError("SIGNOFF_DIR is not set and no --raw file was given")
+    return os.path.join(folder, default_name)
 
 
 def read_raw(path):

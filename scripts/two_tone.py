@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ophmix.gain import GainError, tone_amplitude  # noqa: E402
 from ophmix.model import available_power_dbm  # noqa: E402
-from ophmix.rawfile import RawFileError, read_plots  # noqa: E402
+from ophmix.rawfile import RawFileError, read_plots, record_path  # noqa: E402
 
 RF_LOW = 2.02e9
 RF_HIGH = 2.025e9
@@ -160,12 +159,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        path = arguments.raw
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise GainError("SIGNOFF_DIR is not set and no --raw file was given")
-            path = os.path.join(folder, "two_tone.raw")
+        path = record_path(arguments.raw, "two_tone.raw")
         plots = read_plots(path)
         if len(plots) > 2:
             raise GainError(f"{path} holds {len(plots)} records, where a run writes one or two")
