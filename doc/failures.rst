@@ -155,6 +155,23 @@ Bias start-up slower once drawn
    so the cell stays as drawn. Shorter or wider-spaced gate tracks over the
    mirror rows would win some of it back.
 
+rf_in over its budget in the LNA's first low-gain layout (ss_hot)
+   With the low-gain part first drawn, the LNA's own match bench (``signoff
+   run signoff/lna.toml``, LNA extracted) read 0.425 pF at rf_in at 3 GHz,
+   over the 0.42 pF budget, with 42 fF of new wiring. rf_in now reaches the
+   low-gain CB's resistors and the shunt on a 0.8 um Metal5 line, and the
+   low-gain CE sits under the CE devices, its coupling MIM beside the main
+   one, so the new wiring is 30 fF and the cell reads 0.413 pF (0.406 pF
+   with every block extracted).
+
+LO pair unequal once the LNA grew
+   The LNA's low-gain part widened it 80 um east, over lo_n's old return at
+   x 234. Taken round the LNA, lo_n was 394 um against lo_p's 277 um, far
+   outside the pair's 5 % budget. lo_n now comes down 5 um east of the LNA,
+   and lo_p takes a hairpin west of the IF load: each is 334.12 um, with
+   32.2 and 30.9 fF of wiring (``make layout``, the macro extracted less its
+   cells).
+
 Bias over mismatch
 ------------------
 

@@ -200,10 +200,11 @@ mirror is off and every feed is grounded, whatever gain_low is.
 
 The mode costs the high-gain input about 100 fF: idle, rf_in sees the off
 units' junctions, bcel's wiring and plate, the resistor heads and the switch.
-rf_in's shunt capacitance at 3 GHz is 0.406 pF at ss_hot (0.408 pF at
-ss_cold) against the 0.42 pF that keeps S11 over mismatch at -10 dB, and S11
-in high gain is -13.3 dB at ss_hot. The high-gain noise figure rises by 0.09 dB at ss_hot. The
-rows below are the project's own, from signoff/ophmix.toml, except where
+In the CI run of 794d913 (leaf cells extracted), rf_in's shunt capacitance at
+3 GHz is 0.406 pF at ss_hot (0.408 pF at ss_cold) against the 0.42 pF that
+keeps S11 over mismatch at -10 dB, S11 in high gain is -13.3 dB at ss_hot
+(-14.9 dB in the run of e427847), and the high-gain noise figure is 3.70 dB
+there (3.61 dB). The rows below are the project's own, from signoff/ophmix.toml, except where
 benches/records/records.toml is named (`make records`).
 
 | Row | Bound | tt | Worst (corner) | Source, run |
