@@ -250,7 +250,7 @@ the RF port are power into the 50 ohm source.
      - -98.9 / -94.7
      - -96.4 / -92.3
      - dBm
-     - leaf cells extracted, ophmix
+     - leaf cells extracted, without the top-level wiring, ophmix
    * - LO second harmonic at the RF port, 4 GHz, LO 0.5 / 0.8 V
      - -59.6 / -56.3
      - -58.5 / -55.0
@@ -262,7 +262,7 @@ the RF port are power into the 50 ohm source.
      - -91.3 / -87.1
      - -89.7 / -85.5
      - dBm
-     - leaf cells extracted, ophmix
+     - leaf cells extracted, without the top-level wiring, ophmix
    * - Flicker corner of the DSB noise figure, tt
      - 
      - 3 to 6
@@ -280,7 +280,7 @@ the RF port are power into the 50 ohm source.
      - 
      - 0.89
      - uA
-     - leaf cells extracted, ophmix
+     - leaf cells extracted, the sequencer's cells without their layout capacitance, ophmix
    * - vcc current with vdd at 0 V, ff_hot
      - 
      - 
@@ -329,6 +329,9 @@ the RF port are power into the 50 ohm source.
      - -11.8
      - dB
      - leaf cells extracted, mismatch
+
+The macro's top-level LO wiring raises the LO at the RF port at 2 and 6 GHz
+above these two rows, which were not run on the whole macro.
 
 The IF offset and the LO feedthrough are untrimmed. With a sigma of 6.6 mV,
 three sigma (20 mV) is about 6 % of the 0.32 V peak differential IF range.
@@ -426,7 +429,7 @@ clip about 8 dB later. Each mode's figures, from the CI run of 794d913
      - 0.89
      - 0.89
      - uA
-     - leaf cells extracted, ophmix
+     - leaf cells extracted, the sequencer's cells without their layout capacitance, ophmix
    * - Blocker 100 MHz above a -50 dBm wanted that moves its gain 1 dB
      - -19.0 (-21.8, ss_cold)
      - -13.9 (-16.6, ss_cold)

@@ -74,7 +74,7 @@ extracted and the other blocks as schematics. The
 | LO harmonics at the RF port, worst of three, 0.5 and 0.8 V of LO (own) | at most -47 dBm | -55.0 dBm | -54.1 dBm (ff_hot, 0.8 V) | leaf cells extracted, ophmix |
 | Noise figure drop from cancellation (stretch) | at least 2 dB | 7.8 dB | | leaf cells extracted, ophmix |
 | Power, both supplies, LO drive excluded | at most 10 mW | 2.94 mW | | leaf cells extracted, ophmix |
-| Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | leaf cells extracted, ophmix |
+| Power-down current, both supplies | at most 2 uA | | 0.89 uA (ff_hot) | leaf cells extracted, the sequencer's cells without their layout capacitance, ophmix |
 | Power-down current, level shifter alone extracted | at most 2 uA | | 1.00 uA (ff_hot) | level shifter extracted, level_shifter |
 | vcc current with the logic supply at 0 V (own) | at most 2 uA | | 0.080 uA (ff_hot) | leaf cells extracted, ophmix |
 | Wake-up to within 1 dB, count 5 | at most 200 ns | 160 ns | 161 ns (ss_cold) | leaf cells extracted, ophmix |
@@ -115,7 +115,8 @@ so the bias is awake at once and the sequencer releases the clamp 60.5 to
 at the end, and reads two IF periods from 70 ns. The power-down current
 is almost all the sequencer's clock gate with ref_clk running (0.89 uA of
 logic supply at ff_hot), above the 0.7 uA share that the power-down budget
-gives the logic, but within the limit.
+gives the logic, but within the limit. In the whole macro the sequencer's
+layout capacitance raises the clock gate's current above this figure.
 
 The compression point is lowest at ss_cold, where the transistor two-tone
 also reads lowest (-12.3 dBm), and the two lie 10.1 dB apart, near the
@@ -218,7 +219,7 @@ benches/records/records.toml is named (`make records`).
 | Gain within 1 dB after gain_low moves, slower way | at most 200 ns | | 134 ns (ss_cold; 64 ns into low gain) | leaf cells extracted, ophmix |
 | IF common-mode move between the modes | at most 30 mV | 0.03 mV | 0.03 mV (tt) | leaf cells extracted, ophmix |
 | Power, low gain, both supplies | at most 10 mW | 3.61 mW | | leaf cells extracted, ophmix |
-| Power-down current with gain_low high | at most 2 uA | | 0.89 uA (ff_hot) | leaf cells extracted, ophmix |
+| Power-down current with gain_low high | at most 2 uA | | 0.89 uA (ff_hot) | leaf cells extracted, the sequencer's cells without their layout capacitance, ophmix |
 | IIP3, low gain, transistor two-tone at -28 dBm a tone | at least -5 dBm | -1.5 dBm | -4.3 dBm (ss_cold) | leaf cells extracted, records |
 | Model against transistor conversion gain, low gain | at most 1 dB apart | 0.02 dB | 0.07 dB (ss_hot) | model and leaf cells extracted, records |
 
