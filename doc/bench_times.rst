@@ -8,7 +8,11 @@ if_load and level_shifter). ``.ci/run`` prints each configuration's wall
 time and its CPU time, the user and system time of signoff and every process
 under it, and the same for the whole script.
 
-The last whole run of ``.ci/run`` on a clean clone of 31353d9, with shared/
+The whole run of ``.ci/run`` on a clean clone of c3e707f ran on a slower
+machine (8 cores of an Intel Xeon at 2.0 GHz) and took 74.8 minutes and 435
+CPU minutes. ophmix_core failed there on a time-out, and every other
+configuration ended in SIGNOFF PASS (section "The run of c3e707f" below).
+The run of 31353d9 before it, on a clean clone with shared/
 beside it and an empty HOME and nothing else running on the machine, took
 32.6 minutes and 196 CPU minutes on 8 cores, and every configuration ended
 in SIGNOFF PASS. That is over the budget of 25 minutes and 120 CPU minutes,
@@ -75,6 +79,10 @@ The section "Low-gain mode" below gives the cause. The run of ecfcd3c, with
      - 196.2
      - three of the mode's rows at every corner, documents; every row's
        figure equal to the run of 794d913; alone on the machine
+   * - c3e707f
+     - 74.8
+     - 435.3
+     - documents only; a slower machine; ophmix_core failed on a time-out
 
 The run of e427847 took ophmix 4859 CPU s, ophmix_core 1250,
 quad 141, if_load 139, lna 48, ptat_bias 58 and level_shifter 36. Against the
@@ -579,3 +587,53 @@ rows of the specification alone, which cannot move, already need about
 circuit, for example a netlist for the corner runs in which alike unit
 devices in parallel are merged (as the MOS fingers already are), with the
 per-instance netlist kept for the mismatch runs.
+
+The run of c3e707f
+------------------
+
+The commit changed documents alone, and its CI run on a clean clone (shared/
+beside it, an empty HOME, nothing else running) took about twice the CPU
+time of the run of 31353d9 in every configuration that simulates much:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall (s)
+     - CPU (s)
+   * - ophmix
+     - 4155
+     - 20606
+   * - ophmix_core
+     - 1854
+     - 3506
+   * - quad
+     - 410
+     - 516
+   * - if_load
+     - 561
+     - 609
+   * - level_shifter
+     - 243
+     - 109
+   * - ptat_bias
+     - 172
+     - 146
+   * - lna
+     - 200
+     - 195
+   * - whole .ci/run
+     - 4489
+     - 26118
+
+ophmix_core failed: its conversion at ss_cold had not ended after the 30
+minutes that signoff allows a run, while the other three corners took 25 to
+26 minutes each beside the other configurations, which kept the load
+between about 13 and 17 on the 8 cores. Run alone afterwards on the same
+machine (``signoff sim signoff/ophmix_core.toml conversion --corner
+ss_cold``), the same run took 16.2 minutes and 966 CPU s and read 18.307 dB,
+against about 6 CPU minutes at ss_cold in the run of ecfcd3c, before the
+bias over mismatch and the low-gain mode. The conversion bench of
+signoff/ophmix_core.toml now allows a run 60 minutes (``minutes = 60``); no
+deck, limit or corner changed. The CI budget is missed further on such a
+machine: a two-core machine of this speed would need over three hours.
