@@ -8,11 +8,12 @@ if_load and level_shifter). ``.ci/run`` prints each configuration's wall
 time and its CPU time, the user and system time of signoff and every process
 under it, and the same for the whole script.
 
-The whole run of ``.ci/run`` on a clean clone of c3e707f ran on a slower
-machine (8 cores of an Intel Xeon at 2.0 GHz) and took 74.8 minutes and 435
-CPU minutes. ophmix_core failed there on a time-out, and every other
-configuration ended in SIGNOFF PASS (section "The run of c3e707f" below).
-The run of 31353d9 before it, on a clean clone with shared/
+The last whole run of ``.ci/run``, on a clean clone of 5178b65 with shared/
+beside it and an empty HOME, ran on a slower machine (8 cores of an Intel
+Xeon at 2.0 GHz) and took 68.8 minutes and 402 CPU minutes, and every
+configuration ended in SIGNOFF PASS. The run of c3e707f before it, on the
+same machine, failed on a time-out (section "The runs of c3e707f and
+5178b65" below). The run of 31353d9, on a clean clone with shared/
 beside it and an empty HOME and nothing else running on the machine, took
 32.6 minutes and 196 CPU minutes on 8 cores, and every configuration ended
 in SIGNOFF PASS. That is over the budget of 25 minutes and 120 CPU minutes,
@@ -83,6 +84,11 @@ The section "Low-gain mode" below gives the cause. The run of ecfcd3c, with
      - 74.8
      - 435.3
      - documents only; a slower machine; ophmix_core failed on a time-out
+   * - 5178b65
+     - 68.8
+     - 401.8
+     - the macro's conversion allowed 60 minutes a run; same machine as
+       c3e707f
 
 The run of e427847 took ophmix 4859 CPU s, ophmix_core 1250,
 quad 141, if_load 139, lna 48, ptat_bias 58 and level_shifter 36. Against the
@@ -588,52 +594,72 @@ circuit, for example a netlist for the corner runs in which alike unit
 devices in parallel are merged (as the MOS fingers already are), with the
 per-instance netlist kept for the mismatch runs.
 
-The run of c3e707f
-------------------
+The runs of c3e707f and 5178b65
+-------------------------------
 
-The commit changed documents alone, and its CI run on a clean clone (shared/
+c3e707f changed documents alone, and its CI run on a clean clone (shared/
 beside it, an empty HOME, nothing else running) took about twice the CPU
-time of the run of 31353d9 in every configuration that simulates much:
+time of the run of 31353d9 in every configuration that simulates much. The
+run of 5178b65 followed on the same machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration
-     - Wall (s)
-     - CPU (s)
+     - c3e707f wall (s)
+     - c3e707f CPU (s)
+     - 5178b65 wall (s)
+     - 5178b65 CPU (s)
    * - ophmix
      - 4155
      - 20606
+     - 3821
+     - 18568
    * - ophmix_core
      - 1854
      - 3506
+     - 1903
+     - 3556
    * - quad
      - 410
      - 516
+     - 395
+     - 518
    * - if_load
      - 561
      - 609
+     - 599
+     - 610
    * - level_shifter
      - 243
      - 109
+     - 239
+     - 117
    * - ptat_bias
      - 172
      - 146
+     - 166
+     - 148
    * - lna
      - 200
      - 195
+     - 196
+     - 191
    * - whole .ci/run
      - 4489
      - 26118
+     - 4127
+     - 24108
 
-ophmix_core failed: its conversion at ss_cold had not ended after the 30
-minutes that signoff allows a run, while the other three corners took 25 to
-26 minutes each beside the other configurations, which kept the load
-between about 13 and 17 on the 8 cores. Run alone afterwards on the same
-machine (``signoff sim signoff/ophmix_core.toml conversion --corner
-ss_cold``), the same run took 16.2 minutes and 966 CPU s and read 18.307 dB,
-against about 6 CPU minutes at ss_cold in the run of ecfcd3c, before the
-bias over mismatch and the low-gain mode. The conversion bench of
+In the run of c3e707f ophmix_core failed: its conversion at ss_cold had not
+ended after the 30 minutes that signoff allows a run, while the other three
+corners took 25 to 26 minutes each beside the other configurations, which
+kept the load between about 13 and 17 on the 8 cores. Run alone afterwards
+on the same machine (``signoff sim signoff/ophmix_core.toml conversion
+--corner ss_cold``), the same run took 16.2 minutes and 966 CPU s and read
+18.307 dB of conversion gain, whole macro extracted, against about 6 CPU minutes at ss_cold in the run of ecfcd3c,
+before the bias over mismatch and the low-gain mode. The conversion bench of
 signoff/ophmix_core.toml now allows a run 60 minutes (``minutes = 60``); no
-deck, limit or corner changed. The CI budget is missed further on such a
+deck, limit or corner changed. In the run of 5178b65 that run took about
+31 minutes and read 18.307 dB. The CI budget is missed further on such a
 machine: a two-core machine of this speed would need over three hours.

@@ -331,7 +331,8 @@ the RF port are power into the 50 ohm source.
      - leaf cells extracted, mismatch
 
 The macro's top-level LO wiring raises the LO at the RF port at 2 and 6 GHz
-above these two rows, which were not run on the whole macro.
+above the table's two rows at those frequencies, which were not run on the
+whole macro.
 
 The IF offset and the LO feedthrough are untrimmed. With a sigma of 6.6 mV,
 three sigma (20 mV) is about 6 % of the 0.32 V peak differential IF range.

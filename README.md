@@ -42,9 +42,8 @@ The figures below come from the last whole run of `.ci/run` on a clean clone
 of 794d913. The run of 31353d9, alone on 8 cores, gave the same figures in
 32.6 minutes and 196 CPU minutes, over the 25 minutes and 120 CPU minutes
 that CI is meant to take ([doc/bench_times.rst](doc/bench_times.rst)). On
-a slower machine (8 cores at 2.0 GHz) the run of c3e707f took 74.8 minutes
-and 435 CPU minutes, and the macro's conversion at ss_cold ran past
-signoff's 30 minutes a run, which that bench now raises to 60. Most rows are from `signoff run
+a slower machine (8 cores at 2.0 GHz) the last whole run, of 5178b65, passed
+in 68.8 minutes and 402 CPU minutes. Most rows are from `signoff run
 signoff/ophmix.toml`, which simulates all five analog blocks from their
 extracted layouts (capacitance only) joined by the schematic's wiring, with
 the sequencer as the routed netlist of the stock OpenROAD flow ("leaf cells
