@@ -147,6 +147,14 @@ Metal5 notch at the IF taps (DRC M5.b, 4 hits in the IF load)
    than the stack's own Metal5 pad, which left slivers at both ends. The stub
    is now taller than the pad.
 
+Diode straps beside the emitter metal (M1.e, 2 hits in the bias cell)
+   In the two diode-connected units of the bias cell's npn13G2 row, the
+   Metal1 strap from base to collector stood 0.20 um from the device's
+   0.7 um wide emitter metal over a 1.5 um run, where M1.e asks 0.22 um
+   beside a line wider than 0.3 um. The kit's KLayout deck, as ``signoff
+   run`` runs it, does not report this pair. The straps now stand 0.25 um
+   from the emitter metal.
+
 Bias start-up slower once drawn
    The extracted bias cell starts in 64.1 ns at ss_cold against 51.2 ns for
    its schematic and the 60 ns that the start-up budget allows. About 350 fF

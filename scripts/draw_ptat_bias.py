@@ -244,8 +244,9 @@ def npn_row(drawing):
         x = device["x"]
         box("Metal1", x - STRAP, BASE_BUS[0], x + STRAP, device["base"][3])
         if device["letter"] == "1":
-            # diode strap, clear of the emitter
-            box("Metal1", x + 0.55, device["base"][1], x + 0.925, device["collector"][3])
+            # diode strap, 0.25 um clear of the 0.7 um wide emitter metal over their 1.5 um
+            # run, where M1.e asks 0.22 um
+            box("Metal1", x + 0.6, device["base"][1], x + 0.925, device["collector"][3])
             continue
         box("Metal1", x - STRAP, device["collector"][1], x + STRAP, PGATE_BUS[1])
         box("Metal2", x - 0.3, EMIT_BUS[0], x + 0.3, low)
